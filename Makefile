@@ -1,0 +1,59 @@
+# ReadoutSizer: netlists, layouts and sign-off of the readout channel
+
+PDK_ROOT ?= /opt/pdk
+TCLSH    ?= tclsh
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF  ?= signoff
+
+CELLS    := csa_amp
+NETLISTS := $(CELLS:%=cells/%.spice) benches/csa_open_loop.sp
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layout signoff test check pending clean
+
+all: netlists layout signoff
+
+# Generated netlists and benches are committed, so a stale one shows in git diff
+netlists: $(NETLISTS)
+
+cells/%.spice: templates/%.spice sizes/%.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
+	$(TCLSH) bin/readoutsizer netlist $*
+
+benches/csa_open_loop.sp: templates/csa_open_loop.sp sizes/csa_amp.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
+	$(TCLSH) bin/readoutsizer fill templates/csa_open_loop.sp sizes/csa_amp.tcl $@
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl sizes/%.tcl sizer/sizes.tcl $(wildcard layout/draw.tcl)
+	@mkdir -p build/gds build/layout
+	SIZES=sizes/$*.tcl GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.out 2>&1 \
+	  || { tail -n 20 build/layout/$*.out; exit 1; }
+
+signoff: netlists layout
+	$(SIGNOFF) run signoff/channel.toml
+
+test:
+	$(TCLSH) tests/run.tcl
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+
+# Everything CI runs. Sign-off and the tests both run even when one fails,
+# and the test summary stays the last line.
+check:
+	@status=0; start=$$(date +%s); \
+	$(MAKE) --no-print-directory netlists layout || status=1; \
+	built=$$(date +%s); \
+	$(SIGNOFF) run signoff/channel.toml || status=1; \
+	signed=$$(date +%s); \
+	$(MAKE) --no-print-directory pending; \
+	mkdir -p build; \
+	$(TCLSH) tests/run.tcl >build/tests.out 2>&1 || status=1; \
+	tested=$$(date +%s); \
+	echo "check: build $$((built - start)) s, signoff $$((signed - built)) s, tests $$((tested - signed)) s"; \
+	cat build/tests.out; \
+	exit $$status
+
+clean:
+	rm -rf build

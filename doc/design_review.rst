@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan went through one design review before any design work. Each finding below names the case that failed, the
+fix that the plan now carries, and the test or run of this project that covers it. Where that test or run
+does not exist yet, the last column says so, and the open item stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - DR-1
+     - serious
+     - The shaper was CR-RC, so it peaked at tau with 0.368 of the step (1.0 to 1.3 us, 25 mV/fC), and the
+       doubled shaper resistor moved the peak into the 1.5 to 2.5 us window, where the planted fault could
+       not be caught.
+     - Stage 2 is a two-pole multiple-feedback low-pass with equal real poles, tau is 0.88 us, and every
+       shaping resistor is drawn from one unit.
+     - Not written yet: the shaper is not built. Planned are a tcltest that derives peak time and peak
+       factor from the shaper's sizes file, the peaking and gain benches and the
+       ``shaper_resistor_doubled`` fault run.
+   * - DR-2
+     - serious
+     - Stage 1 inverted with a gain of 4 from 0.35 V and had to reach -0.05 V at 20 fC, so it clipped.
+     - Stage 1 gain is 2 and stage 2 gain is 6.8. Our own row holds ``stage1_min_v`` at 0.15 V or more.
+     - Not written yet: the gain and linearity benches, which print ``stage1_min_v``, need the shaper.
+   * - DR-3
+     - serious
+     - With the fast-start gate cut, the shaper settled to a shifted baseline, and a final value taken from
+       the end of the same transient read it as settled, so the planted fault passed.
+     - The final value comes from the powered operating point, the transient starts with the strip at 0 V,
+       ``settle_us`` prints the run length when the output never settles, the CSA output is labelled in the
+       top cell, and ``fast`` lasts 4 us.
+     - Not written yet: the start-up bench and the ``fast_start_gate_cut`` fault need the feedback cell and
+       the channel top cell.
+   * - DR-4
+     - serious
+     - The noise budget left out the CSA reference, whose generator is noisier than the input pair, and
+       the 1 pF injection capacitor made the strip 6 pF. 85 C was not budgeted.
+     - ``vcsa`` reaches the CSA through a 1 Gohm, 10 pF filter that is bypassed while ``fast`` is high, the
+       test charge is a current pulse, and the budget is taken at 85 C with a wider pair.
+     - Not written yet: the noise bench and the hand ENC comparison need the channel.
+       The open-loop bench already keeps exactly 5 pF on the strip.
+   * - DR-5
+     - serious
+     - With the CSA rise counted, tau = 1 us peaked at 2.6 us at -40 C, and across the res and cap crossings
+       the RC product spans 2.5 to 1.
+     - Tau is centred at 0.88 us, and a 2-bit tau trim is the planned mend for the crossings.
+     - Not written yet: the peaking bench and the crossing runs need the shaper.
+   * - DR-6
+     - serious
+     - The NMOS sink and cascode needed 0.35 to 0.40 V under a 0.35 V rest level, so the cascode entered
+       triode at 85 C and the open-loop gain fell to about 41 dB.
+     - ``vcsa`` is about 0.45 V at tt and follows a PMOS replica of the pair, the pair's n-well is tied to
+       its common source, and our own rows hold open-loop gain at 70 dB, phase margin at 45 degrees and
+       every headroom margin at 50 mV.
+     - The ``csa_open_loop`` bench, run by ``signoff run`` on the extracted ``csa_amp`` at all seven
+       corners. It prints the open-loop gain, the phase margin and VDS minus VDSAT of the sinks, cascodes,
+       output load and tail, and our own ``csa_*`` rows in ``signoff/channel.toml`` bound them. Its
+       ``vcsa`` comes from a one-finger replica of the pair in the bench. ``readoutsizer verify`` at tt_hot
+       and ss_hot, the loop-gain bench and the gain bench at ss_hot are not written yet.
+   * - DR-7
+     - serious
+     - The CI budget of 30 minutes on 8 cores becomes about 93 minutes on 2 cores, over the 60-minute limit.
+     - The budget is kept in core-minutes for 2 cores, CI builds the tt tables only, and the CI time is
+       measured on 2 pinned cores at every landing.
+     - ``make check`` prints the time of its build, sign-off and test steps, and each landing gives the
+       time of ``.ci/run`` under ``taskset -c 0,1`` in its closing note.
+   * - DR-8
+     - major
+     - At 73.6 the seven open reset units ran against one closed unit, so a pair offset above about 3 mV
+       railed the CSA, and at 18.4 the open units doubled the reset noise.
+     - A branch's reset gates follow the replica only while the branch is closed and go to ``vss`` while it
+       is open.
+     - Not written yet: the gain bench at 73.6 with 40 samples and the tcltest over the decoder table need
+       the feedback cell.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found four more cases. Nothing was simulated for
+them, and none of the blocks they concern is built yet, so each stays open in ``signoff/pending`` under a
+``review:`` row. Each case held for the plan as written when we worked it through by hand. The rule below
+is what the block must keep when it is built, and the case becomes a row of our own configuration then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - case
+     - rule for the block
+     - state
+   * - R2-1
+     - A strip leaking 100 pA at 18.4. An NMOS reset unit with a fixed gate and its source at the strip
+       saturates at about 13 pA, so four units carry 52 pA and the other 48 pA charges 200 fF at
+       0.24 V/ms. The CSA reaches its rail in about 1.5 ms and later charges give no pulse. At 73.6 just
+       over 13 pA is enough. No locked row sees it because no bench has leakage.
+     - The reset must carry the detector leakage of the noise bench's comparison figure (100 pA) in every
+       setting without the CSA leaving its range, for example with PMOS reset and pole-zero units whose
+       sources sit at the CSA output. Own rows for gain and ENC at 100 pA in every setting.
+     - Not built yet, listed as ``review:reset_leakage``.
+   * - R2-2
+     - A pole-zero unit has the reset's gate voltage but its source at ``vsh`` (0.35 V) rather than
+       ``vcsa`` (0.45 V). In subthreshold that 0.1 V raises its current by one to two decades, so twenty
+       units carry about 12 nA instead of 1 nA and stage 1 moves by about 20 mV. Hot, with ``vcsa`` near
+       0.55 V, they carry about 200 nA, which through R1 puts stage 1 near ground and the output at the top
+       rail.
+     - Pole-zero and reset units must see the same rest voltages, for example with stage 1 referred to the
+       filtered ``vcsa`` and a level shift between the stages so that the output still rests at ``vsh``.
+     - Not built yet, listed as ``review:pole_zero_level``.
+   * - R2-3
+     - The modulator samples the 1 pF hold capacitor directly with its 0.5 pF sampling capacitor. When that
+       capacitor returns to the 0.6 V common mode every cycle, a held 0.9 V falls to 0.8 V after one sample
+       and to within 6 mV of 0.6 V after ten, so the code says almost nothing about the peak. A resolution
+       bench driven from a voltage source passes all the same.
+     - The hold capacitor must be buffered during conversion (for example the peak-hold OTA reconnected as
+       a follower), and the resolution bench must run through the peak-hold cell with its input back at
+       baseline.
+     - Not built yet, listed as ``review:hold_droop``.
+   * - R2-4
+     - A 5 fC peak is held and converted, and a 20 fC charge arrives halfway through. The peak-hold still
+       follows the shaper, so the held level jumps and the incremental filter weights the two halves into
+       a result of about 8.75 fC that neither event had.
+     - The sequencer must disconnect the peak-hold from the shaper from the start of conversion until its
+       reset, and a bench with a larger pulse in mid-conversion must leave the code unchanged.
+     - Not built yet, listed as ``review:hold_during_conversion``.

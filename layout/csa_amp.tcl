@@ -1,0 +1,268 @@
+# Magic generator for csa_amp: folded cascode with a common-centroid PMOS pair
+
+namespace eval ::csa_amp {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    variable ports {in vcsa out ibp ibn vdd vss}
+
+    # device -> type gate drain source (body follows the group)
+    variable topology {
+        tail       {pfet_01v8_lvt ibp  cs       vdd}
+        pair_a     {pfet_01v8_lvt in   fold_out cs}
+        pair_b     {pfet_01v8_lvt vcsa fold_mir cs}
+        sink_out   {nfet_01v8_lvt ibn  fold_out vss}
+        sink_mir   {nfet_01v8_lvt ibn  fold_mir vss}
+        casc_out   {nfet_01v8_lvt vbnc out      fold_out}
+        casc_mir   {nfet_01v8_lvt vbnc mir      fold_mir}
+        load_out   {pfet_01v8_lvt mir  out      vdd}
+        load_mir   {pfet_01v8_lvt mir  mir      vdd}
+        diode_p    {pfet_01v8_lvt ibp  ibp      vdd}
+        diode_n    {nfet_01v8_lvt ibn  ibn      vss}
+        vbnc_src   {pfet_01v8_lvt ibp  vbnc     vdd}
+        vbnc_diode {nfet_01v8_lvt vbnc vbnc     vss}
+    }
+    # matched pairs are given as {first second}
+    variable nmos_order {{sink_out sink_mir} {casc_out casc_mir} diode_n vbnc_diode}
+    variable pmos_order {tail {load_out load_mir} diode_p vbnc_src}
+}
+
+proc ::csa_amp::fail {message} {
+    return -code error -errorcode {CSA_AMP} $message
+}
+
+proc ::csa_amp::check_sizes {sizes path} {
+    variable topology
+    if {[dict get $sizes cell] ne "csa_amp"} {
+        fail "$path: cell is '[dict get $sizes cell]', not csa_amp"
+    }
+    set devices [dict get $sizes devices]
+    dict for {name row} $topology {
+        if {![dict exists $devices $name]} {
+            fail "$path: device $name is missing"
+        }
+        if {[dict get $devices $name type] ne [lindex $row 0]} {
+            fail "$path: device $name must be [lindex $row 0], not [dict get $devices $name type]"
+        }
+    }
+    dict for {name device} $devices {
+        if {![dict exists $topology $name]} {
+            fail "$path: device $name is not part of csa_amp"
+        }
+    }
+    foreach key {w l nf} {
+        if {[dict get $devices pair_a $key] != [dict get $devices pair_b $key]} {
+            fail "$path: pair_a and pair_b differ in $key ([dict get $devices pair_a $key] and\
+                  [dict get $devices pair_b $key]), so the pair cannot be common-centroid"
+        }
+    }
+    set nf [dict get $devices pair_a nf]
+    if {$nf % 8} {
+        fail "$path: pair nf $nf is not a multiple of 8 (two ABBA rows need an even number of\
+              fingers in each group)"
+    }
+}
+
+proc ::csa_amp::params {device nf} {
+    return [list w [dict get $device w] l [dict get $device l] nf $nf guard 0 topc 1 botc 0]
+}
+
+proc ::csa_amp::nets {name} {
+    variable topology
+    lassign [dict get $topology $name] - gate drain source
+    return [dict create gate $gate drain $drain source $source]
+}
+
+proc ::csa_amp::draw {sizes} {
+    variable nmos_order
+    variable pmos_order
+    variable ports
+    set devices [dict get $sizes devices]
+    set gap [draw::rule slot_gap]
+    set pitch [draw::rule column_pitch]
+
+    # pair rows: dummy, four groups, dummy, with the n-tap column first
+    set pair [dict get $devices pair_a]
+    set model sky130_fd_pr__[dict get $pair type]
+    set group [expr {[dict get $pair nf] / 4}]
+    set dummy_nets [dict create gate cs drain cs source cs]
+    set rows {}
+    foreach {row order} {1 {a b b a} 2 {b a a b}} {
+        set slots [list [dict create tap cs width $pitch]]
+        set shape [draw::device dummy_${row}_left $model [params $pair 1]]
+        lappend slots [dict create shape $shape nets $dummy_nets \
+            width [draw::slot_width [draw::width $shape 1 1] 1]]
+        set k 0
+        foreach side $order {
+            set shape [draw::device pair_${side}_${row}_$k $model [params $pair $group]]
+            lappend slots [dict create shape $shape nets [nets pair_$side] \
+                width [draw::slot_width [draw::width $shape $group $group] 3]]
+            incr k
+        }
+        set shape [draw::device dummy_${row}_right $model [params $pair 1]]
+        lappend slots [dict create shape $shape nets $dummy_nets \
+            width [draw::slot_width [draw::width $shape 1 1] 1]]
+        lappend rows [dict create well cs tap n slots $slots]
+    }
+    set target 0
+    foreach slot [dict get [lindex $rows 0] slots] {
+        incr target [expr {[dict get $slot width] + $gap}]
+    }
+    set target [expr {$target - $gap}]
+
+    # other devices packed into rows about as wide as the pair
+    set nmos_rows [Pack $devices $nmos_order $target]
+    set pmos_rows [Pack $devices $pmos_order $target]
+    set nmos {}
+    set pmos {}
+    foreach row $nmos_rows {
+        lappend nmos [dict create well "" tap p slots $row]
+    }
+    foreach row $pmos_rows {
+        lappend pmos [dict create well vdd tap n slots [linsert $row 0 [dict create tap vdd width $pitch]]]
+    }
+    set rows [concat $nmos $pmos $rows]
+
+    # nets that appear in more than one band get a spine; vss has the ring
+    set spines {}
+    dict for {net count} [draw::row_nets $rows] {
+        if {$count > 1 && $net ne "vss"} {lappend spines $net}
+    }
+
+    # horizontal plan: ring, spines, rows
+    set ring_width [draw::i 0.60]
+    set spine_x0 [expr {$ring_width + [draw::i 0.50]}]
+    set x0 [expr {$spine_x0 + [llength $spines] * $pitch + [draw::i 1.00]}]
+
+    set placed [draw::place_rows $rows $x0 [expr {$ring_width + [draw::i 0.40]}]]
+    set well_x1 [expr {$x0 - [draw::i 0.50]}]
+    set well_x2 [expr {[dict get $placed xmax] + [draw::i 0.50]}]
+    set ring_x2 [expr {$well_x2 + [draw::i 1.00] + $ring_width}]
+    set ring_y2 [expr {[dict get $placed top] + [draw::i 0.40] + $ring_width}]
+
+    # wells, taps and the ring; p-taps run from ring to ring
+    draw::wells $placed $well_x1 $well_x2 0 $ring_x2
+    draw::ring 0 0 $ring_x2 $ring_y2 $ring_width
+
+    # spines, vss into the ring, tracks, ports
+    set k 0
+    foreach net $spines {
+        draw::spine $net [expr {$spine_x0 + $pitch / 2 + $k * $pitch}]
+        incr k
+    }
+    set tracks [draw::tracks]
+    if {![dict exists $tracks vss]} {
+        fail "no vss track was drawn"
+    }
+    foreach y [lsort -unique -integer [lmap entry [dict get $tracks vss] {lindex $entry 0}]] {
+        draw::stack vss [expr {$ring_width / 2}] $y
+    }
+    draw::finish_tracks
+    draw::pins $ports
+    draw::check_inside 0 0 $ring_x2 $ring_y2
+    return [list $ring_x2 $ring_y2]
+}
+
+# Draws every device of order once at full size, packs them into rows and
+# redraws the ones that were split. Returns rows of slots.
+proc ::csa_amp::Pack {devices order target} {
+    set items {}
+    set shapes [dict create]
+    foreach entry $order {
+        set names {}
+        foreach name $entry {
+            set device [dict get $devices $name]
+            set model sky130_fd_pr__[dict get $device type]
+            dict set shapes $name [draw::device $name $model [params $device [dict get $device nf]]]
+            lappend names $name
+        }
+        set device [dict get $devices [lindex $names 0]]
+        set columns [llength [draw::mos_nets [nets [lindex $names 0]]]]
+        set matched [expr {[llength $names] == 2}]
+        if {$matched} {
+            set other [dict get $devices [lindex $names 1]]
+            foreach key {w l nf} {
+                if {[dict get $device $key] != [dict get $other $key]} {set matched 0}
+            }
+        }
+        if {$matched} {
+            lappend items [list pair {*}$names [dict get $device nf] $columns \
+                [dict get $shapes [lindex $names 0]]]
+        } else {
+            foreach name $names {
+                set device [dict get $devices $name]
+                lappend items [list $name [dict get $device nf] \
+                    [llength [draw::mos_nets [nets $name]]] [dict get $shapes $name]]
+            }
+        }
+    }
+    set rows {}
+    set removed {}
+    foreach packed [draw::pack $items $target] {
+        set slots {}
+        foreach piece $packed {
+            lassign $piece name first count width
+            set device [dict get $devices $name]
+            set shape [dict get $shapes $name]
+            if {$count != [dict get $device nf]} {
+                if {$name ni $removed} {
+                    draw::remove $name
+                    lappend removed $name
+                }
+                set model sky130_fd_pr__[dict get $device type]
+                set shape [draw::device ${name}_$first $model [params $device $count]]
+            }
+            lappend slots [dict create shape $shape nets [nets $name] width $width]
+        }
+        lappend rows $slots
+    }
+    return $rows
+}
+
+proc ::csa_amp::main {} {
+    variable root
+    global env
+
+    # a stale GDS goes first, whatever fails later
+    if {![info exists env(GDS)] || $env(GDS) eq ""} {
+        fail "environment variable GDS is not set"
+    }
+    set gds $env(GDS)
+    if {[file extension $gds] ne ".gds"} {
+        fail "GDS path $gds does not end in .gds"
+    }
+    set temporary [file rootname $gds].partial.gds
+    set workdir [file rootname $gds].cells
+    file delete -force $gds $temporary $workdir
+    if {![info exists env(SIZES)] || $env(SIZES) eq ""} {
+        fail "environment variable SIZES is not set"
+    }
+    file mkdir [file dirname $gds]
+
+    source [file join $root sizer sizes.tcl]
+    source [file join $root layout draw.tcl]
+    set sizes [::readoutsizer::sizes::read $env(SIZES)]
+    check_sizes $sizes $env(SIZES)
+
+    draw::setup csa_amp $workdir
+    lassign [draw $sizes] width height
+    puts "csa_amp: [format %.2f [draw::um $width]] x [format %.2f [draw::um $height]] um"
+
+    select top cell
+    gds write $temporary
+    if {![file exists $temporary]} {
+        fail "Magic wrote no GDS"
+    }
+    file rename -force $temporary $gds
+    file delete -force $workdir
+}
+
+if {[catch {::csa_amp::main} message options]} {
+    puts stderr "csa_amp layout: $message"
+    puts [dict get $options -errorinfo]
+    if {[info exists ::env(GDS)] && [file extension $::env(GDS)] eq ".gds"} {
+        set stem [file rootname $::env(GDS)]
+        catch {file delete -force $::env(GDS) $stem.partial.gds $stem.cells}
+    }
+    exit 1
+}
+exit 0

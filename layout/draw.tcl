@@ -1,0 +1,751 @@
+# Drawing and routing procedures shared by the Magic layout generators
+
+namespace eval ::draw {
+    # internal units per um, set by setup
+    variable unit 200
+    variable workdir ""
+    variable staged 0
+
+    # parsed geometry of every generated device cell
+    variable geometry [dict create]
+
+    # columns of the band being built, and every net's track points
+    variable columns {}
+    variable tracks [dict create]
+
+    # Sizes in um. Vias are Magic contact areas (cut and enclosure), and the
+    # column and track pitches leave 0.3 um (met3.2, met4.2) between wires.
+    variable rules [dict create \
+        via1 0.26 via2 0.28 via3 0.32 \
+        column_width 0.34 column_pitch 0.70 \
+        track_width 0.34 track_pitch 0.70 \
+        strap_height 0.40 bar_height 0.35 pad 0.40 pad3 0.50 \
+        slot_gap 0.50 tap_height 0.50 \
+        m3_min_length 0.80 m4_min_length 0.80]
+}
+
+proc ::draw::fail {message} {
+    return -code error -errorcode {DRAW} $message
+}
+
+# Magic state for batch drawing; workdir takes the generated device cells
+proc ::draw::setup {cell workdir} {
+    variable unit
+    variable geometry
+    variable columns
+    variable tracks
+    set geometry [dict create]
+    set columns {}
+    set tracks [dict create]
+
+    crashbackups stop
+    units internal
+    snap internal
+    cellname rename (UNNAMED) $cell
+    box 1um 1um 1um 1um
+    set unit [lindex [box values] 0]
+    box 0 0 0 0
+    file mkdir $workdir
+    set ::draw::workdir [file normalize $workdir]
+}
+
+proc ::draw::i {um} {
+    variable unit
+    return [expr {int(round($um * $unit))}]
+}
+
+proc ::draw::um {internal} {
+    variable unit
+    return [expr {double($internal) / $unit}]
+}
+
+proc ::draw::rule {name} {
+    variable rules
+    return [i [dict get $rules $name]]
+}
+
+proc ::draw::rect {layer x1 y1 x2 y2} {
+    if {$x2 < $x1} {lassign [list $x2 $x1] x1 x2}
+    if {$y2 < $y1} {lassign [list $y2 $y1] y1 y2}
+    magic::box values ${x1}i ${y1}i ${x2}i ${y2}i
+    magic::paint $layer
+}
+
+# square of side size centred on x y
+proc ::draw::square {layer x y size} {
+    set half [expr {$size / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x - $half + $size}] [expr {$y - $half + $size}]
+}
+
+# Devices
+
+# Draws one device with the PDK generator below the layout and returns its
+# shape: cell, bbox (cell coordinates), instance and offset, and for a
+# transistor also gate, strips, pads and pitch.
+proc ::draw::device {name model params} {
+    variable geometry
+    variable staged
+    # Magic refuses a second copy of a cell at the same place, so every new
+    # instance starts at its own spot below the layout until it is moved.
+    incr staged
+    box values [expr {$staged * [i 20]}]i [i -1000]i [expr {$staged * [i 20]}]i [i -1000]i
+    magic::gencell sky130::$model $name {*}$params
+    set cell [instance list celldef $name]
+    if {$cell eq ""} {
+        fail "device generator drew nothing for $name ($model $params)"
+    }
+    # the generator clamps a value it cannot draw and only warns
+    set drawn [cellname list property $cell parameters]
+    foreach key {w l nf} {
+        if {![dict exists $params $key]} continue
+        if {![dict exists $drawn $key] || abs([dict get $drawn $key] - [dict get $params $key]) > 1e-6} {
+            fail "device generator cannot draw $name with $key [dict get $params $key]\
+                  (it drew [expr {[dict exists $drawn $key] ? [dict get $drawn $key] : "none"}])"
+        }
+    }
+    if {![dict exists $geometry $cell]} {
+        dict set geometry $cell [Parse $cell]
+    }
+    set shape [dict get $geometry $cell]
+    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+    if {[dict exists $shape gate] && ([llength [dict get $shape strips]] != $nf + 1
+                                      || [llength [dict get $shape pads]] != $nf)} {
+        fail "device generator gave [llength [dict get $shape strips]] diffusion strips and\
+              [llength [dict get $shape pads]] gate pads for $name with nf $nf"
+    }
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    lassign [dict get $shape bbox] cx1 cy1 cx2 cy2
+    if {$x2 - $x1 != $cx2 - $cx1 || $y2 - $y1 != $cy2 - $cy1} {
+        fail "geometry read back from $cell does not match the drawn cell"
+    }
+    dict set shape instance $name
+    dict set shape offset [list [expr {$x1 - [lindex [dict get $shape bbox] 0]}] \
+                                [expr {$y1 - [lindex [dict get $shape bbox] 1]}]]
+    return $shape
+}
+
+# Fails if anything of the edit cell lies outside x1 y1 x2 y2, such as a
+# device left where it was drawn
+proc ::draw::check_inside {x1 y1 x2 y2} {
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    if {$bx1 < $x1 || $by1 < $y1 || $bx2 > $x2 || $by2 > $y2} {
+        fail "the layout spans [um $bx1] [um $by1] [um $bx2] [um $by2] um, outside\
+              [um $x1] [um $y1] [um $x2] [um $y2] um"
+    }
+}
+
+proc ::draw::remove {name} {
+    select cell $name
+    delete
+    select clear
+}
+
+# Moves an instance so that its cell origin lands on x y
+proc ::draw::place {shape x y} {
+    lassign [dict get $shape bbox] bx1 by1
+    select cell [dict get $shape instance]
+    magic::move to [expr {$x + $bx1}]i [expr {$y + $by1}]i
+    select clear
+    dict set shape offset [list $x $y]
+    return $shape
+}
+
+# The cell is written to workdir and its rectangles read back. In a
+# transistor, metal1 and contact tiles are merged into diffusion strips
+# (over the gate span) and gate pads (above it).
+proc ::draw::Parse {cell} {
+    variable workdir
+    cellname filepath $cell $workdir
+    writeall force $cell
+    set path [file join $workdir $cell.mag]
+    if {[catch {open $path r} channel]} {
+        fail "cannot read back generated cell $cell ($channel)"
+    }
+    set text [read $channel]
+    close $channel
+
+    set layer ""
+    set metal {}
+    set gate {}
+    set bbox {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} continue
+        if {$layer eq "checkpaint"} continue
+        set bbox [Union $bbox [list $x1 $y1 $x2 $y2]]
+        if {$layer in {metal1 viali mcon}} {
+            lappend metal [list $x1 $y1 $x2 $y2]
+        } elseif {[string match *mos* $layer]} {
+            set gate [Union $gate [list $x1 $y1 $x2 $y2]]
+        }
+    }
+    if {$gate eq ""} {
+        return [dict create cell $cell bbox $bbox]
+    }
+    lassign $gate - gy1 - gy2
+    set strips {}
+    set pads {}
+    foreach piece [Merge $metal] {
+        lassign $piece x1 y1 x2 y2
+        if {$y1 >= $gy2} {
+            lappend pads $piece
+        } elseif {$y2 > $gy1} {
+            lappend strips $piece
+        }
+    }
+    set strips [lsort -integer -index 0 $strips]
+    set pads [lsort -integer -index 0 $pads]
+    set pitch 0
+    if {[llength $strips] > 1} {
+        set pitch [expr {[lindex $strips 1 0] - [lindex $strips 0 0]}]
+    }
+    return [dict create cell $cell bbox $bbox gate $gate strips $strips pads $pads pitch $pitch]
+}
+
+proc ::draw::Union {a b} {
+    if {$a eq ""} {return $b}
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                 [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+}
+
+# bounding boxes of groups of touching rectangles
+proc ::draw::Merge {rects} {
+    set count [llength $rects]
+    for {set k 0} {$k < $count} {incr k} {set parent($k) $k}
+    for {set a 0} {$a < $count} {incr a} {
+        lassign [lindex $rects $a] ax1 ay1 ax2 ay2
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            lassign [lindex $rects $b] bx1 by1 bx2 by2
+            if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
+                set ra [Root parent $a]
+                set rb [Root parent $b]
+                if {$ra != $rb} {set parent($ra) $rb}
+            }
+        }
+    }
+    set groups [dict create]
+    for {set k 0} {$k < $count} {incr k} {
+        set r [Root parent $k]
+        set old [expr {[dict exists $groups $r] ? [dict get $groups $r] : ""}]
+        dict set groups $r [Union $old [lindex $rects $k]]
+    }
+    return [dict values $groups]
+}
+
+proc ::draw::Root {parentVar k} {
+    upvar 1 $parentVar parent
+    while {$parent($k) != $k} {set k $parent($k)}
+    return $k
+}
+
+# Widths and splitting
+
+# Width of a device of k fingers, taken from a drawn one of nf fingers
+proc ::draw::width {shape nf k} {
+    lassign [dict get $shape bbox] x1 - x2
+    return [expr {$x2 - $x1 - ($nf - $k) * [dict get $shape pitch]}]
+}
+
+# Slot width: the device, or room for its columns if that is wider
+proc ::draw::slot_width {device_width columns} {
+    return [expr {max($device_width, $columns * [rule column_pitch])}]
+}
+
+# Fills rows of at most target width. An item is {name nf columns shape}
+# or {pair nameA nameB nf columns shape} for two devices that must match.
+# A matched pair sits side by side in one row, or, if it needs more, in
+# new rows with one segment of each side per row, swapped on every
+# other row so that an even row count is common-centroid. A pair may run
+# 10 percent over the target. Every other item goes whole into the first
+# row with room, or is split into the room left in rows and then over new
+# rows, keeping at least two fingers in every piece. Returns rows of slots
+# {name first count width}.
+proc ::draw::pack {items target} {
+    set gap [rule slot_gap]
+    set rows {}
+    set used {}
+
+    # segment count of each matched pair; those in several rows go first
+    set whole {}
+    foreach item $items {
+        if {[lindex $item 0] ne "pair"} {
+            lappend whole $item
+            continue
+        }
+        lassign $item - first_name second_name nf ncols shape
+        set count 1
+        while {$count < $nf} {
+            set k [expr {($nf + $count - 1) / $count}]
+            set slot [slot_width [width $shape $nf $k] $ncols]
+            if {2 * $slot + $gap <= 1.1 * $target} break
+            set count [expr {$count == 1 ? 2 : $count + 2}]
+        }
+        set count [expr {min($count, $nf)}]
+        if {$count == 1} {
+            lappend whole $item
+            continue
+        }
+        set first 0
+        for {set r 0} {$r < $count} {incr r} {
+            set k [expr {($nf - $first) / ($count - $r)}]
+            set slot [slot_width [width $shape $nf $k] $ncols]
+            set a [list $first_name $first $k $slot]
+            set b [list $second_name $first $k $slot]
+            lappend rows [expr {$r % 2 ? [list $b $a] : [list $a $b]}]
+            lappend used [expr {2 * $slot + $gap}]
+            incr first $k
+        }
+    }
+
+    foreach item $whole {
+        if {[lindex $item 0] eq "pair"} {
+            lassign $item - first_name second_name nf ncols shape
+            set slot [slot_width [width $shape $nf $nf] $ncols]
+            set pieces [list [list $first_name 0 $nf $slot] [list $second_name 0 $nf $slot]]
+            set limit [expr {max(1.1 * $target, 2 * $slot + $gap)}]
+        } else {
+            lassign $item name nf ncols shape
+            set slot [slot_width [width $shape $nf $nf] $ncols]
+            set pieces [list [list $name 0 $nf $slot]]
+            set limit $target
+        }
+        set size [expr {[llength $pieces] * ($slot + $gap) - $gap}]
+
+        # whole, into the first row with room
+        set placed 0
+        for {set r 0} {$r < [llength $rows]} {incr r} {
+            if {[lindex $used $r] + $gap + $size <= $limit} {
+                lset rows $r [concat [lindex $rows $r] $pieces]
+                lset used $r [expr {[lindex $used $r] + $gap + $size}]
+                set placed 1
+                break
+            }
+        }
+        if {$placed} continue
+        if {[lindex $item 0] eq "pair" || $size <= $target} {
+            lappend rows $pieces
+            lappend used $size
+            continue
+        }
+
+        # split, into the room left in rows first, then over new rows
+        set first 0
+        for {set r 0} {$r < [llength $rows] && $first < $nf} {incr r} {
+            set left [expr {$nf - $first}]
+            set room [expr {$target - [lindex $used $r] - $gap}]
+            set k [Fit $shape $nf $ncols $left $room]
+            if {$k == 0} continue
+            set slot [slot_width [width $shape $nf $k] $ncols]
+            lset rows $r [concat [lindex $rows $r] [list [list $name $first $k $slot]]]
+            lset used $r [expr {[lindex $used $r] + $gap + $slot}]
+            incr first $k
+        }
+        set row {}
+        set width 0
+        while {$first < $nf} {
+            set left [expr {$nf - $first}]
+            set room [expr {$target - $width - ($row eq "" ? 0 : $gap)}]
+            set k [Fit $shape $nf $ncols $left $room]
+            if {$k == 0} {
+                if {$row eq ""} {
+                    # wider than the target even alone
+                    set k $left
+                } else {
+                    lappend rows $row
+                    lappend used $width
+                    set row {}
+                    set width 0
+                    continue
+                }
+            }
+            set slot [slot_width [width $shape $nf $k] $ncols]
+            lappend row [list $name $first $k $slot]
+            set width [expr {$width + ($width == 0 ? 0 : $gap) + $slot}]
+            incr first $k
+        }
+        if {$row ne ""} {
+            lappend rows $row
+            lappend used $width
+        }
+    }
+    return $rows
+}
+
+# Fingers of the left ones that fit in room, leaving no piece of one finger
+proc ::draw::Fit {shape nf ncols left room} {
+    set k $left
+    while {$k > 0 && [slot_width [width $shape $nf $k] $ncols] > $room} {incr k -1}
+    if {$k < $left && ($k < 2 || $left - $k < 2)} {
+        set k [expr {$left - $k < 2 && $k >= 3 ? $k - 1 : 0}]
+    }
+    return $k
+}
+
+# Per-device wiring
+
+# Straps, gate bar and column taps for a transistor placed in slot x1..x2,
+# with nets {gate NET drain NET source NET}. Strips alternate drain and
+# source from the left, as the PDK generator draws them. Returns the taps
+# of each distinct net (net -> {{y layer} ...}) for columns.
+proc ::draw::wire_mos {shape nets x1 x2} {
+    lassign [dict get $shape offset] ox oy
+    lassign [dict get $shape gate] - gy1 - gy2
+    set gy1 [expr {$gy1 + $oy}]
+    set gy2 [expr {$gy2 + $oy}]
+    set span [expr {$gy2 - $gy1}]
+    set strap [rule strap_height]
+    set half [expr {$strap / 2}]
+    if {$span / 2 < $strap + [i 0.14]} {
+        fail "[dict get $shape instance]: a finger of [um $span] um is too narrow for separate\
+              source and drain straps"
+    }
+    set ydrain [expr {$gy1 + 3 * $span / 4}]
+    set ysource [expr {$gy1 + $span / 4}]
+
+    # straps across the slot
+    foreach y [list $ydrain $ysource] {
+        rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y - $half + $strap}]
+    }
+    set index 0
+    foreach strip [dict get $shape strips] {
+        lassign $strip sx1 - sx2
+        set x [expr {($sx1 + $sx2) / 2 + $ox}]
+        set y [expr {$index % 2 == 0 ? $ydrain : $ysource}]
+        # the strip is narrower than a via1, so the via gets its own metal1 patch
+        set cut [rule via1]
+        set patch [expr {$cut / 2 + [i 0.05]}]
+        rect metal1 [expr {$x - $cut / 2}] [expr {$y - $patch}] [expr {$x - $cut / 2 + $cut}] [expr {$y + $patch}]
+        square via1 $x $y $cut
+        incr index
+    }
+
+    # gate bar over the pads
+    set pady1 [lindex [dict get $shape pads] 0 1]
+    foreach pad [dict get $shape pads] {
+        set pady1 [expr {min($pady1, [lindex $pad 1])}]
+    }
+    set bar1 [expr {$pady1 + $oy}]
+    set bar2 [expr {$bar1 + [rule bar_height]}]
+    rect metal1 $x1 $bar1 $x2 $bar2
+    set ygate [expr {($bar1 + $bar2) / 2}]
+
+    set taps [dict create]
+    dict lappend taps [dict get $nets gate] [list $ygate m1]
+    dict lappend taps [dict get $nets drain] [list $ydrain m2]
+    dict lappend taps [dict get $nets source] [list $ysource m2]
+    return $taps
+}
+
+# Distinct nets of a transistor
+proc ::draw::mos_nets {nets} {
+    return [lsort -unique [list [dict get $nets gate] [dict get $nets drain] [dict get $nets source]]]
+}
+
+# Columns and bands
+
+# Spreads columns for the taps (net -> {{y layer} ...}) over slot x1..x2
+proc ::draw::columns {taps x1 x2} {
+    variable columns
+    set count [dict size $taps]
+    set k 0
+    dict for {net list} $taps {
+        set x [expr {$x1 + (2 * $k + 1) * ($x2 - $x1) / (2 * $count)}]
+        lappend columns [list $net $x $list]
+        incr k
+    }
+}
+
+proc ::draw::column {net x taps} {
+    variable columns
+    lappend columns [list $net $x $taps]
+}
+
+# Tracks for every net with a column since the last band, from y upwards.
+# Returns the band's top.
+proc ::draw::band {y} {
+    variable columns
+    variable tracks
+    set pitch [rule track_pitch]
+    set nets {}
+    foreach column $columns {
+        set net [lindex $column 0]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    set band [dict create]
+    set k 0
+    foreach net $nets {
+        dict set band $net [expr {$y + $pitch / 2 + $k * $pitch}]
+        incr k
+    }
+
+    set width [rule column_width]
+    set cut3 [rule via3]
+    foreach column $columns {
+        lassign $column net x taps
+        set ytrack [dict get $band $net]
+        set bottom $ytrack
+        foreach tap $taps {
+            lassign $tap ytap layer
+            set bottom [expr {min($bottom, $ytap)}]
+            if {$layer eq "m1"} {
+                square metal2 $x $ytap [rule pad]
+                square via1 $x $ytap [rule via1]
+            }
+            square via2 $x $ytap [rule via2]
+        }
+        set bottom [expr {$bottom - [rule via2] / 2 - [i 0.05]}]
+        set top [expr {$ytrack + $cut3 / 2 + [i 0.05]}]
+        if {$top - $bottom < [rule m3_min_length]} {
+            set bottom [expr {$top - [rule m3_min_length]}]
+        }
+        rect metal3 [expr {$x - $width / 2}] $bottom [expr {$x - $width / 2 + $width}] $top
+        square via3 $x $ytrack $cut3
+        dict lappend tracks $net [list $ytrack $x]
+    }
+    set columns {}
+    return [expr {$y + $k * $pitch}]
+}
+
+# Every net's tracks: net -> {{y x} ...} (one entry per column)
+proc ::draw::tracks {} {
+    variable tracks
+    return $tracks
+}
+
+# Joins the tracks of net in every band by a metal3 spine at x
+proc ::draw::spine {net x} {
+    variable tracks
+    if {![dict exists $tracks $net]} {
+        fail "net $net has no track to join"
+    }
+    set ys [lsort -unique -integer [lmap entry [dict get $tracks $net] {lindex $entry 0}]]
+    if {[llength $ys] < 2} return
+    set cut3 [rule via3]
+    set width [rule column_width]
+    set bottom [expr {[lindex $ys 0] - $cut3 / 2 - [i 0.05]}]
+    set top [expr {[lindex $ys end] + $cut3 / 2 + [i 0.05]}]
+    rect metal3 [expr {$x - $width / 2}] $bottom [expr {$x - $width / 2 + $width}] $top
+    foreach y $ys {
+        square via3 $x $y $cut3
+        dict lappend tracks $net [list $y $x]
+    }
+}
+
+# Stack from metal1 up to a track of net at y: via1, via2, via3
+proc ::draw::stack {net x y} {
+    variable tracks
+    square metal2 $x $y [rule pad]
+    square metal3 $x $y [rule pad3]
+    square via1 $x $y [rule via1]
+    square via2 $x $y [rule via2]
+    square via3 $x $y [rule via3]
+    dict lappend tracks $net [list $y $x]
+}
+
+# Draws every track from its leftmost to its rightmost point
+proc ::draw::finish_tracks {} {
+    variable tracks
+    set width [rule track_width]
+    set extend [expr {[rule via3] / 2 + [i 0.05]}]
+    dict for {net entries} $tracks {
+        set rows [dict create]
+        foreach entry $entries {
+            lassign $entry y x
+            dict lappend rows $y $x
+        }
+        dict for {y xs} $rows {
+            set xs [lsort -integer $xs]
+            set left [expr {[lindex $xs 0] - $extend}]
+            set right [expr {[lindex $xs end] + $extend}]
+            if {$right - $left < [rule m4_min_length]} {
+                set right [expr {$left + [rule m4_min_length]}]
+            }
+            rect metal4 $left [expr {$y - $width / 2}] $right [expr {$y - $width / 2 + $width}]
+        }
+    }
+}
+
+# Rows
+
+# A row is {well NET tap n|p|"" slots SLOTS}, with well "" for the
+# substrate. A slot is {tap NET width W} for the column of the row's tap
+# strip, or {shape SHAPE nets NETS width W} for a transistor.
+
+# Bands each net appears in: net -> count
+proc ::draw::row_nets {rows} {
+    set seen [dict create]
+    foreach row $rows {
+        set names {}
+        foreach slot [dict get $row slots] {
+            if {[dict exists $slot tap]} {
+                lappend names [dict get $slot tap]
+            } else {
+                lappend names {*}[mos_nets [dict get $slot nets]]
+            }
+        }
+        foreach net [lsort -unique $names] {dict incr seen $net}
+    }
+    return $seen
+}
+
+# Top of a transistor including its gate bar, in cell coordinates
+proc ::draw::mos_top {shape} {
+    set top [lindex [dict get $shape bbox] 3]
+    foreach pad [dict get $shape pads] {
+        set top [expr {max($top, [lindex $pad 1] + [rule bar_height])}]
+    }
+    return $top
+}
+
+# Places rows bottom up from x0 y: tap strip, transistors, band. Wells of
+# different nets are kept 1.27 um apart (nwell.2a) with some margin.
+# Returns {top Y xmax X wells {NET {y1 y2}} taps {{kind well y1 y2} ...}}.
+proc ::draw::place_rows {rows x0 y} {
+    set gap [rule slot_gap]
+    set previous ""
+    set well_top 0
+    set wells [dict create]
+    set taps {}
+    set xmax $x0
+    foreach row $rows {
+        set well [dict get $row well]
+        if {$well ne "" && $well ne $previous} {
+            set y [expr {max($y + [i 0.30], $well_top + [i 1.70])}]
+        }
+        set tap1 $y
+        set tap2 [expr {$y + [rule tap_height]}]
+        set ytap [expr {($tap1 + $tap2) / 2}]
+        if {[dict get $row tap] ne ""} {
+            lappend taps [list [dict get $row tap] $well $tap1 $tap2]
+        }
+
+        set low 0
+        set high 0
+        foreach slot [dict get $row slots] {
+            if {[dict exists $slot shape]} {
+                set shape [dict get $slot shape]
+                set low [expr {min($low, [lindex [dict get $shape bbox] 1])}]
+                set high [expr {max($high, [mos_top $shape])}]
+            }
+        }
+        set origin [expr {$tap2 + [i 0.30] - $low}]
+
+        set x $x0
+        foreach slot [dict get $row slots] {
+            set x2 [expr {$x + [dict get $slot width]}]
+            if {[dict exists $slot tap]} {
+                column [dict get $slot tap] [expr {($x + $x2) / 2}] [list [list $ytap m1]]
+            } else {
+                set shape [dict get $slot shape]
+                lassign [dict get $shape bbox] bx1 - bx2
+                set shape [place $shape [expr {($x + $x2) / 2 - ($bx1 + $bx2) / 2}] $origin]
+                columns [wire_mos $shape [dict get $slot nets] $x $x2] $x $x2
+            }
+            set xmax [expr {max($xmax, $x2)}]
+            set x [expr {$x2 + $gap}]
+        }
+
+        set row_top [expr {$origin + $high}]
+        if {$well ne ""} {
+            set bottom [expr {[dict exists $wells $well] ? [lindex [dict get $wells $well] 0] : $tap1}]
+            dict set wells $well [list $bottom $row_top]
+            set well_top [expr {$row_top + [i 0.30]}]
+        }
+        set previous $well
+        set y [expr {[band [expr {$row_top + [i 0.30]}]] + [i 0.30]}]
+    }
+    return [dict create top $y xmax $xmax wells $wells taps $taps]
+}
+
+# N-wells over x1..x2 and the tap strips of placed rows; n-taps stay in
+# their well, p-taps run over p1..p2
+proc ::draw::wells {placed x1 x2 p1 p2} {
+    dict for {well span} [dict get $placed wells] {
+        lassign $span y1 y2
+        rect nwell $x1 [expr {$y1 - [i 0.30]}] $x2 [expr {$y2 + [i 0.30]}]
+    }
+    foreach tap [dict get $placed taps] {
+        lassign $tap kind well y1 y2
+        if {$kind eq "n"} {
+            tap_strip n [expr {$x1 + [i 0.30]}] $y1 [expr {$x2 - [i 0.30]}] $y2
+        } else {
+            tap_strip p $p1 $y1 $p2 $y2
+        }
+    }
+}
+
+# Taps and ring
+
+# Tap strip (kind n or p) along the longer side of x1 y1 x2 y2: diffusion,
+# contacts, li, mcon and metal1
+proc ::draw::tap_strip {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set cont [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    set horizontal [expr {($x2 - $x1) >= ($y2 - $y1)}]
+    rect $diff $x1 $y1 $x2 $y2
+    set c [i 0.17]
+    if {$horizontal} {
+        set ym [expr {($y1 + $y2) / 2 - $c / 2}]
+        set inset [i 0.15]
+        rect locali [expr {$x1 + $inset - [i 0.08]}] $ym [expr {$x2 - $inset + [i 0.08]}] [expr {$ym + $c}]
+        rect $cont [expr {$x1 + $inset}] $ym [expr {$x2 - $inset}] [expr {$ym + $c}]
+        set inset [i 0.30]
+        rect metal1 [expr {$x1 + $inset - [i 0.06]}] [expr {$ym - [i 0.06]}] \
+            [expr {$x2 - $inset + [i 0.06]}] [expr {$ym + $c + [i 0.06]}]
+        rect mcon [expr {$x1 + $inset}] $ym [expr {$x2 - $inset}] [expr {$ym + $c}]
+    } else {
+        set xm [expr {($x1 + $x2) / 2 - $c / 2}]
+        set inset [i 0.15]
+        rect locali $xm [expr {$y1 + $inset - [i 0.08]}] [expr {$xm + $c}] [expr {$y2 - $inset + [i 0.08]}]
+        rect $cont $xm [expr {$y1 + $inset}] [expr {$xm + $c}] [expr {$y2 - $inset}]
+        set inset [i 0.30]
+        rect metal1 [expr {$xm - [i 0.06]}] [expr {$y1 + $inset - [i 0.06]}] \
+            [expr {$xm + $c + [i 0.06]}] [expr {$y2 - $inset + [i 0.06]}]
+        rect mcon $xm [expr {$y1 + $inset}] [expr {$xm + $c}] [expr {$y2 - $inset}]
+    }
+}
+
+# Closed p+ tap ring of width w whose outer edge is x1 y1 x2 y2
+proc ::draw::ring {x1 y1 x2 y2 w} {
+    tap_strip p $x1 $y1 $x2 [expr {$y1 + $w}]
+    tap_strip p $x1 [expr {$y2 - $w}] $x2 $y2
+    tap_strip p $x1 $y1 [expr {$x1 + $w}] $y2
+    tap_strip p [expr {$x2 - $w}] $y1 $x2 $y2
+}
+
+# Ports
+
+# Labels every net of ports on its topmost track, at the right end,
+# numbered in order
+proc ::draw::pins {ports} {
+    variable tracks
+    set index 1
+    foreach net $ports {
+        if {![dict exists $tracks $net]} {
+            fail "port $net has no track"
+        }
+        set top [lindex [lsort -integer -index 0 -decreasing [dict get $tracks $net]] 0 0]
+        set xs [lmap entry [dict get $tracks $net] {
+            if {[lindex $entry 0] != $top} continue
+            lindex $entry 1
+        }]
+        pin $net $index [tcl::mathfunc::max {*}$xs] $top
+        incr index
+    }
+}
+
+# Labels net on metal4 at x y as port number index
+proc ::draw::pin {net index x y} {
+    set half [expr {[rule track_width] / 2}]
+    box values ${x}i [expr {$y - $half}]i ${x}i [expr {$y + $half}]i
+    magic::label $net c metal4
+    select area label
+    magic::port make $index
+    select clear
+}

@@ -1,0 +1,167 @@
+# Sizes file reader, plain Tcl so that Magic generators can source it too
+
+namespace eval ::readoutsizer::sizes {
+    variable top_keys {cell devices bias}
+    variable device_keys {type w nf l}
+    variable device_types {nfet_01v8_lvt pfet_01v8_lvt}
+    variable minimum_length 0.35
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc ::readoutsizer::sizes::Fail {path key message} {
+    set where [expr {$key eq "" ? $path : "$path: $key"}]
+    return -code error -errorcode [list READOUTSIZER SIZES $key] "$where: $message"
+}
+
+# Every level is checked for an even list without repeated keys, because a
+# plain dict silently keeps only the last of two equal keys.
+proc ::readoutsizer::sizes::Dict {path key value} {
+    if {[catch {llength $value} count]} {
+        Fail $path $key "not a Tcl dict ($count)"
+    }
+    if {$count % 2} {
+        Fail $path $key "not a Tcl dict (odd number of words)"
+    }
+    set seen {}
+    foreach {name item} $value {
+        if {$name in $seen} {
+            Fail $path $key "key $name is given twice"
+        }
+        lappend seen $name
+    }
+    return $value
+}
+
+proc ::readoutsizer::sizes::IsNumber {value} {
+    variable number_pattern
+    return [regexp $number_pattern $value]
+}
+
+# scan reads 08 as eight, where expr would take it for a bad octal number
+proc ::readoutsizer::sizes::Value {value} {
+    scan $value %g number
+    return $number
+}
+
+proc ::readoutsizer::sizes::PositiveNumber {path key value} {
+    if {![IsNumber $value] || !([Value $value] > 0)} {
+        Fail $path $key "'$value' is not a positive number"
+    }
+}
+
+proc ::readoutsizer::sizes::read {path} {
+    variable top_keys
+    variable device_keys
+    variable device_types
+    variable minimum_length
+
+    # file and comments
+    if {![file exists $path]} {
+        return -code error -errorcode {READOUTSIZER SIZES file} \
+            "$path: sizes file not found"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error -errorcode {READOUTSIZER SIZES file} \
+            "$path: sizes file is not readable"
+    }
+    if {[catch {open $path r} channel]} {
+        return -code error -errorcode {READOUTSIZER SIZES file} \
+            "$path: sizes file is not readable ($channel)"
+    }
+    fconfigure $channel -encoding utf-8
+    set text [::read $channel]
+    close $channel
+
+    set kept {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            lappend kept $line
+        }
+    }
+    set sizes [Dict $path "" [join $kept \n]]
+
+    # top level
+    foreach key $top_keys {
+        if {$key ne "bias" && ![dict exists $sizes $key]} {
+            Fail $path $key "missing"
+        }
+    }
+    dict for {key value} $sizes {
+        if {$key ni $top_keys} {
+            Fail $path $key "unknown key (expected one of [join $top_keys {, }])"
+        }
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $sizes cell]]} {
+        Fail $path cell "'[dict get $sizes cell]' is not a cell name"
+    }
+
+    # devices
+    set devices [Dict $path devices [dict get $sizes devices]]
+    if {[dict size $devices] == 0} {
+        Fail $path devices "no devices"
+    }
+    dict for {name device} $devices {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            Fail $path devices.$name "'$name' is not a device name"
+        }
+        set device [Dict $path devices.$name $device]
+        dict for {key value} $device {
+            if {$key ni $device_keys} {
+                Fail $path devices.$name.$key "unknown key (expected [join $device_keys {, }])"
+            }
+        }
+        foreach key $device_keys {
+            if {![dict exists $device $key]} {
+                Fail $path devices.$name.$key "missing"
+            }
+        }
+        set type [dict get $device type]
+        if {$type ni $device_types} {
+            Fail $path devices.$name.type "unknown device type '$type' (expected [join $device_types { or }])"
+        }
+        PositiveNumber $path devices.$name.w [dict get $device w]
+        PositiveNumber $path devices.$name.l [dict get $device l]
+        set nf [dict get $device nf]
+        if {![regexp {^[1-9][0-9]*$} $nf]} {
+            Fail $path devices.$name.nf "'$nf' is not a positive integer"
+        }
+        set length [dict get $device l]
+        if {[Value $length] < $minimum_length} {
+            Fail $path devices.$name.l "$length um is under the $minimum_length um minimum length"
+        }
+    }
+
+    # bias
+    if {[dict exists $sizes bias]} {
+        set bias [Dict $path bias [dict get $sizes bias]]
+        dict for {name value} $bias {
+            if {![IsNumber $value]} {
+                Fail $path bias.$name "'$value' is not a number"
+            }
+        }
+    }
+
+    return $sizes
+}
+
+proc ::readoutsizer::sizes::fields {sizes} {
+    set fields [dict create cell [dict get $sizes cell]]
+    dict for {name device} [dict get $sizes devices] {
+        set type [dict get $device type]
+        set width [dict get $device w]
+        set fingers [dict get $device nf]
+        dict set fields $name.type $type
+        dict set fields $name.model sky130_fd_pr__$type
+        dict set fields $name.w $width
+        dict set fields $name.nf $fingers
+        dict set fields $name.l [dict get $device l]
+        # 12 digits drop the binary noise of products such as 0.42 * 3
+        dict set fields $name.wtotal [format %.12g [expr {[Value $width] * [Value $fingers]}]]
+    }
+    if {[dict exists $sizes bias]} {
+        dict for {name value} [dict get $sizes bias] {
+            dict set fields bias.$name $value
+        }
+    }
+    return $fields
+}

@@ -1,0 +1,277 @@
+# Checks of the CSA open-loop bench against hand figures and the cell's own devices
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable deck [file join $root benches csa_open_loop.sp]
+    variable cases [file join $root tests cases]
+    variable scratch [file join $root build tests bench]
+    variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable headroom {sink_out sink_mir casc_out casc_mir load_out tail}
+}
+
+proc ::bench::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The bench without its title, model library, cell include and .end, as signoff runs it.
+proc ::bench::body {} {
+    variable deck
+    set lines [lrange [split [read_text $deck] \n] 1 end]
+    set kept {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.(lib|include|inc|end)\M} $line]
+                && ![regexp -nocase {^\s*\.endc\M} $line]} {
+            continue
+        }
+        lappend kept $line
+    }
+    if {![regexp -nocase {(?n)^\.control\M} [join $kept \n]]} {
+        error "$deck: no .control block"
+    }
+    return [join $kept \n]
+}
+
+proc ::bench::netlist_only {} {
+    set kept {}
+    set inside 0
+    foreach line [split [body] \n] {
+        if {[regexp -nocase {^\s*\.control\M} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\s*\.endc\M} $line]} {
+            set inside 0
+        } elseif {!$inside} {
+            lappend kept $line
+        }
+    }
+    return [join $kept \n]
+}
+
+# One ngspice run in its own folder, with the corner header that signoff puts in front.
+# Returns a dict of figures, failed measures, error lines and the log's path.
+proc ::bench::run {name cell body {corner tt} {temperature 27}} {
+    variable scratch
+    variable pdk
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $init
+
+    set text [join [list \
+        "* $name" \
+        ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
+        ".temp $temperature" \
+        ".option seed=1 rshunt=1e15" \
+        ".param vdd=1.2" \
+        ".include $cell" \
+        $body \
+        ".end"] \n]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $text
+    close $channel
+
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b deck.sp >& run.log} message]
+    cd $here
+    if {![file exists $log]} {
+        error "$name: ngspice left no log ($message)"
+    }
+    set output [read_text $log]
+
+    set figures [dict create]
+    set failed {}
+    set errors {}
+    if {$code} {
+        lappend errors "ngspice exited with an error: [lindex [split $message \n] 0]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> figure value]} {
+            dict set figures [string tolower $figure] $value
+        } elseif {[regexp -nocase {^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed} $line -> figure]} {
+            lappend failed [string tolower $figure]
+        } elseif {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small} $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    return [dict create figures $figures failed $failed errors $errors log $log]
+}
+
+proc ::bench::figure {result name} {
+    set figures [dict get $result figures]
+    if {![dict exists $figures $name]} {
+        error "no figure $name in [dict get $result log]"
+    }
+    if {[llength [dict get $result failed]] || [llength [dict get $result errors]]} {
+        error "the run failed ([join [concat [dict get $result failed] [dict get $result errors]] {; }]), see [dict get $result log]"
+    }
+    return [dict get $figures $name]
+}
+
+# complex numbers as {re im}
+proc ::bench::cadd {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
+proc ::bench::csub {a b} {list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]}
+proc ::bench::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+proc ::bench::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+proc ::bench::cabs {a} {expr {hypot([lindex $a 0], [lindex $a 1])}}
+proc ::bench::carg {a} {expr {atan2([lindex $a 1], [lindex $a 0])*180/acos(-1)}}
+
+# Hand model of the ideal amplifier in tests/cases/open_loop_ideal_amp.spice with the bench's load.
+namespace eval ::bench::ideal {
+    variable gfirst 1e-3
+    variable rfirst 1e3
+    variable cfirst 10.61e-12
+    variable gout 0.35e-3
+    variable rout 10e6
+    variable cout 50e-15
+    variable cin 0.5e-12
+    variable cstrip 5e-12
+    variable cf 200e-15
+    variable rf 500e6
+}
+
+proc ::bench::ideal::admittances {frequency} {
+    variable rfirst
+    variable cfirst
+    variable gfirst
+    variable gout
+    variable rout
+    variable cout
+    variable cin
+    variable cstrip
+    variable cf
+    variable rf
+    set w [expr {2*acos(-1)*$frequency}]
+    set first [::bench::cdiv [list [expr {$gfirst*$rfirst}] 0] [list 1 [expr {$w*$rfirst*$cfirst}]]]
+    dict create \
+        gain [::bench::cmul [list $gout 0] $first] \
+        out [list [expr {1/$rout}] [expr {$w*$cout}]] \
+        feedback [list [expr {1/$rf}] [expr {$w*$cf}]] \
+        strip [list 0 [expr {$w*$cstrip}]] \
+        input [list 0 [expr {$w*$cin}]]
+}
+
+# Return ratio of the loop with the amplifier's control voltage broken.
+proc ::bench::ideal::loop_gain {frequency} {
+    set y [admittances $frequency]
+    set yf [dict get $y feedback]
+    set ystrip [::bench::cadd [dict get $y strip] [dict get $y input]]
+    set denominator [::bench::cadd [::bench::cmul [dict get $y out] [::bench::cadd $yf $ystrip]] [::bench::cmul $yf $ystrip]]
+    ::bench::cdiv [::bench::cmul [dict get $y gain] $yf] $denominator
+}
+
+# v(out)/v(in) with 1 V injected between the strip and the amplifier input.
+proc ::bench::ideal::open_loop {frequency} {
+    set y [admittances $frequency]
+    set g [dict get $y gain]
+    set yo [dict get $y out]
+    set yf [dict get $y feedback]
+    set ys [dict get $y strip]
+    set yi [dict get $y input]
+    # out:   (yo+yf) vout - yf vs = -g (vs+1)
+    # strip: -yf vout + (yf+ys+yi) vs = -yi
+    set a11 [::bench::cadd $yo $yf]
+    set a12 [::bench::cadd [::bench::csub {0 0} $yf] $g]
+    set b1 [::bench::csub {0 0} $g]
+    set a21 [::bench::csub {0 0} $yf]
+    set a22 [::bench::cadd [::bench::cadd $yf $ys] $yi]
+    set b2 [::bench::csub {0 0} $yi]
+    set det [::bench::csub [::bench::cmul $a11 $a22] [::bench::cmul $a12 $a21]]
+    set vout [::bench::cdiv [::bench::csub [::bench::cmul $b1 $a22] [::bench::cmul $a12 $b2]] $det]
+    set vstrip [::bench::cdiv [::bench::csub [::bench::cmul $a11 $b2] [::bench::cmul $a21 $b1]] $det]
+    ::bench::cdiv $vout [::bench::cadd $vstrip {1 0}]
+}
+
+proc ::bench::ideal::crossing {} {
+    set low 1e3
+    set high 1e9
+    if {[::bench::cabs [loop_gain $low]] <= 1 || [::bench::cabs [loop_gain $high]] >= 1} {
+        error "the hand loop gain does not cross 0 dB between $low and $high Hz"
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($low*$high)}]
+        if {[::bench::cabs [loop_gain $middle]] > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low*$high)}]
+}
+
+test open_loop_ideal_amp {DC gain and phase margin of an ideal amplifier match the hand figures} -body {
+    set result [::bench::run ideal_amp [file join $::bench::cases open_loop_ideal_amp.spice] [::bench::body]]
+    set open_loop_db [::bench::figure $result open_loop_db]
+    set pm_deg [::bench::figure $result pm_deg]
+    set ugf_mhz [::bench::figure $result ugf_mhz]
+
+    set hand_db [expr {20*log10([::bench::cabs [::bench::ideal::open_loop 0.01]])}]
+    set ugf [::bench::ideal::crossing]
+    set hand_pm [expr {180 + [::bench::carg [::bench::ideal::loop_gain $ugf]]}]
+    set misses {}
+    if {abs($open_loop_db - $hand_db) > 0.2} {
+        lappend misses [format "open_loop_db %.2f against %.2f by hand" $open_loop_db $hand_db]
+    }
+    if {abs($pm_deg - $hand_pm) > 1.0} {
+        lappend misses [format "pm_deg %.2f against %.2f by hand" $pm_deg $hand_pm]
+    }
+    if {abs($ugf_mhz/($ugf/1e6) - 1) > 0.02} {
+        lappend misses [format "ugf_mhz %.3f against %.3f by hand" $ugf_mhz [expr {$ugf/1e6}]]
+    }
+    join $misses \n
+} -result {}
+
+test open_loop_replica_vdsat {replica headroom figures match the cell's own devices at tt} -body {
+    set cell [file join $::bench::root cells csa_amp.spice]
+    set result [::bench::run replica_bench $cell [::bench::body]]
+
+    # same netlist, margins read from the cell's devices at rest and with the output lifted
+    set lines {.control set\ num_threads=1 op}
+    foreach device $::bench::headroom {
+        set type [expr {$device in {load_out tail} ? "pfet" : "nfet"}]
+        set m "@m.xdut.x$device.msky130_fd_pr__${type}_01v8_lvt"
+        lappend lines "let ${device}_own = 1e3*($m\[vds\] - $m\[vdsat\])" "print ${device}_own"
+    }
+    set m "@m.xdut.xload_out.msky130_fd_pr__pfet_01v8_lvt"
+    lappend lines {alter @vlift[dc] = 0.35} op \
+        "let load_top_own = 1e3*($m\[vds\] - $m\[vdsat\])" "print load_top_own" .endc
+    set own [::bench::run replica_own $cell "[::bench::netlist_only]\n[join $lines \n]"]
+
+    set misses {}
+    foreach device [concat $::bench::headroom load_top] {
+        set bench [::bench::figure $result ${device}_mv]
+        set direct [::bench::figure $own ${device}_own]
+        if {abs($bench - $direct) > 2.0} {
+            lappend misses [format "%s_mv %.1f against %.1f from the cell" $device $bench $direct]
+        }
+    }
+    join $misses \n
+} -result {}
+
+test open_loop_no_crossing {a loop that never reaches 0 dB voids the run} -body {
+    set result [::bench::run no_gain_amp [file join $::bench::cases open_loop_no_gain_amp.spice] [::bench::body]]
+    set figures [dict get $result figures]
+    list \
+        [expr {[llength [dict get $result failed]] + [llength [dict get $result errors]] > 0}] \
+        [dict exists $figures ugf_mhz] [dict exists $figures pm_deg] \
+        [expr {[dict exists $figures open_loop_db] && [dict get $figures open_loop_db] < 0}]
+} -result {1 0 0 1}
+
+cleanupTests

@@ -1,0 +1,26 @@
+* csa_amp with almost no gain: the loop gain stays under 0 dB at every frequency
+.subckt csa_amp in vcsa out ibp ibn vdd vss
+
+* gain stages
+Gfirst vss first in vcsa 1m
+Rfirst first vss 1k
+Cfirst first vss 10.61p
+Gout out vss first vss 1n
+Rout out vss 10meg
+Cout out vss 50f
+Cin in vss 0.5p
+
+* inner nets for the headroom replicas
+Rbias_p vdd ibp 100k
+Rbias_n ibn vss 100k
+Rcs_top vdd cs 1meg
+Rcs_bottom cs vss 3meg
+Rfold_out_top vdd fold_out 3meg
+Rfold_out_bottom fold_out vss 1meg
+Rfold_mir_top vdd fold_mir 3meg
+Rfold_mir_bottom fold_mir vss 1meg
+Rmir_top vdd mir 1meg
+Rmir_bottom mir vss 1meg
+Rvbnc_top vdd vbnc 1meg
+Rvbnc_bottom vbnc vss 2meg
+.ends csa_amp

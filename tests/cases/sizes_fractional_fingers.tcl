@@ -1,0 +1,5 @@
+# A fractional finger count
+cell sizes_case
+devices {
+    sink {type nfet_01v8_lvt w 4.0 nf 2.5 l 1.0}
+}

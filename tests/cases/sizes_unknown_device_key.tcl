@@ -1,0 +1,5 @@
+# A device with a multiplier
+cell sizes_case
+devices {
+    sink {type nfet_01v8_lvt w 4.0 nf 2 l 1.0 m 2}
+}

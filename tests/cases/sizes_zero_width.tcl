@@ -1,0 +1,5 @@
+# Zero finger width
+cell sizes_case
+devices {
+    sink {type nfet_01v8_lvt w 0 nf 2 l 1.0}
+}

@@ -1,0 +1,84 @@
+# csa_amp layout generator, run in Magic as the Makefile runs it
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+cd [file dirname [file dirname [file normalize [info script]]]]
+
+set scratch build/tests/layout
+file delete -force -- $scratch
+file mkdir $scratch
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs the generator and gives its exit status and stderr.
+proc run_layout {sizes gds} {
+    set base $::scratch/[file rootname [file tail $gds]]
+    set rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set status [catch {
+        exec env SIZES=$sizes GDS=$gds magic -dnull -noconsole -rcfile $rcfile layout/csa_amp.tcl \
+            < /dev/null > $base.stdout 2> $base.stderr
+    } message options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        if {$code eq ""} {
+            set code "error: $message"
+        }
+    }
+    list $code [read_text $base.stderr]
+}
+
+# Gives the outcome of a run that must fail, in words.
+proc layout_failure {sizes gds} {
+    lassign [run_layout $sizes $gds] code errors
+    set message [lsearch -inline -regexp [split $errors \n] {^csa_amp layout: }]
+    if {$message eq ""} {
+        set message "no csa_amp layout: line on stderr: [string trim $errors]"
+    }
+    list [expr {$code == 0 ? "exit 0" : "exit nonzero"}] \
+        [expr {[file exists $gds] ? "GDS written" : "no GDS"}] $message
+}
+
+proc gds_header {path} {
+    if {![file exists $path]} {
+        return "no GDS"
+    }
+    set channel [open $path rb]
+    set bytes [read $channel 4]
+    close $channel
+    binary scan $bytes H* hex
+    return $hex
+}
+
+test layout-real-sizes {the committed sizes give a GDS and exit 0} -body {
+    set gds $scratch/csa_amp.gds
+    lassign [run_layout sizes/csa_amp.tcl $gds] code errors
+    list $code [gds_header $gds]
+} -result {0 00060002}
+
+test layout-garbled-sizes {a garbled sizes dict fails with no GDS} -body {
+    layout_failure tests/cases/layout_garbled.tcl $scratch/garbled.gds
+} -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *}}
+
+test layout-missing-sizes {a missing sizes file fails naming it} -body {
+    layout_failure $scratch/no_such_sizes.tcl $scratch/missing.gds
+} -match glob -result "{exit nonzero} {no GDS} {csa_amp layout: *$scratch/no_such_sizes.tcl*}"
+
+test layout-missing-nf {a device without nf fails naming nf} -body {
+    layout_failure tests/cases/layout_missing_nf.tcl $scratch/missing_nf.gds
+} -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *nf*}}
+
+test layout-stale-gds {a failed run leaves no earlier GDS at the path} -setup {
+    set channel [open $scratch/stale.gds w]
+    puts $channel "earlier run"
+    close $channel
+} -body {
+    layout_failure tests/cases/layout_garbled.tcl $scratch/stale.gds
+} -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *}}
+
+cleanupTests
