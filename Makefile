@@ -44,6 +44,10 @@ pending:
 check:
 	@status=0; start=$$(date +%s); \
 	$(MAKE) --no-print-directory netlists layout || status=1; \
+	if ! git diff --quiet -- $(NETLISTS); then \
+	    echo "check: the committed netlists are stale, commit the regenerated ones:"; \
+	    git diff --stat -- $(NETLISTS); status=1; \
+	fi; \
 	built=$$(date +%s); \
 	$(SIGNOFF) run signoff/channel.toml || status=1; \
 	signed=$$(date +%s); \

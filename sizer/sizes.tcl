@@ -8,6 +8,23 @@ namespace eval ::readoutsizer::sizes {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
+# Text of an input file, or an error that names it
+proc ::readoutsizer::read_text {path what errorcode} {
+    if {![file exists $path]} {
+        return -code error -errorcode $errorcode "$path: $what not found"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error -errorcode $errorcode "$path: $what is not readable"
+    }
+    if {[catch {open $path r} channel]} {
+        return -code error -errorcode $errorcode "$path: $what is not readable ($channel)"
+    }
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc ::readoutsizer::sizes::Fail {path key message} {
     set where [expr {$key eq "" ? $path : "$path: $key"}]
     return -code error -errorcode [list READOUTSIZER SIZES $key] "$where: $message"
@@ -56,21 +73,7 @@ proc ::readoutsizer::sizes::read {path} {
     variable minimum_length
 
     # file and comments
-    if {![file exists $path]} {
-        return -code error -errorcode {READOUTSIZER SIZES file} \
-            "$path: sizes file not found"
-    }
-    if {![file isfile $path] || ![file readable $path]} {
-        return -code error -errorcode {READOUTSIZER SIZES file} \
-            "$path: sizes file is not readable"
-    }
-    if {[catch {open $path r} channel]} {
-        return -code error -errorcode {READOUTSIZER SIZES file} \
-            "$path: sizes file is not readable ($channel)"
-    }
-    fconfigure $channel -encoding utf-8
-    set text [::read $channel]
-    close $channel
+    set text [::readoutsizer::read_text $path "sizes file" {READOUTSIZER SIZES file}]
 
     set kept {}
     foreach line [split $text \n] {

@@ -29,17 +29,7 @@ proc ::readoutsizer::template::fill {text fields} {
 
 proc ::readoutsizer::template::fill_file {template sizes out} {
     # read and fill
-    if {![file isfile $template]} {
-        return -code error -errorcode {READOUTSIZER TEMPLATE file} \
-            "$template: template not found"
-    }
-    if {[catch {open $template r} channel]} {
-        return -code error -errorcode {READOUTSIZER TEMPLATE file} \
-            "$template: template is not readable ($channel)"
-    }
-    fconfigure $channel -encoding utf-8
-    set text [::read $channel]
-    close $channel
+    set text [::readoutsizer::read_text $template template {READOUTSIZER TEMPLATE file}]
 
     set fields [::readoutsizer::sizes::fields [::readoutsizer::sizes::read $sizes]]
     try {

@@ -26,6 +26,8 @@ The figures below come from an ngspice operating point of the bench netlist with
 
 At tt the nets sit at `vcsa` = 0.495 V, `fold_out` = 0.199 V, `mir` = 0.696 V, `vbnc` = 0.734 V and `cs` = 0.943 V. The pair's gate capacitance is 0.50 pF per side.
 
+`vcsa` sits at 0.495 V at tt, above the planned 0.45 V. The replica moves it from 0.28 V at ss_cold to 0.68 V at ff_hot, and only with `vtail` = 0.252 V does the NMOS stack keep 50 mV at ss_cold while the load keeps 50 mV at the top of the swing at ff_hot.
+
 ## Bench figures at the seven corners
 
 Each column is one run of `signoff sim signoff/channel.toml csa_open_loop --corner NAME --schematic` on the schematic netlist `cells/csa_amp.spice`. The bench is `benches/csa_open_loop.sp`, filled from `templates/csa_open_loop.sp`. `load_top_mv` is the load_out margin with the output held 0.35 V above rest.
