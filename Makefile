@@ -4,14 +4,27 @@ PDK_ROOT ?= /opt/pdk
 TCLSH    ?= tclsh
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF  ?= signoff
+JOBS     ?= $(shell nproc)
 
 CELLS    := csa_amp
 NETLISTS := $(CELLS:%=cells/%.spice) benches/csa_open_loop.sp
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout signoff test check pending clean
+.PHONY: all tables tables-tt bench-tables netlists layout signoff test check pending clean
 
-all: netlists layout signoff
+all: tables netlists layout signoff
+
+# gm/ID tables: every corner of the specification, or tt alone for the tests
+tables:
+	$(TCLSH) bin/readoutsizer tables --jobs $(JOBS)
+
+tables-tt:
+	$(TCLSH) bin/readoutsizer tables --corners tt --jobs $(JOBS)
+
+# A benchmark of the full set, apart from the tables in use
+bench-tables:
+	rm -rf build/bench-tables
+	$(TCLSH) bin/readoutsizer tables --out build/bench-tables --jobs $(JOBS)
 
 # Generated netlists and benches are committed, so a stale one shows in git diff
 netlists: $(NETLISTS)
@@ -49,13 +62,15 @@ check:
 	    git diff --stat -- $(NETLISTS); status=1; \
 	fi; \
 	built=$$(date +%s); \
+	$(MAKE) --no-print-directory tables-tt || status=1; \
+	tabled=$$(date +%s); \
 	$(SIGNOFF) run signoff/channel.toml || status=1; \
 	signed=$$(date +%s); \
 	$(MAKE) --no-print-directory pending; \
 	mkdir -p build; \
 	$(TCLSH) tests/run.tcl >build/tests.out 2>&1 || status=1; \
 	tested=$$(date +%s); \
-	echo "check: build $$((built - start)) s, signoff $$((signed - built)) s, tests $$((tested - signed)) s"; \
+	echo "check: build $$((built - start)) s, tables $$((tabled - built)) s, signoff $$((signed - tabled)) s, tests $$((tested - signed)) s"; \
 	cat build/tests.out; \
 	exit $$status
 

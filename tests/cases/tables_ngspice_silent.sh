@@ -1,0 +1,2 @@
+# Fake ngspice that hangs without output
+exec sleep 30

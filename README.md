@@ -1,8 +1,8 @@
 # ReadoutSizer
 
 ```
-make          # netlists, layouts and the sign-off run on the default sizes
-make check    # everything CI runs: the build, signoff run, the open items and every test
+make          # gm/ID tables, netlists, layouts and the sign-off run on the default sizes
+make check    # everything CI runs: the build, the tt tables, signoff run, the open items and every test
 ```
 
 ReadoutSizer is a gm/ID sizing tool in Tcl 8.6 for duty-cycled strip-detector readout on SKY130, and the
@@ -11,6 +11,15 @@ and fast start) and its peak digitizer. Every channel is powered up for an expos
 in between.
 
 ## The flow
+
+`bin/readoutsizer tables` sweeps one finger (W = 4 um, the finger width that every layout draws) of
+`nfet_01v8_lvt` and `pfet_01v8_lvt` in ngspice at each corner of the specification and each length, and
+writes gm/ID tables under `build/tables/`. `bin/readoutsizer lookup` reads any column of them at a bias or
+at a gm/ID, for example
+
+```
+bin/readoutsizer lookup --device pfet_01v8_lvt --length 0.5 --corner tt --gm-id 15 --vds 0.6 id_w
+```
 
 A sizes file (`sizes/NAME.tcl`, a Tcl dict of every device) feeds both views of a cell. `bin/readoutsizer
 netlist NAME` fills `templates/NAME.spice` into the schematic `cells/NAME.spice`, and the Magic generator
@@ -31,7 +40,8 @@ holds a row, no release is cut.
 | part | state |
 |---|---|
 | `csa_amp`, the CSA's folded-cascode amplifier | sized by hand, laid out, signed off for DRC, LVS and extraction, open-loop bench at all seven corners |
-| gm/ID tables, lookup, sizing, ENC | not built yet (`sizer:*` rows in `signoff/pending`) |
+| gm/ID tables and lookup | built, tested on the tt tables in CI (`make tables` builds all seven corners, `make bench-tables` times them) |
+| sizing from spec files, ENC | not built yet (`sizer:*` rows in `signoff/pending`) |
 | feedback, shaper, bias, channel top, digitizer, views | not built yet |
 
 ## Tools
@@ -47,14 +57,17 @@ holds a row, no release is cut.
 | `signoff` | the project's sign-off command |
 | GNU make, git, rsync | the build |
 
-`.ci/run` installs the Debian packages that the flow uses (tcl, tcllib, make) and checks that the EDA tools
-and the PDK are present, then calls `make check`.
+`.ci/run` installs the Debian packages that the flow uses (tcl, tcllib, make, libjemalloc2) and checks that
+the EDA tools and the PDK are present, then calls `make check`. Most of a table run is spent loading the
+model library, and `readoutsizer tables` preloads jemalloc into ngspice where it is installed, which halves
+that time and leaves the tables the same to the last digit. Without it the tool says so and runs at half
+speed.
 
 ## Repository layout
 
 | folder | contents |
 |---|---|
-| `sizer/` | the Tcl package `readoutsizer` (sizes reader, template filler) |
+| `sizer/` | the Tcl package `readoutsizer` (sizes reader, template filler, corners, tables, lookup) |
 | `bin/readoutsizer` | command-line entry point |
 | `sizes/` | sizes files |
 | `templates/` | SPICE netlist and bench templates |
