@@ -6,27 +6,36 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 
+# Table lengths: the tool's defaults and the long bias diode of csa_amp
+TABLE_LENGTHS := 0.35,0.5,0.75,1,1.5,2,4,18.5
+
 CELLS    := csa_amp
+SIZES    := sizes/csa_amp.tcl
 NETLISTS := $(CELLS:%=cells/%.spice) benches/csa_open_loop.sp
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tables tables-tt bench-tables netlists layout signoff test check pending clean
+.PHONY: all tables tables-tt bench-tables sizes netlists layout signoff test check pending clean
 
-all: tables netlists layout signoff
+all: tables sizes netlists layout signoff
 
 # gm/ID tables: every corner of the specification, or tt alone for the tests
 tables:
-	$(TCLSH) bin/readoutsizer tables --jobs $(JOBS)
+	$(TCLSH) bin/readoutsizer tables --lengths $(TABLE_LENGTHS) --jobs $(JOBS)
 
 tables-tt:
-	$(TCLSH) bin/readoutsizer tables --corners tt --jobs $(JOBS)
+	$(TCLSH) bin/readoutsizer tables --corners tt --lengths $(TABLE_LENGTHS) --jobs $(JOBS)
 
 # A benchmark of the full set, apart from the tables in use
 bench-tables:
 	rm -rf build/bench-tables
 	$(TCLSH) bin/readoutsizer tables --out build/bench-tables --jobs $(JOBS)
 
-# Generated netlists and benches are committed, so a stale one shows in git diff
+# Sizes, netlists and benches are generated and committed, so a stale one shows in git diff
+sizes: $(SIZES)
+
+sizes/csa_amp.tcl: specs/csa.tcl $(wildcard sizer/*.tcl) bin/readoutsizer
+	$(TCLSH) bin/readoutsizer size specs/csa.tcl
+
 netlists: $(NETLISTS)
 
 cells/%.spice: templates/%.spice sizes/%.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
@@ -56,21 +65,21 @@ pending:
 # and the test summary stays the last line.
 check:
 	@status=0; start=$$(date +%s); \
-	$(MAKE) --no-print-directory netlists layout || status=1; \
-	if ! git diff --quiet -- $(NETLISTS); then \
-	    echo "check: the committed netlists are stale, commit the regenerated ones:"; \
-	    git diff --stat -- $(NETLISTS); status=1; \
-	fi; \
-	built=$$(date +%s); \
 	$(MAKE) --no-print-directory tables-tt || status=1; \
 	tabled=$$(date +%s); \
+	$(MAKE) --no-print-directory sizes netlists layout || status=1; \
+	if ! git diff --quiet -- $(SIZES) $(NETLISTS); then \
+	    echo "check: the committed sizes or netlists are stale, commit the regenerated ones:"; \
+	    git diff --stat -- $(SIZES) $(NETLISTS); status=1; \
+	fi; \
+	built=$$(date +%s); \
 	$(SIGNOFF) run signoff/channel.toml || status=1; \
 	signed=$$(date +%s); \
 	$(MAKE) --no-print-directory pending; \
 	mkdir -p build; \
 	$(TCLSH) tests/run.tcl >build/tests.out 2>&1 || status=1; \
 	tested=$$(date +%s); \
-	echo "check: build $$((built - start)) s, tables $$((tabled - built)) s, signoff $$((signed - tabled)) s, tests $$((tested - signed)) s"; \
+	echo "check: tables $$((tabled - start)) s, build $$((built - tabled)) s, signoff $$((signed - built)) s, tests $$((tested - signed)) s"; \
 	cat build/tests.out; \
 	exit $$status
 

@@ -62,8 +62,9 @@ does not exist yet, the last column says so, and the open item stays in ``signof
      - The ``csa_open_loop`` bench, run by ``signoff run`` on the extracted ``csa_amp`` at all seven
        corners. It prints the open-loop gain, the phase margin and VDS minus VDSAT of the sinks, cascodes,
        output load and tail, and our own ``csa_*`` rows in ``signoff/channel.toml`` bound them. Its
-       ``vcsa`` comes from a one-finger replica of the pair in the bench. ``readoutsizer verify`` at tt_hot
-       and ss_hot, the loop-gain bench and the gain bench at ss_hot are not written yet.
+       ``vcsa`` comes from a one-finger replica of the pair in the bench. ``readoutsizer verify csa_amp
+       --corner all`` prints VDS minus VDSAT of every device at all seven corners, tt_hot and ss_hot among
+       them. The loop-gain bench and the gain bench at ss_hot are not written yet.
    * - DR-7
      - serious
      - The CI budget of 30 minutes on 8 cores becomes about 93 minutes on 2 cores, over the 60-minute limit.

@@ -1,8 +1,9 @@
 # Sizes file reader, plain Tcl so that Magic generators can source it too
 
 namespace eval ::readoutsizer::sizes {
-    variable top_keys {cell devices bias}
+    variable top_keys {cell devices bias predicted}
     variable device_keys {type w nf l}
+    variable predicted_keys {id gm_id vgs vds vdsat gm gds cgg ft}
     variable device_types {nfet_01v8_lvt pfet_01v8_lvt}
     variable minimum_length 0.35
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -23,6 +24,18 @@ proc ::readoutsizer::read_text {path what errorcode} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# A Tcl dict file with whole-line # comments, checked for repeated keys at the top
+proc ::readoutsizer::read_dict {path what errorcode} {
+    set text [read_text $path $what $errorcode]
+    set kept {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            lappend kept $line
+        }
+    }
+    return [::readoutsizer::sizes::Dict $path "" [join $kept \n]]
 }
 
 proc ::readoutsizer::sizes::Fail {path key message} {
@@ -71,21 +84,13 @@ proc ::readoutsizer::sizes::read {path} {
     variable device_keys
     variable device_types
     variable minimum_length
+    variable predicted_keys
 
-    # file and comments
-    set text [::readoutsizer::read_text $path "sizes file" {READOUTSIZER SIZES file}]
-
-    set kept {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] ne "#"} {
-            lappend kept $line
-        }
-    }
-    set sizes [Dict $path "" [join $kept \n]]
+    set sizes [::readoutsizer::read_dict $path "sizes file" {READOUTSIZER SIZES file}]
 
     # top level
-    foreach key $top_keys {
-        if {$key ne "bias" && ![dict exists $sizes $key]} {
+    foreach key {cell devices} {
+        if {![dict exists $sizes $key]} {
             Fail $path $key "missing"
         }
     }
@@ -140,6 +145,44 @@ proc ::readoutsizer::sizes::read {path} {
         dict for {name value} $bias {
             if {![IsNumber $value]} {
                 Fail $path bias.$name "'$value' is not a number"
+            }
+        }
+    }
+
+    # predicted operating points
+    if {[dict exists $sizes predicted]} {
+        set predicted [Dict $path predicted [dict get $sizes predicted]]
+        if {![dict exists $predicted corner]} {
+            Fail $path predicted.corner "missing"
+        }
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $predicted corner]]} {
+            Fail $path predicted.corner "'[dict get $predicted corner]' is not a corner name"
+        }
+        dict for {name point} $predicted {
+            if {$name eq "corner"} {
+                continue
+            }
+            if {![dict exists $devices $name]} {
+                Fail $path predicted.$name "no such device in devices"
+            }
+            set point [Dict $path predicted.$name $point]
+            dict for {key value} $point {
+                if {$key ni $predicted_keys} {
+                    Fail $path predicted.$name.$key "unknown key (expected [join $predicted_keys {, }])"
+                }
+                if {![IsNumber $value]} {
+                    Fail $path predicted.$name.$key "'$value' is not a number"
+                }
+            }
+            foreach key $predicted_keys {
+                if {![dict exists $point $key]} {
+                    Fail $path predicted.$name.$key "missing"
+                }
+            }
+        }
+        foreach name [dict keys $devices] {
+            if {![dict exists $predicted $name]} {
+                Fail $path predicted.$name "missing"
             }
         }
     }

@@ -144,4 +144,52 @@ test sizes-fields-bias {bias values are given by name} -body {
     list [dict get $fields bias.ibp] [dict get $fields bias.vtail]
 } -result {2.5e-6 0.25}
 
+# predicted section
+test sizes-predicted-reads {a predicted section with every device reads} -body {
+    set predicted [dict get [read_case sizes_predicted] predicted]
+    list [dict get $predicted corner] [dict get $predicted sink gm] [dict get $predicted pair_a ft]
+} -result {tt 3.063e-04 9.952e+07}
+
+test sizes-predicted-real {the committed sizes predict every device at tt} -body {
+    set sizes [::readoutsizer::sizes::read sizes/csa_amp.tcl]
+    set predicted [dict get $sizes predicted]
+    list [dict get $predicted corner] [expr {[lsort [dict keys [dict get $sizes devices]]]
+        eq [lsort [lsearch -all -inline -not -exact [dict keys $predicted] corner]]}]
+} -result {tt 1}
+
+test sizes-predicted-fields {fields ignore the predicted section} -body {
+    set sizes [read_case sizes_predicted]
+    set fields [::readoutsizer::sizes::fields $sizes]
+    list [expr {$fields eq [::readoutsizer::sizes::fields [dict remove $sizes predicted]]}] \
+        [lsearch -all -inline -glob [dict keys $fields] *predicted*] [dict get $fields sink.nf]
+} -result {1 {} 10}
+
+test sizes-predicted-missing-device {a device without a predicted point fails} -body {
+    read_case sizes_predicted_missing_device
+} -returnCodes error -result {tests/cases/sizes_predicted_missing_device.tcl: predicted.sink: missing}
+
+test sizes-predicted-unknown-device {a predicted point for an unknown device fails} -body {
+    read_case sizes_predicted_unknown_device
+} -returnCodes error -result {tests/cases/sizes_predicted_unknown_device.tcl: predicted.tail: no such device in devices}
+
+test sizes-predicted-bad-number {a predicted value with a unit fails} -body {
+    read_case sizes_predicted_bad_number
+} -returnCodes error -result {tests/cases/sizes_predicted_bad_number.tcl: predicted.sink.gm: '306u' is not a number}
+
+test sizes-predicted-missing-key {a predicted point without ft fails} -body {
+    read_case sizes_predicted_missing_key
+} -returnCodes error -result {tests/cases/sizes_predicted_missing_key.tcl: predicted.sink.ft: missing}
+
+test sizes-predicted-unknown-key {an unknown key in a predicted point fails} -body {
+    read_case sizes_predicted_unknown_key
+} -returnCodes error -match glob -result {tests/cases/sizes_predicted_unknown_key.tcl: predicted.sink.gmb: unknown key*}
+
+test sizes-predicted-no-corner {predicted points without their corner fail} -body {
+    read_case sizes_predicted_no_corner
+} -returnCodes error -result {tests/cases/sizes_predicted_no_corner.tcl: predicted.corner: missing}
+
+test sizes-predicted-duplicate {a predicted point given twice fails} -body {
+    read_case sizes_predicted_duplicate
+} -returnCodes error -result {tests/cases/sizes_predicted_duplicate.tcl: predicted: key sink is given twice}
+
 cleanupTests

@@ -1,0 +1,147 @@
+# Spec file reader, as strict as the sizes file reader
+
+if {[info commands ::readoutsizer::sizes::read] eq ""} {
+    source -encoding utf-8 [file join [file dirname [file normalize [info script]]] sizes.tcl]
+}
+
+namespace eval ::readoutsizer::spec {
+    variable top_keys {cell corner targets bias devices}
+    variable required_keys {cell corner targets devices}
+    variable target_keys {gain_bandwidth load_capacitance output_swing}
+    variable device_keys {role type l gm_id id_w id vds nf_multiple match}
+    variable required_device_keys {role type l id vds}
+    variable name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
+}
+
+proc ::readoutsizer::spec::Fail {path key message} {
+    set where [expr {$key eq "" ? $path : "$path: $key"}]
+    return -code error -errorcode [list READOUTSIZER SPEC $key] "$where: $message"
+}
+
+proc ::readoutsizer::spec::PositiveNumber {path key value} {
+    if {![::readoutsizer::sizes::IsNumber $value] || !([::readoutsizer::sizes::Value $value] > 0)} {
+        Fail $path $key "'$value' is not a positive number"
+    }
+}
+
+proc ::readoutsizer::spec::Word {path key value what} {
+    variable name_pattern
+    if {![regexp $name_pattern $value]} {
+        Fail $path $key "'$value' is not $what"
+    }
+}
+
+proc ::readoutsizer::spec::Keys {path key value known required} {
+    dict for {name item} $value {
+        if {$name ni $known} {
+            set prefix [expr {$key eq "" ? "" : "$key."}]
+            Fail $path $prefix$name "unknown key (expected one of [join $known {, }])"
+        }
+    }
+    foreach name $required {
+        if {![dict exists $value $name]} {
+            set prefix [expr {$key eq "" ? "" : "$key."}]
+            Fail $path $prefix$name "missing"
+        }
+    }
+}
+
+proc ::readoutsizer::spec::read {path} {
+    variable top_keys
+    variable required_keys
+    variable target_keys
+    variable device_keys
+    variable required_device_keys
+
+    set spec [::readoutsizer::read_dict $path "spec file" {READOUTSIZER SPEC file}]
+
+    # top level
+    Keys $path "" $spec $top_keys $required_keys
+    Word $path cell [dict get $spec cell] "a cell name"
+    Word $path corner [dict get $spec corner] "a corner name"
+
+    set targets [::readoutsizer::sizes::Dict $path targets [dict get $spec targets]]
+    Keys $path targets $targets $target_keys $target_keys
+    dict for {name value} $targets {
+        PositiveNumber $path targets.$name $value
+    }
+
+    if {[dict exists $spec bias]} {
+        set bias [::readoutsizer::sizes::Dict $path bias [dict get $spec bias]]
+        dict for {name value} $bias {
+            Word $path bias.$name $name "a bias name"
+            if {![::readoutsizer::sizes::IsNumber $value]} {
+                Fail $path bias.$name "'$value' is not a number"
+            }
+        }
+    }
+
+    # devices
+    set devices [::readoutsizer::sizes::Dict $path devices [dict get $spec devices]]
+    if {[dict size $devices] == 0} {
+        Fail $path devices "no devices"
+    }
+    dict for {name device} $devices {
+        set key devices.$name
+        Word $path $key $name "a device name"
+        set device [::readoutsizer::sizes::Dict $path $key $device]
+        Keys $path $key $device $device_keys $required_device_keys
+
+        Word $path $key.role [dict get $device role] "a role"
+        set type [dict get $device type]
+        if {$type ni $::readoutsizer::sizes::device_types} {
+            Fail $path $key.type "unknown device type '$type'\
+                (expected [join $::readoutsizer::sizes::device_types { or }])"
+        }
+        PositiveNumber $path $key.l [dict get $device l]
+        set length [dict get $device l]
+        if {[::readoutsizer::sizes::Value $length] < $::readoutsizer::sizes::minimum_length} {
+            Fail $path $key.l "$length um is under the $::readoutsizer::sizes::minimum_length um minimum length"
+        }
+
+        if {[dict exists $device gm_id] && [dict exists $device id_w]} {
+            Fail $path $key "give exactly one of gm_id and id_w, not both"
+        }
+        if {![dict exists $device gm_id] && ![dict exists $device id_w]} {
+            Fail $path $key "give exactly one of gm_id and id_w"
+        }
+        foreach field {gm_id id_w id vds} {
+            if {[dict exists $device $field]} {
+                PositiveNumber $path $key.$field [dict get $device $field]
+            }
+        }
+
+        if {[dict exists $device nf_multiple]} {
+            set multiple [dict get $device nf_multiple]
+            if {![regexp {^[1-9][0-9]*$} $multiple]} {
+                Fail $path $key.nf_multiple "'$multiple' is not a positive integer"
+            }
+        }
+    }
+
+    # matched devices
+    dict for {name device} $devices {
+        if {![dict exists $device match]} {
+            continue
+        }
+        set other [dict get $device match]
+        if {$other eq $name} {
+            Fail $path devices.$name.match "a device cannot match itself"
+        }
+        if {![dict exists $devices $other]} {
+            Fail $path devices.$name.match "no device $other in devices"
+        }
+        set type [dict get $device type]
+        set other_type [dict get $devices $other type]
+        if {$type ne $other_type} {
+            Fail $path devices.$name.match "$name is a $type and $other a $other_type"
+        }
+        set length [dict get $device l]
+        set other_length [dict get $devices $other l]
+        if {[::readoutsizer::sizes::Value $length] != [::readoutsizer::sizes::Value $other_length]} {
+            Fail $path devices.$name.match "$name has L = $length um and $other L = $other_length um"
+        }
+    }
+
+    return $spec
+}

@@ -1,0 +1,11 @@
+# A length between two tables
+cell size_case
+corner tt
+targets {
+    gain_bandwidth 5e6
+    load_capacitance 1.2e-12
+    output_swing 0.35
+}
+devices {
+    sink {role sink type nfet_01v8_lvt l 0.6 gm_id 12 id 25e-6 vds 0.2}
+}

@@ -1,0 +1,12 @@
+# A matched pair whose halves come out with different fingers
+cell size_case
+corner tt
+targets {
+    gain_bandwidth 5e6
+    load_capacitance 1.2e-12
+    output_swing 0.35
+}
+devices {
+    pair_a {role input type pfet_01v8_lvt l 1.0 gm_id 15 id 20e-6 vds 0.7 nf_multiple 8}
+    pair_b {role input type pfet_01v8_lvt l 1.0 gm_id 15 id 10e-6 vds 0.7 nf_multiple 8 match pair_a}
+}

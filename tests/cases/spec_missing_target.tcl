@@ -1,0 +1,10 @@
+# Targets without the output swing
+cell size_case
+corner tt
+targets {
+    gain_bandwidth 5e6
+    load_capacitance 1.2e-12
+}
+devices {
+    input {role input type pfet_01v8_lvt l 1.0 gm_id 15 id 20e-6 vds 0.7}
+}

@@ -1,0 +1,434 @@
+# Spec reader and sizing on the tt tables
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+cd [file dirname [file dirname [file normalize [info script]]]]
+source sizer/size.tcl
+
+set scratch build/tests/size
+file delete -force -- $scratch
+file mkdir $scratch
+
+proc read_text {path} {
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# tt tables
+# The tt tables are built before the tests, so a missing one is a failure.
+set table_lengths {
+    nfet_01v8_lvt {0.5 0.75 2 4 18.5}
+    pfet_01v8_lvt {1 2 4}
+}
+
+proc need_tables {} {
+    set missing {}
+    dict for {device lengths} $::table_lengths {
+        foreach length $lengths {
+            set path [::readoutsizer::tables::path build/tables tt $device $length]
+            if {![file exists $path]} {
+                lappend missing $path
+            }
+        }
+    }
+    if {[llength $missing]} {
+        error "missing tt tables ([join $missing {, }]), build them with make tables-tt"
+    }
+}
+
+# The row of a tt table at one grid point, as a dict of its columns
+proc table_row {device length vgs vds} {
+    need_tables
+    set table [::readoutsizer::tables::read [::readoutsizer::tables::path build/tables tt $device $length]]
+    foreach row [dict get $table rows] {
+        lassign $row row_vgs row_vds row_vsb
+        if {abs($row_vgs - $vgs) < 1e-9 && abs($row_vds - $vds) < 1e-9 && $row_vsb == 0} {
+            set values [dict create]
+            foreach column [dict get $table columns] value $row {
+                dict set values $column $value
+            }
+            return $values
+        }
+    }
+    error "no row at VGS $vgs V and VDS $vds V in the tt table of $device L = $length um"
+}
+
+proc relative {value reference} {
+    expr {abs($value - $reference) / abs($reference)}
+}
+
+# specs
+proc read_case {name} {
+    ::readoutsizer::spec::read tests/cases/$name.tcl
+}
+
+proc size_case {name} {
+    need_tables
+    set path tests/cases/$name.tcl
+    ::readoutsizer::size::devices [::readoutsizer::spec::read $path] $path
+}
+
+# A spec of one or more devices in the scratch folder, sized
+proc spec_file {name devices} {
+    set path $::scratch/$name.tcl
+    write_text $path "cell size_case\ncorner tt\ntargets {gain_bandwidth 5e6 load_capacitance 1.2e-12 output_swing 0.35}\ndevices {\n$devices\n}\n"
+    return $path
+}
+
+proc size_spec {name devices} {
+    need_tables
+    set path [spec_file $name $devices]
+    ::readoutsizer::size::devices [::readoutsizer::spec::read $path] $path
+}
+
+proc csa_text {} {
+    need_tables
+    set spec [::readoutsizer::spec::read specs/csa.tcl]
+    set sized [::readoutsizer::size::devices $spec specs/csa.tcl]
+    ::readoutsizer::size::sizes_text $spec $sized "bin/readoutsizer size specs/csa.tcl"
+}
+
+# The highest gm/ID of the falling branch at one grid VDS, from the table rows
+proc highest_gm_id {device length vds} {
+    need_tables
+    set table [::readoutsizer::tables::read [::readoutsizer::tables::path build/tables tt $device $length]]
+    set ratios {}
+    foreach row [dict get $table rows] {
+        lassign $row vgs row_vds vsb id gm
+        if {abs($row_vds - $vds) < 1e-9 && $vsb == 0} {
+            lappend ratios [expr {$id > 0 ? $gm / $id : 0}]
+        }
+    }
+    set index [expr {[llength $ratios] - 1}]
+    while {$index > 0 && [lindex $ratios $index-1] > [lindex $ratios $index]} {
+        incr index -1
+    }
+    lindex $ratios $index
+}
+
+# project copy for the command
+proc make_project {} {
+    set project [file normalize $::scratch/project[incr ::projects]]
+    file mkdir $project/specs $project/sizes $project/build $project/signoff
+    file link -symbolic $project/build/tables [file normalize build/tables]
+    file copy signoff/channel.limits.toml $project/signoff/
+    file copy tests/cases/spec_small.tcl $project/specs/small.tcl
+    file copy tests/cases/size_vds_above_grid.tcl $project/specs/bad.tcl
+    return $project
+}
+
+proc run_tool {project args} {
+    need_tables
+    set output $::scratch/tool.stdout
+    set errors $::scratch/tool.stderr
+    set ::env(READOUTSIZER_ROOT) $project
+    set status [catch {exec bin/readoutsizer {*}$args > $output 2> $errors} message options]
+    unset ::env(READOUTSIZER_ROOT)
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    list $code [string trim [read_text $output]] [string trim [read_text $errors]]
+}
+
+test size-tables-present {the tt tables that these tests size from are built} -body {
+    need_tables
+} -result {}
+
+# csa_amp
+test size-csa-committed {the csa spec sizes to exactly the committed sizes file} -body {
+    set fresh [split [csa_text] \n]
+    set committed [split [read_text sizes/csa_amp.tcl] \n]
+    set differences {}
+    foreach line $fresh old $committed {
+        if {$line ne $old} {
+            lappend differences "sized: $line" "committed: $old"
+        }
+    }
+    join $differences \n
+} -result {}
+
+# Signoff passes on these sizes with 1 mV of headroom to spare, so the spec
+# must keep them.
+test size-csa-signoff-sizes {the csa spec keeps the fingers and lengths that signoff passes} -body {
+    set sized [::readoutsizer::size::devices [::readoutsizer::spec::read specs/csa.tcl] specs/csa.tcl]
+    dict map {name device} $sized {
+        list [dict get $device w] [dict get $device nf] [dict get $device l]
+    }
+} -setup need_tables -result [list tail {4.0 34 2.0} pair_a {4.0 48 1.0} pair_b {4.0 48 1.0} \
+    sink_out {4.0 10 4.0} sink_mir {4.0 10 4.0} casc_out {4.0 4 2.0} casc_mir {4.0 4 2.0} \
+    load_out {4.0 28 4.0} load_mir {4.0 28 4.0} diode_p {4.0 2 2.0} diode_n {4.0 1 4.0} \
+    vbnc_src {4.0 2 2.0} vbnc_diode {4.0 1 18.5}]
+
+test size-csa-margin {every csa device is at least 0.15 fingers from a rounding boundary} -body {
+    set spec [::readoutsizer::spec::read specs/csa.tcl]
+    set sized [::readoutsizer::size::devices $spec specs/csa.tcl]
+    set close {}
+    dict for {name device} $sized {
+        set multiple 1
+        if {[dict exists $spec devices $name nf_multiple]} {
+            set multiple [dict get $spec devices $name nf_multiple]
+        }
+        set steps [expr {[dict get $device exact] / $multiple}]
+        set margin [expr {(0.5 - abs($steps - round($steps))) * $multiple}]
+        if {$margin < 0.15} {
+            lappend close $name [format %.3f [dict get $device exact]]
+        }
+    }
+    set close
+} -setup need_tables -result {}
+
+test size-csa-bias {the bias block is copied from the spec} -body {
+    list {*}[dict get [::readoutsizer::sizes::read sizes/csa_amp.tcl] bias]
+} -result {ibp 2.5e-6 ibn 2.6e-6 vtail 0.252}
+
+# hand calculations
+test size-hand-gm-id {W is the current over the table's ID/W at the spec's gm/ID} -body {
+    set row [table_row nfet_01v8_lvt 0.5 0.5 0.6]
+    set gm_id [expr {[dict get $row gm] / [dict get $row id]}]
+    set density [expr {[dict get $row id] / 4.0}]
+    set width [expr {10e-6 / $density}]
+    set sized [size_spec hand_gm_id [format {m1 {role sink type nfet_01v8_lvt l 0.5 gm_id %.17g id 10e-6 vds 0.6}} $gm_id]]
+    set device [dict get $sized m1]
+    list [expr {[relative [dict get $device exact] [expr {$width / 4.0}]] < 1e-9}] \
+        [expr {[dict get $device nf] == round($width / 4.0)}]
+} -result {1 1}
+
+test size-hand-density {at a table row's density the prediction is the row times the fingers} -body {
+    set row [table_row nfet_01v8_lvt 0.5 0.5 0.6]
+    set density [expr {[dict get $row id] / 4.0}]
+    set current [expr {7 * [dict get $row id]}]
+    set sized [size_spec hand_density [format {m1 {role sink type nfet_01v8_lvt l 0.5 id_w %.17g id %.17g vds 0.6}} $density $current]]
+    set device [dict get $sized m1]
+    set point [dict get $device point]
+    set errors [list nf [dict get $device nf] vgs [format %.9f [dict get $point vgs]]]
+    foreach {key expected} [list gm [expr {7 * [dict get $row gm]}] gds [expr {7 * [dict get $row gds]}] \
+            cgg [expr {7 * [dict get $row cgg]}] vdsat [dict get $row vdsat]] {
+        lappend errors $key [expr {[relative [dict get $point $key] $expected] < 1e-9}]
+    }
+    set errors
+} -result {nf 7 vgs 0.500000000 gm 1 gds 1 cgg 1 vdsat 1}
+
+test size-hand-ft {ft is gm over 2 pi cgg} -body {
+    set point [dict get [size_case spec_small] input point]
+    expr {[relative [dict get $point ft] [expr {[dict get $point gm] / (2 * acos(-1) * [dict get $point cgg])}]] < 1e-9}
+} -result 1
+
+# finger rounding
+test size-fingers-multiple-up {45.2 fingers in steps of 8 give 48} -body {
+    ::readoutsizer::size::fingers 45.2 8
+} -result 48
+
+test size-fingers-multiple-down {43.9 fingers in steps of 8 give 40} -body {
+    ::readoutsizer::size::fingers 43.9 8
+} -result 40
+
+test size-fingers-at-least-one {0.3 fingers give one} -body {
+    list [::readoutsizer::size::fingers 0.3] [::readoutsizer::size::fingers 2.9 8]
+} -result {1 8}
+
+test size-fingers-spec-multiple {a spec pair rounds to its multiple both ways} -body {
+    set row [table_row pfet_01v8_lvt 1 0.5 0.7]
+    set density [expr {[dict get $row id] / 4.0}]
+    set devices {}
+    foreach {name exact} {up 45.2 down 43.9} {
+        append devices [format "%s {role input type pfet_01v8_lvt l 1 id_w %.17g id %.17g vds 0.7 nf_multiple 8}\n" \
+            $name $density [expr {$exact * 4.0 * $density}]]
+    }
+    set sized [size_spec multiple $devices]
+    list [dict get $sized up nf] [dict get $sized down nf]
+} -result {48 40}
+
+test size-match-mismatch {matched devices with different fingers fail} -body {
+    size_case size_match_mismatch
+} -returnCodes error -result {tests/cases/size_match_mismatch.tcl: devices.pair_b.match: pair_b comes out with 16 fingers (18.07 exact) and pair_a with 40 (36.15 exact)}
+
+test size-match-agrees {matched devices with equal fingers pass} -body {
+    set sized [size_spec matched "a {role input type pfet_01v8_lvt l 1 gm_id 15 id 20e-6 vds 0.7 nf_multiple 8}
+        b {role input type pfet_01v8_lvt l 1 gm_id 15 id 20.1e-6 vds 0.7 nf_multiple 8 match a}"]
+    expr {[dict get $sized a nf] == [dict get $sized b nf]}
+} -result 1
+
+# table limits
+test size-gm-id-above-range {gm/ID just above the table's range fails naming the key} -body {
+    set highest [highest_gm_id nfet_01v8_lvt 0.5 0.6]
+    size_spec gm_id_above [format {m1 {role sink type nfet_01v8_lvt l 0.5 gm_id %.12g id 10e-6 vds 0.6}} [expr {$highest * 1.0001}]]
+} -returnCodes error -match glob -result "$scratch/gm_id_above.tcl: devices.m1.gm_id: gm/ID * is outside the range *"
+
+test size-gm-id-in-range {gm/ID just inside the table's range passes} -body {
+    set highest [highest_gm_id nfet_01v8_lvt 0.5 0.6]
+    set sized [size_spec gm_id_inside [format {m1 {role sink type nfet_01v8_lvt l 0.5 gm_id %.12g id 10e-6 vds 0.6}} [expr {$highest * 0.9999}]]]
+    expr {[dict get $sized m1 nf] >= 1}
+} -result 1
+
+test size-density-above-range {a current density just above the top of the sweep fails naming the key} -body {
+    set row [table_row nfet_01v8_lvt 0.5 1.2 0.6]
+    size_spec density_above [format {m1 {role sink type nfet_01v8_lvt l 0.5 id_w %.12g id 10e-6 vds 0.6}} \
+        [expr {[dict get $row id] / 4.0 * 1.0001}]]
+} -returnCodes error -match glob -result "$scratch/density_above.tcl: devices.m1.id_w: current density * is outside the range *"
+
+test size-length-without-table {L = 0.6 um between the 0.5 and 0.75 um tables fails} -body {
+    size_case size_length_without_table
+} -returnCodes error -result {tests/cases/size_length_without_table.tcl: devices.sink.l: no nfet_01v8_lvt table for L = 0.6 um at tt, tables exist for L = 0.5 and 0.75 um}
+
+test size-vds-above-grid {VDS just above 1.2 V fails} -body {
+    size_case size_vds_above_grid
+} -returnCodes error -result {tests/cases/size_vds_above_grid.tcl: devices.sink.vds: 1.201 V is outside the VDS grid of nfet_01v8_lvt L = 0.5 um at tt (0.025 to 1.2 V)}
+
+test size-vds-at-grid {VDS at 1.2 V passes} -body {
+    dict get [size_case size_vds_at_grid] sink point vds
+} -result 1.2
+
+test size-unknown-corner {a corner outside the specification fails} -body {
+    size_case size_unknown_corner
+} -returnCodes error -match glob -result {tests/cases/size_unknown_corner.tcl: corner: tt_warm is not a corner of the specification*}
+
+# spec reader
+test spec-reads {a good spec reads} -body {
+    set spec [read_case spec_small]
+    list [dict get $spec cell] [dict get $spec devices sink id_w] [dict get $spec targets output_swing]
+} -result {size_case 2e-6 0.35}
+
+test spec-missing-file {a missing spec is named} -body {
+    ::readoutsizer::spec::read $scratch/no_such_spec.tcl
+} -returnCodes error -result "$scratch/no_such_spec.tcl: spec file not found"
+
+test spec-garbled {unbalanced braces fail naming the file} -body {
+    read_case spec_garbled
+} -returnCodes error -match glob -result {tests/cases/spec_garbled.tcl: not a Tcl dict*}
+
+test spec-unknown-key {a misspelt top-level key fails} -body {
+    read_case spec_unknown_key
+} -returnCodes error -match glob -result {tests/cases/spec_unknown_key.tcl: bais: unknown key*}
+
+test spec-unknown-device-key {an unknown device key fails} -body {
+    read_case spec_unknown_device_key
+} -returnCodes error -match glob -result {tests/cases/spec_unknown_device_key.tcl: devices.input.gmid: unknown key*}
+
+test spec-missing-vds {a device without VDS fails} -body {
+    read_case spec_missing_vds
+} -returnCodes error -result {tests/cases/spec_missing_vds.tcl: devices.input.vds: missing}
+
+test spec-missing-corner {a spec without a corner fails} -body {
+    read_case spec_missing_corner
+} -returnCodes error -result {tests/cases/spec_missing_corner.tcl: corner: missing}
+
+test spec-missing-target {targets without the output swing fail} -body {
+    read_case spec_missing_target
+} -returnCodes error -result {tests/cases/spec_missing_target.tcl: targets.output_swing: missing}
+
+test spec-both-densities {gm/ID and current density together fail} -body {
+    read_case spec_both_densities
+} -returnCodes error -result {tests/cases/spec_both_densities.tcl: devices.input: give exactly one of gm_id and id_w, not both}
+
+test spec-no-density {a device with neither gm/ID nor current density fails} -body {
+    read_case spec_no_density
+} -returnCodes error -result {tests/cases/spec_no_density.tcl: devices.input: give exactly one of gm_id and id_w}
+
+test spec-nokit-type {a device type of another kit fails} -body {
+    read_case spec_nokit_type
+} -returnCodes error -match glob -result {tests/cases/spec_nokit_type.tcl: devices.input.type: unknown device type 'nokit_pfet'*}
+
+test spec-bad-number {a current with a unit fails} -body {
+    read_case spec_bad_number
+} -returnCodes error -result {tests/cases/spec_bad_number.tcl: devices.input.id: '20u' is not a positive number}
+
+test spec-repeated-key {a device key given twice fails} -body {
+    read_case spec_repeated_key
+} -returnCodes error -result {tests/cases/spec_repeated_key.tcl: devices.input: key l is given twice}
+
+test spec-repeated-device {a device given twice fails} -body {
+    read_case spec_repeated_device
+} -returnCodes error -result {tests/cases/spec_repeated_device.tcl: devices: key input is given twice}
+
+test spec-short-length {0.349 um fails} -body {
+    read_case spec_short_length
+} -returnCodes error -result {tests/cases/spec_short_length.tcl: devices.input.l: 0.349 um is under the 0.35 um minimum length}
+
+test spec-bad-multiple {a fractional finger multiple fails} -body {
+    read_case spec_bad_multiple
+} -returnCodes error -result {tests/cases/spec_bad_multiple.tcl: devices.input.nf_multiple: '2.5' is not a positive integer}
+
+test spec-unknown-match {a match to an unknown device fails} -body {
+    read_case spec_unknown_match
+} -returnCodes error -result {tests/cases/spec_unknown_match.tcl: devices.pair_b.match: no device pair_c in devices}
+
+test spec-match-length {a match between two lengths fails} -body {
+    read_case spec_match_length
+} -returnCodes error -result {tests/cases/spec_match_length.tcl: devices.pair_b.match: pair_b has L = 2.0 um and pair_a L = 1.0 um}
+
+# printed table
+test size-report-rows {the table has a heading and one row per device in spec order} -body {
+    set spec [::readoutsizer::spec::read specs/csa.tcl]
+    set report [::readoutsizer::size::report $spec [::readoutsizer::size::devices $spec specs/csa.tcl]]
+    set rows [lmap line [split $report \n] {
+        if {![regexp {^(\w+)\s} $line -> name] || $name ni [dict keys [dict get $spec devices]]} continue
+        set name
+    }]
+    list [expr {$rows eq [dict keys [dict get $spec devices]]}] \
+        [regexp -line {^device +role +type +L \(um\) +W \(um\) +nf +VGS \(V\) +VDSAT \(V\) +gm \(S\) +gds \(S\) +gm/gds +cgg \(F\) +ft \(Hz\)$} $report]
+} -setup need_tables -result {1 1}
+
+test size-report-aligned {every column of the table ends at the same place} -body {
+    set spec [::readoutsizer::spec::read specs/csa.tcl]
+    set report [::readoutsizer::size::report $spec [::readoutsizer::size::devices $spec specs/csa.tcl]]
+    set lines [lrange [split $report \n] 2 [expr {2 + [dict size [dict get $spec devices]]}]]
+    lsort -unique [lmap line $lines {string length $line}]
+} -setup need_tables -match regexp -result {^\d+$}
+
+test size-report-units {engineering units with three digits} -body {
+    lmap value {3.977e-04 2.04e-05 9.681e-08 1.121e-12 5.646e+07 0.35 999.7e-9} {
+        ::readoutsizer::size::engineering $value
+    }
+} -result {398u 20.4u 96.8n 1.12p 56.5M 350m 1.00u}
+
+# command
+test size-command-writes {size writes the sizes file and prints the table and the unused targets} -setup {
+    set project [make_project]
+} -body {
+    lassign [run_tool $project size $project/specs/small.tcl] code output errors
+    set sizes [::readoutsizer::sizes::read $project/sizes/size_case.tcl]
+    list $code $errors [lindex [split [read_text $project/sizes/size_case.tcl] \n] 0] \
+        [regexp -line {^Targets, printed only and not used for sizing yet: gain_bandwidth 5.00MHz, load_capacitance 1.20pF, output_swing 350mV$} $output] \
+        [regexp -line {^input +input +pfet_01v8_lvt } $output] [regexp -line {^sink +sink +nfet_01v8_lvt } $output] \
+        [list {*}[dict get $sizes bias]] [dict get $sizes predicted corner] [glob -nocomplain -directory $project/sizes -types hidden *.tmp]
+} -result {0 {} {# Generated by bin/readoutsizer size specs/small.tcl; edit the spec, not this file.} 1 1 1 {ibp 2.5e-6} tt {}}
+
+test size-command-failure {a failed size exits 1 naming the file and key and writes no sizes file} -setup {
+    set project [make_project]
+} -body {
+    lassign [run_tool $project size $project/specs/bad.tcl] code output errors
+    list $code $errors [glob -nocomplain -directory $project/sizes -types hidden *.tmp] [glob -nocomplain -directory $project/sizes *]
+} -result {1 {readoutsizer: specs/bad.tcl: devices.sink.vds: 1.201 V is outside the VDS grid of nfet_01v8_lvt L = 0.5 um at tt (0.025 to 1.2 V)} {} {}}
+
+test size-command-keeps-old {a failed size leaves an existing sizes file as it was} -setup {
+    set project [make_project]
+    write_text $project/sizes/size_case.tcl "# an older sizes file\n"
+} -body {
+    run_tool $project size $project/specs/bad.tcl
+    list [read_text $project/sizes/size_case.tcl] [glob -nocomplain -directory $project/sizes -types hidden *.tmp]
+} -result [list "# an older sizes file\n" {}]
+
+test size-command-missing-spec {a missing spec fails naming it} -setup {
+    set project [make_project]
+} -body {
+    run_tool $project size $project/specs/none.tcl
+} -result {1 {} {readoutsizer: specs/none.tcl: spec file not found}}
+
+test size-command-arguments {size without a spec exits 1} -setup {
+    set project [make_project]
+} -body {
+    lindex [run_tool $project size] 0
+} -result 1
+
+cleanupTests

@@ -1,8 +1,8 @@
 # ReadoutSizer
 
 ```
-make          # gm/ID tables, netlists, layouts and the sign-off run on the default sizes
-make check    # everything CI runs: the build, the tt tables, signoff run, the open items and every test
+make          # gm/ID tables, sizing, netlists, layouts and the sign-off run on the default specs
+make check    # everything CI runs: the tt tables, the build, signoff run, the open items and every test
 ```
 
 ReadoutSizer is a gm/ID sizing tool in Tcl 8.6 for duty-cycled strip-detector readout on SKY130, and the
@@ -21,15 +21,22 @@ at a gm/ID, for example
 bin/readoutsizer lookup --device pfet_01v8_lvt --length 0.5 --corner tt --gm-id 15 --vds 0.6 id_w
 ```
 
-A sizes file (`sizes/NAME.tcl`, a Tcl dict of every device) feeds both views of a cell. `bin/readoutsizer
+A spec file (`specs/csa.tcl`) gives each device of an amplifier its role, type, length, gm/ID or current
+density, current and VDS. `bin/readoutsizer size specs/csa.tcl` looks every device up in the tables, rounds
+its width to whole 4 um fingers, prints W, fingers, VGS, VDSAT, gm, gds, cgg and ft, and writes the sizes file
+with its predictions. `bin/readoutsizer verify csa_amp` then simulates the cell's operating point and prints
+predicted against simulated gm, ID and ft with the error in percent, and VDS minus VDSAT of every device
+(`--corner all` at all seven corners).
+
+The sizes file (`sizes/NAME.tcl`, a Tcl dict of every device) feeds both views of a cell. `bin/readoutsizer
 netlist NAME` fills `templates/NAME.spice` into the schematic `cells/NAME.spice`, and the Magic generator
 `layout/NAME.tcl` draws the layout from the same dict with the PDK's device generators, so the two views
 can never disagree on a device. `signoff run signoff/channel.toml` then runs DRC, LVS and extraction on
 the layout and our benches (`benches/*.sp`) on the extracted netlist at every corner of the specification.
 
-Generated files that are committed (`cells/*.spice`, `benches/csa_open_loop.sp`) carry a line that names
-their generator. `make netlists` remakes them, and a test fails when a committed one is stale. Everything
-built goes to `build/`, which is not committed.
+Generated files that are committed (`sizes/*.tcl`, `cells/*.spice`, `benches/csa_open_loop.sp`) carry a
+line that names their generator. `make sizes netlists` remakes them, and `make check` fails when a committed
+one is stale. Everything built goes to `build/`, which is not committed.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the list of open items, `signoff/pending`, which `make check` prints. While that list
@@ -39,9 +46,10 @@ holds a row, no release is cut.
 
 | part | state |
 |---|---|
-| `csa_amp`, the CSA's folded-cascode amplifier | sized by hand, laid out, signed off for DRC, LVS and extraction, open-loop bench at all seven corners |
+| `csa_amp`, the CSA's folded-cascode amplifier | sized by the tool from `specs/csa.tcl`, laid out, passing signoff's DRC, LVS and extraction, open-loop bench at all seven corners |
 | gm/ID tables and lookup | built, tested on the tt tables in CI (`make tables` builds all seven corners, `make bench-tables` times them) |
-| sizing from spec files, ENC | not built yet (`sizer:*` rows in `signoff/pending`) |
+| sizing from spec files, the predicted against simulated report | built; CI checks gm and ID of every `csa_amp` device within 10 percent at tt |
+| ENC equations and the input device choice | not built yet (`sizer:enc` in `signoff/pending`) |
 | feedback, shaper, bias, channel top, digitizer, views | not built yet |
 
 ## Tools
@@ -67,9 +75,10 @@ speed.
 
 | folder | contents |
 |---|---|
-| `sizer/` | the Tcl package `readoutsizer` (sizes reader, template filler, corners, tables, lookup) |
+| `sizer/` | the Tcl package `readoutsizer` (sizes and spec readers, template filler, corners, tables, lookup, sizing, verify) |
+| `specs/` | spec files, one per amplifier |
 | `bin/readoutsizer` | command-line entry point |
-| `sizes/` | sizes files |
+| `sizes/` | sizes files written by the tool |
 | `templates/` | SPICE netlist and bench templates |
 | `cells/` | generated SPICE schematics |
 | `layout/` | Magic Tcl generators |

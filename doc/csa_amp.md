@@ -1,6 +1,6 @@
 # csa_amp sizing
 
-The CSA amplifier is a folded cascode with a `pfet_01v8_lvt` input pair, NMOS sinks and cascodes, and a simple PMOS mirror load. Every device is drawn from 4.0 um fingers. The sizes in `sizes/csa_amp.tcl` were set by hand from ngspice operating points at tt and 27 C. They were then adjusted until every headroom row held at all seven corners.
+The CSA amplifier is a folded cascode with a `pfet_01v8_lvt` input pair, NMOS sinks and cascodes, and a simple PMOS mirror load. Every device is drawn from 4.0 um fingers. The sizes were first set by hand from ngspice operating points at tt and 27 C, and adjusted until every headroom row held at all seven corners. `bin/readoutsizer size specs/csa.tcl` now writes `sizes/csa_amp.tcl` from the gm/ID, current and VDS of each device at that operating point, and it gives back exactly the hand-set fingers and lengths, so the layout and the signed-off netlist did not change when the tool took the file over.
 
 The tail carries 40 uA and the pair 20 uA per side. The sinks take 25 uA each, which leaves 5 uA in each folded branch. `ibp` feeds `diode_p` (2 fingers), which the tail mirrors with 34 fingers. Its ratio is 17 and not 16 because the tail sits at about 0.26 V against the diode's 0.6 V and loses current to channel-length modulation. `ibn` is 2.6 uA rather than 2.5 uA for the same reason, with 10 sink fingers against one diode finger. `vbnc_src` copies 2.5 uA into `vbnc_diode`, which needs a very long channel (18.5 um) to reach 0.73 V at that current and put the folding nodes near 0.2 V. The vdd pin draws 54.9 uA at tt.
 
