@@ -44,8 +44,11 @@ does not exist yet, the last column says so, and the open item stays in ``signof
        the 1 pF injection capacitor made the strip 6 pF. 85 C was not budgeted.
      - ``vcsa`` reaches the CSA through a 1 Gohm, 10 pF filter that is bypassed while ``fast`` is high, the
        test charge is a current pulse, and the budget is taken at 85 C with a wider pair.
-     - Not written yet: the noise bench and the hand ENC comparison need the channel.
-       The open-loop bench already keeps exactly 5 pF on the strip.
+     - ``readoutsizer enc`` carries every line of the budget, with the strip node and 85 C as the fix says,
+       and ``tests/enc_bench.test`` holds its pair terms against an ngspice ``.noise`` of the device
+       (ratio 0.9985). It gives 507 e- at 85 C for the present design, over the row (see below). The
+       noise bench on the channel and the hand ENC against it need the channel. The open-loop bench
+       already keeps exactly 5 pF on the strip.
    * - DR-5
      - serious
      - With the CSA rise counted, tau = 1 us peaked at 2.6 us at -40 C, and across the res and cap crossings
@@ -80,6 +83,26 @@ does not exist yet, the last column says so, and the open item stays in ``signof
        is open.
      - Not written yet: the gain bench at 73.6 with 40 samples and the tcltest over the decoder table need
        the feedback cell.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - case
+     - what follows
+     - state
+   * - B-1
+     - The hand ENC from the tables gives 443 e- at tt and 507 e- at 85 C for the present CSA, against the
+       plan's 250 e- and the 300 e- row. The ``nfet_01v8_lvt`` sinks give 400 e- alone at 85 C, because
+       the model's thermal noise is about 2.7 times 4kT (2/3) gm and the sinks' gm is about the pair's.
+       R1 gives 141 e-, because its noise reaches the strip scaled by Cf/Cz.
+     - The sinks need a lower gm at 25 uA (lower gm/ID or degeneration) and the shaper a larger R1 against
+       Cz. The pair stays at L = 1 um until then (ENC study of the CSA input pair, section Decision).
+     - Open, ``channel:spec:enc_5pf`` carries the figures.
 
 Second review
 -------------

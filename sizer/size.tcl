@@ -254,23 +254,8 @@ proc ::readoutsizer::size::report {spec sized} {
             [engineering [dict get $point ft]]]
     }
 
-    # Names and words are aligned left, numbers right.
-    set widths {}
-    foreach column [lindex $rows 0] {
-        lappend widths 0
-    }
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
-    }
-    set lines {}
-    foreach row $rows {
-        set cells {}
-        set index 0
-        foreach cell $row width $widths {
-            lappend cells [format [expr {[incr index] <= 3 ? "%-*s" : "%*s"}] $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-    }
+    # names and words left, numbers right
+    set lines [split [::readoutsizer::text_table $rows lllrrrrrrrrrr] \n]
 
     set first [dict get [lindex [dict values $sized] 0] w]
     set targets [lmap {name value} [dict get $spec targets] {

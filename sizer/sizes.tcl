@@ -38,6 +38,26 @@ proc ::readoutsizer::read_dict {path what errorcode} {
     return [::readoutsizer::sizes::Dict $path "" [join $kept \n]]
 }
 
+# Rows of text cells as aligned columns; ALIGN holds l or r for every column
+proc ::readoutsizer::text_table {rows align} {
+    set widths [lrepeat [llength [lindex $rows 0]] 0]
+    foreach row $rows {
+        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
+    }
+    set lines {}
+    foreach row $rows {
+        set cells {}
+        set index 0
+        foreach cell $row width $widths {
+            set side [string index $align $index]
+            incr index
+            lappend cells [format [expr {$side eq "r" ? "%*s" : "%-*s"}] $width $cell]
+        }
+        lappend lines [string trimright [join $cells "  "]]
+    }
+    join $lines \n
+}
+
 proc ::readoutsizer::sizes::Fail {path key message} {
     set where [expr {$key eq "" ? $path : "$path: $key"}]
     return -code error -errorcode [list READOUTSIZER SIZES $key] "$where: $message"

@@ -5,12 +5,19 @@ if {[info commands ::readoutsizer::sizes::read] eq ""} {
 }
 
 namespace eval ::readoutsizer::spec {
-    variable top_keys {cell corner targets bias devices}
+    variable top_keys {cell corner targets bias devices enc}
     variable required_keys {cell corner targets devices}
     variable target_keys {gain_bandwidth load_capacitance output_swing}
     variable device_keys {role type l gm_id id_w id vds nf_multiple match}
     variable required_device_keys {role type l id vds}
     variable name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
+
+    # noise budget, every value in SI units
+    variable enc_positive {detector_capacitance feedback_capacitance open_capacitance tau
+        reset_resistance r1 cz rz stage2_gain ota_noise vcsa_resistance vcsa_capacitance
+        leakage_comparison}
+    variable enc_not_negative {wiring_capacitance rise vcsa_noise leakage}
+    variable enc_device_lists {input_pair 2 sinks 0}
 }
 
 proc ::readoutsizer::spec::Fail {path key message} {
@@ -143,5 +150,51 @@ proc ::readoutsizer::spec::read {path} {
         }
     }
 
+    if {[dict exists $spec enc]} {
+        Enc $path $spec
+    }
     return $spec
+}
+
+proc ::readoutsizer::spec::Enc {path spec} {
+    variable enc_positive
+    variable enc_not_negative
+    variable enc_device_lists
+
+    set enc [::readoutsizer::sizes::Dict $path enc [dict get $spec enc]]
+    set keys [concat $enc_positive $enc_not_negative [dict keys $enc_device_lists]]
+    Keys $path enc $enc $keys $keys
+    foreach name $enc_positive {
+        PositiveNumber $path enc.$name [dict get $enc $name]
+    }
+    foreach name $enc_not_negative {
+        set value [dict get $enc $name]
+        if {![::readoutsizer::sizes::IsNumber $value] || [::readoutsizer::sizes::Value $value] < 0} {
+            Fail $path enc.$name "'$value' is not a number of zero or more"
+        }
+    }
+
+    # The first input_pair device has its gate on the strip.
+    set devices [dict get $spec devices]
+    dict for {name count} $enc_device_lists {
+        set list [dict get $enc $name]
+        if {[catch {llength $list} length] || $length == 0} {
+            Fail $path enc.$name "'$list' is not a list of device names"
+        }
+        if {$count && $length != $count} {
+            Fail $path enc.$name "$length devices where $count are needed"
+        }
+        if {[llength [lsort -unique $list]] != $length} {
+            Fail $path enc.$name "a device is named twice"
+        }
+        foreach device $list {
+            if {![dict exists $devices $device]} {
+                Fail $path enc.$name "no device $device in devices"
+            }
+        }
+    }
+    set types [lsort -unique [lmap device [dict get $enc input_pair] {dict get $devices $device type}]]
+    if {[llength $types] != 1} {
+        Fail $path enc.input_pair "the two devices are of different types"
+    }
 }

@@ -749,6 +749,23 @@ proc ::readoutsizer::tables::Start {key} {
 
 # Starts one stage of a run (ngspice, then the table writer) in the run
 # folder, where ngspice finds its .spiceinit
+# Starts ngspice -b deck.sp in DIR with the allocator preload and returns its pipe
+proc ::readoutsizer::tables::start_ngspice {dir} {
+    set command [list {*}[Ngspice] -b deck.sp]
+    set preload [Preload]
+    if {$preload ne ""} {
+        set command [list env LD_PRELOAD=$preload {*}$command]
+    }
+    set here [pwd]
+    cd $dir
+    set code [catch {open |[list {*}$command 2>@1] r} channel]
+    cd $here
+    if {$code} {
+        return -code error "cannot start [lindex $command 0]: $channel"
+    }
+    return $channel
+}
+
 proc ::readoutsizer::tables::Launch {key stage command} {
     variable state
     set dir [dict get $state runs $key dir]

@@ -157,22 +157,6 @@ proc ::readoutsizer::verify::Prepare {name sizes corner limits dir} {
         [join [lmap line [split [string trim $spiceinit] \n] {string trim $line}] \n]\n
 }
 
-proc ::readoutsizer::verify::Launch {dir} {
-    set command [list {*}[::readoutsizer::tables::Ngspice] -b deck.sp]
-    set preload [::readoutsizer::tables::Preload]
-    if {$preload ne ""} {
-        set command [list env LD_PRELOAD=$preload {*}$command]
-    }
-    set here [pwd]
-    cd $dir
-    set code [catch {open |[list {*}$command 2>@1] r} channel]
-    cd $here
-    if {$code} {
-        return -code error "cannot start [lindex $command 0]: $channel"
-    }
-    return $channel
-}
-
 # Waits for one run and writes its log. Returns the failure, or nothing.
 proc ::readoutsizer::verify::Finish {channel dir} {
     set output [read $channel]
@@ -285,7 +269,7 @@ proc ::readoutsizer::verify::simulate {name sizes corners {root ""}} {
                 set waiting [lrange $waiting 1 end]
                 set dir [file join $root $name $corner]
                 Prepare $name $sizes $corner $limits $dir
-                lappend running $corner [Launch $dir] $dir
+                lappend running $corner [::readoutsizer::tables::start_ngspice $dir] $dir
             }
             if {![llength $running]} {
                 break

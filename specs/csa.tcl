@@ -33,3 +33,42 @@ devices {
     vbnc_src   {role bias type pfet_01v8_lvt l 2.0 gm_id 10.1 id 2.47e-6 vds 0.466}
     vbnc_diode {role bias type nfet_01v8_lvt l 18.5 gm_id 6.3 id 2.47e-6 vds 0.734}
 }
+enc {
+    # strip node at 18.4 mV/fC, where Cf is 4C and the other 4C is open
+    detector_capacitance 5e-12
+    feedback_capacitance 200e-15
+    open_capacitance 200e-15
+    # About 1 mm of met2 at 0.05 fF/um, for the run to the pin and the input
+    # net across the feedback array, which makes the strip node 6.05 pF with
+    # the wider pair.
+    wiring_capacitance 50e-15
+
+    # CR-RC^2 shaping, the rise being the CSA's own pole
+    tau 0.88e-6
+    rise 0.2e-6
+
+    # the strip-side device first
+    input_pair {pair_a pair_b}
+    sinks {sink_out sink_mir}
+
+    # four closed units of 2 Gohm
+    reset_resistance 500e6
+
+    # stage 1 network, stage 2 gain and the OTAs' white input noise. The OTA
+    # figure is an estimate for a 6 uA two-stage Miller OTA until the shaper
+    # is sized.
+    r1 1.76e6
+    cz 1e-12
+    rz 100e6
+    stage2_gain 6.8
+    ota_noise 45e-9
+
+    # vcsa filter and the generator ahead of it
+    vcsa_resistance 1e9
+    vcsa_capacitance 10e-12
+    vcsa_noise 14e-9
+
+    # detector leakage and the figure printed beside the budget
+    leakage 0
+    leakage_comparison 100e-12
+}

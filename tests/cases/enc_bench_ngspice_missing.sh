@@ -1,0 +1,8 @@
+# Fake ngspice that prints every value but the output noise and exits 0
+echo "device_gm = 3.1196851679e-04"
+echo "device_id = 1.9980501656e-05"
+echo "series_1k = 2.4861197096e-08"
+echo "series_10meg = 5.9159340934e-09"
+echo "peak                =  1.353306e-03 at=  1.861380e-06"
+echo "fake ngspice: done"
+exit 0

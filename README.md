@@ -26,7 +26,8 @@ density, current and VDS. `bin/readoutsizer size specs/csa.tcl` looks every devi
 its width to whole 4 um fingers, prints W, fingers, VGS, VDSAT, gm, gds, cgg and ft, and writes the sizes file
 with its predictions. `bin/readoutsizer verify csa_amp` then simulates the cell's operating point and prints
 predicted against simulated gm, ID and ft with the error in percent, and VDS minus VDSAT of every device
-(`--corner all` at all seven corners).
+(`--corner all` at all seven corners). `bin/readoutsizer enc specs/csa.tcl` adds up the hand ENC of every
+noise source of the channel from the tables' noise columns and sweeps the input pair's gm/ID and length.
 
 The sizes file (`sizes/NAME.tcl`, a Tcl dict of every device) feeds both views of a cell. `bin/readoutsizer
 netlist NAME` fills `templates/NAME.spice` into the schematic `cells/NAME.spice`, and the Magic generator
@@ -49,7 +50,7 @@ holds a row, no release is cut.
 | `csa_amp`, the CSA's folded-cascode amplifier | sized by the tool from `specs/csa.tcl`, laid out, passing signoff's DRC, LVS and extraction, open-loop bench at all seven corners |
 | gm/ID tables and lookup | built, tested on the tt tables in CI (`make tables` builds all seven corners, `make bench-tables` times them) |
 | sizing from spec files, the predicted against simulated report | built; CI checks gm and ID of every `csa_amp` device within 10 percent at tt |
-| ENC equations and the input device choice | not built yet (`sizer:enc` in `signoff/pending`) |
+| hand ENC and the input pair sweep | built; the present CSA gives 507 e- at 85 C against the 300 e- row (ENC study of the CSA input pair) |
 | feedback, shaper, bias, channel top, digitizer, views | not built yet |
 
 ## Tools
