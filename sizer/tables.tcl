@@ -349,7 +349,6 @@ namespace eval ::readoutsizer::tables {
         set numdgt=10
         set ngbehavior=hsa
     }
-    variable silence_limit 600
     variable source_file [file normalize [info script]]
     variable allocators {
         /usr/lib/x86_64-linux-gnu/libjemalloc.so.2
@@ -623,19 +622,6 @@ proc ::readoutsizer::tables::Preload {} {
     return ""
 }
 
-proc ::readoutsizer::tables::SilenceLimit {} {
-    global env
-    variable silence_limit
-    if {[info exists env(READOUTSIZER_NGSPICE_TIMEOUT)] && $env(READOUTSIZER_NGSPICE_TIMEOUT) ne ""} {
-        set limit $env(READOUTSIZER_NGSPICE_TIMEOUT)
-        if {![string is double -strict $limit] || !($limit > 0)} {
-            return -code error "READOUTSIZER_NGSPICE_TIMEOUT: '$limit' is not a positive number of seconds"
-        }
-        return $limit
-    }
-    return $silence_limit
-}
-
 proc ::readoutsizer::tables::WriteFile {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -782,7 +768,6 @@ proc ::readoutsizer::tables::Launch {key stage command} {
     dict set state runs $key stage $stage
     dict set state runs $key channel $channel
     dict set state runs $key output {}
-    dict set state runs $key heard [clock milliseconds]
     if {$stage eq "ngspice"} {
         dict set state runs $key log [open [file join $dir ngspice.log] w]
     }
@@ -794,7 +779,6 @@ proc ::readoutsizer::tables::Listen {key} {
     set run [dict get $state runs $key]
     set channel [dict get $run channel]
     while {[gets $channel line] >= 0} {
-        dict set state runs $key heard [clock milliseconds]
         if {[dict get $run stage] eq "writer"} {
             dict set state runs $key output [linsert [dict get $state runs $key output] end $line]
             continue
@@ -805,19 +789,16 @@ proc ::readoutsizer::tables::Listen {key} {
         }
     }
     if {[eof $channel]} {
-        Closed $key ""
+        Closed $key
     }
 }
 
 # Closes a stage and goes on to the next one, or to the report
-proc ::readoutsizer::tables::Closed {key timeout} {
+proc ::readoutsizer::tables::Closed {key} {
     variable state
     variable error_pattern
     set channel [dict get $state runs $key channel]
     fileevent $channel readable {}
-    if {$timeout ne ""} {
-        catch {exec kill -KILL {*}[pid $channel]}
-    }
     fconfigure $channel -blocking 1
     set code [catch {close $channel} message options]
     dict set state runs $key [dict remove [dict get $state runs $key] channel]
@@ -829,9 +810,7 @@ proc ::readoutsizer::tables::Closed {key timeout} {
     }
 
     # status
-    if {$timeout ne ""} {
-        dict set state runs $key failure "time-out: no output from $stage for $timeout s, process killed"
-    } elseif {$code && $stage eq "writer"} {
+    if {$code && $stage eq "writer"} {
         lassign [lindex [dict get $run output] 0] device problem
         if {$device ne ""} {
             dict set state runs $key device $device
@@ -907,20 +886,6 @@ proc ::readoutsizer::tables::Next {} {
     }
 }
 
-proc ::readoutsizer::tables::Watch {} {
-    variable state
-    set limit [dict get $state silence_limit]
-    set now [clock milliseconds]
-    dict for {key run} [dict get $state runs] {
-        if {[dict exists $run channel] && $now - [dict get $run heard] > 1000 * $limit} {
-            Closed $key $limit
-        }
-    }
-    if {![set [namespace current]::done]} {
-        dict set state watch [after 200 [list [namespace current]::Guard [namespace current]::Watch]]
-    }
-}
-
 # Runs every corner and length, writes the tables and returns the number of
 # ngspice processes
 proc ::readoutsizer::tables::run {corners lengths jobs out} {
@@ -928,8 +893,8 @@ proc ::readoutsizer::tables::run {corners lengths jobs out} {
     variable devices
     variable done 0
     set limits [::readoutsizer::corners::read]
-    set state [dict create runs {} waiting {} running 0 finished 0 failures {} internal {} watch {} \
-        jobs $jobs out $out devices $devices silence_limit [SilenceLimit] preload [Preload]]
+    set state [dict create runs {} waiting {} running 0 finished 0 failures {} internal {} \
+        jobs $jobs out $out devices $devices preload [Preload]]
     foreach corner $corners {
         foreach length $lengths {
             set key ${corner}_L[format %g $length]
@@ -949,10 +914,8 @@ proc ::readoutsizer::tables::run {corners lengths jobs out} {
     puts $note
     Guard Next
     if {!$done} {
-        Guard Watch
         vwait [namespace current]::done
     }
-    after cancel [dict get $state watch]
     if {[dict get $state internal] ne ""} {
         lassign [dict get $state internal] message trace
         return -code error -errorcode {READOUTSIZER TABLES internal} -errorinfo $trace $message

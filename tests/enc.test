@@ -64,6 +64,20 @@ proc make_project {corners} {
     return $project
 }
 
+# The csa spec with one dict edit, written as a case to the scratch folder
+proc spec_case {name operation args} {
+    set lines [split [read_text specs/csa.tcl] \n]
+    set spec [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
+    set keys [expr {$operation eq "set" ? [lrange $args 0 end-1] : $args}]
+    if {![dict exists $spec {*}$keys]} {
+        error "specs/csa.tcl: no [join $keys .], so the $name case cannot be built"
+    }
+    dict $operation spec {*}$args
+    set path $::scratch/cases/$name.tcl
+    write_text $path "# specs/csa.tcl after dict $operation $args\n$spec\n"
+    return $path
+}
+
 proc run_tool {project args} {
     need_tables
     set output $::scratch/tool.stdout
@@ -186,16 +200,16 @@ test enc-spec-reads {the csa spec with its enc section reads} -body {
 } -result {pair_a pair_b}
 
 test enc-spec-missing-key {an enc section without the OTA noise fails naming the key} -body {
-    ::readoutsizer::spec::read tests/cases/enc_missing_key.tcl
-} -returnCodes error -result {tests/cases/enc_missing_key.tcl: enc.ota_noise: missing}
+    ::readoutsizer::spec::read [spec_case enc_missing_key unset enc ota_noise]
+} -returnCodes error -result {build/tests/enc/cases/enc_missing_key.tcl: enc.ota_noise: missing}
 
 test enc-spec-unknown-device {an enc section naming an unknown sink fails} -body {
-    ::readoutsizer::spec::read tests/cases/enc_unknown_device.tcl
-} -returnCodes error -result {tests/cases/enc_unknown_device.tcl: enc.sinks: no device sink_left in devices}
+    ::readoutsizer::spec::read [spec_case enc_unknown_device set enc sinks {sink_out sink_left}]
+} -returnCodes error -result {build/tests/enc/cases/enc_unknown_device.tcl: enc.sinks: no device sink_left in devices}
 
 test enc-spec-no-section {the budget of a spec without an enc section fails} -body {
-    ::readoutsizer::enc::budget tests/cases/enc_no_section.tcl
-} -returnCodes error -result {tests/cases/enc_no_section.tcl: enc: missing (the noise budget needs the enc section)}
+    ::readoutsizer::enc::budget [spec_case enc_no_section unset enc]
+} -returnCodes error -result {build/tests/enc/cases/enc_no_section.tcl: enc: missing (the noise budget needs the enc section)}
 
 # budget
 test enc-budget-terms {the budget holds every line of the plan's noise table and adds them in quadrature} -body {

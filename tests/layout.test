@@ -15,6 +15,26 @@ proc read_text {path} {
     return $text
 }
 
+# The committed sizes with one regsub edit on a line, written as a case to the
+# scratch folder
+proc sizes_case {name pattern replacement} {
+    set text [read_text sizes/csa_amp.tcl]
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "sizes/csa_amp.tcl: no line matches $pattern, so the $name case cannot be built"
+    }
+    set path $::scratch/cases/$name.tcl
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# pair_b without its closing brace
+proc garbled_sizes {} {
+    sizes_case garbled {^(\s*pair_b\s+\{.*)\}$} {\1}
+}
+
 # Runs the generator and gives its exit status and stderr.
 proc run_layout {sizes gds} {
     set base $::scratch/[file rootname [file tail $gds]]
@@ -62,7 +82,7 @@ test layout-real-sizes {the committed sizes give a GDS and exit 0} -body {
 } -result {0 00060002}
 
 test layout-garbled-sizes {a garbled sizes dict fails with no GDS} -body {
-    layout_failure tests/cases/layout_garbled.tcl $scratch/garbled.gds
+    layout_failure [garbled_sizes] $scratch/garbled.gds
 } -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *}}
 
 test layout-missing-sizes {a missing sizes file fails naming it} -body {
@@ -70,7 +90,7 @@ test layout-missing-sizes {a missing sizes file fails naming it} -body {
 } -match glob -result "{exit nonzero} {no GDS} {csa_amp layout: *$scratch/no_such_sizes.tcl*}"
 
 test layout-missing-nf {a device without nf fails naming nf} -body {
-    layout_failure tests/cases/layout_missing_nf.tcl $scratch/missing_nf.gds
+    layout_failure [sizes_case missing_nf {^(\s*pair_a\s+\{.*) nf [0-9]+} {\1}] $scratch/missing_nf.gds
 } -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *nf*}}
 
 test layout-stale-gds {a failed run leaves no earlier GDS at the path} -setup {
@@ -78,7 +98,7 @@ test layout-stale-gds {a failed run leaves no earlier GDS at the path} -setup {
     puts $channel "earlier run"
     close $channel
 } -body {
-    layout_failure tests/cases/layout_garbled.tcl $scratch/stale.gds
+    layout_failure [garbled_sizes] $scratch/stale.gds
 } -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *}}
 
 cleanupTests

@@ -195,12 +195,6 @@ test tables-run-short-no-table {a failed run leaves no table} -body {
     glob -nocomplain $scratch/tables_ngspice_short/tt/*
 } -result {}
 
-test tables-run-silent {a run without output is killed after the time limit} -body {
-    set start [clock seconds]
-    set message [fake_run tables_ngspice_silent READOUTSIZER_NGSPICE_TIMEOUT 1]
-    list [expr {[clock seconds] - $start < 20}] [string match {*corner tt, device nfet_01v8_lvt and pfet_01v8_lvt, length 0.5 um: time-out:*} $message]
-} -result {1 1}
-
 # tt tables from make tables-tt
 test tables-tt-read {every tt table reads with its full grid} -body {
     set found {}

@@ -185,17 +185,31 @@ test verify-option-twice {--corner given twice fails} -body {
 } -returnCodes error -result {--corner is given twice}
 
 # runs in a copy of the project
-# Each case gets its own project folder with the case's sizes, the real
+# Each case gets its own project folder with the given sizes, the real
 # templates and limits, and optionally a fake ngspice.
 proc project {name sizes} {
     set folder [file join $::scratch projects $name]
     file delete -force -- $folder
     file mkdir [file join $folder sizes] [file join $folder templates] [file join $folder signoff]
-    file copy [file join $::root tests cases $sizes.tcl] [file join $folder sizes csa_amp.tcl]
+    file copy [file join $::root $sizes] [file join $folder sizes csa_amp.tcl]
     foreach file {templates/csa_amp.spice templates/verify_csa_amp.sp signoff/channel.limits.toml} {
         file copy [file join $::root $file] [file join $folder $file]
     }
     return $folder
+}
+
+# The committed sizes with one dict edit, written as a case to the scratch folder
+proc sizes_case {name operation args} {
+    set lines [split [read_text [file join $::root sizes csa_amp.tcl]] \n]
+    set sizes [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
+    set keys [expr {$operation eq "set" ? [lrange $args 0 end-1] : $args}]
+    if {![dict exists $sizes {*}$keys]} {
+        error "sizes/csa_amp.tcl: no [join $keys .], so the $name case cannot be built"
+    }
+    dict $operation sizes {*}$args
+    set path [file join $::scratch cases $name.tcl]
+    write_text $path "# sizes/csa_amp.tcl after dict $operation $args\n$sizes\n"
+    return $path
 }
 
 proc in_project {folder script {fake ""}} {
@@ -212,25 +226,25 @@ proc in_project {folder script {fake ""}} {
 }
 
 test verify-no-predicted {sizes without predictions fail and point to the size command} -body {
-    in_project [project no_predicted verify_no_predicted] {
+    in_project [project no_predicted [sizes_case no_predicted unset predicted]] {
         ::readoutsizer::verify::verify csa_amp
     }
 } -returnCodes error -result {sizes/csa_amp.tcl: predicted: missing, so there is nothing to verify (bin/readoutsizer size SPEC writes the sizes with their predictions)}
 
 test verify-predicted-missing-device {predictions without one device fail naming it} -body {
-    in_project [project missing_device verify_predicted_missing_device] {
+    in_project [project missing_device [sizes_case predicted_missing_device unset predicted vbnc_diode]] {
         ::readoutsizer::verify::verify csa_amp
     }
 } -returnCodes error -result {sizes/csa_amp.tcl: predicted.vbnc_diode: missing}
 
 test verify-predicted-zero {a predicted gm of zero fails naming the key} -body {
-    in_project [project zero verify_predicted_zero] {
+    in_project [project zero [sizes_case predicted_zero set predicted pair_a gm 0.0]] {
         ::readoutsizer::verify::verify csa_amp
     }
 } -returnCodes error -result {sizes/csa_amp.tcl: predicted.pair_a.gm: 0.0 is not positive}
 
 test verify-template-field {a bench field with no value fails naming the template, field and sizes} -body {
-    set folder [project template verify_sizes]
+    set folder [project template sizes/csa_amp.tcl]
     set template [file join $folder templates verify_csa_amp.sp]
     write_text $template "[read_text $template]Cextra out 0 \${nosuch.c}\n"
     in_project $folder {
@@ -239,7 +253,7 @@ test verify-template-field {a bench field with no value fails naming the templat
 } -returnCodes error -result {templates/verify_csa_amp.sp: no value for field ${nosuch.c} in sizes/csa_amp.tcl}
 
 test verify-run-values {every value printed gives a row for every device} -body {
-    set folder [project values verify_sizes]
+    set folder [project values sizes/csa_amp.tcl]
     in_project $folder {
         set result [::readoutsizer::verify::verify csa_amp]
     } verify_ngspice_values
@@ -248,7 +262,7 @@ test verify-run-values {every value printed gives a row for every device} -body 
 } -result {tt 13 1e-05 0.0}
 
 test verify-run-folder {the run folder holds the deck, the cell and the settings of signoff's runs} -body {
-    set folder [project folder verify_sizes]
+    set folder [project folder sizes/csa_amp.tcl]
     in_project $folder {
         ::readoutsizer::verify::verify csa_amp ss_cold
     } verify_ngspice_values
@@ -270,7 +284,7 @@ set ngbehavior=hsa
 } 1 1 1 13 1}
 
 test verify-run-all {--corner all runs the seven corners, each in its own folder} -body {
-    set folder [project all verify_sizes]
+    set folder [project all sizes/csa_amp.tcl]
     in_project $folder {
         set result [::readoutsizer::verify::verify csa_amp [::readoutsizer::verify::corners all]]
         set report [::readoutsizer::verify::report csa_amp $result]
@@ -282,7 +296,7 @@ test verify-run-all {--corner all runs the seven corners, each in its own folder
 } -result {{tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot} 7 7 1 0}
 
 test verify-run-exit {a non-zero exit names the corner and shows the log} -body {
-    in_project [project exit verify_sizes] {
+    in_project [project exit sizes/csa_amp.tcl] {
         ::readoutsizer::verify::verify csa_amp
     } verify_ngspice_exit
 } -returnCodes error -match glob -result {ngspice run for corner tt, every device: ngspice failed: exit status 1
@@ -290,7 +304,7 @@ last lines of build/verify/csa_amp/tt/ngspice.log:
 *fake ngspice: giving up with exit status 1}
 
 test verify-run-error-line {an error line names the corner and the device it mentions} -body {
-    in_project [project error verify_sizes] {
+    in_project [project error sizes/csa_amp.tcl] {
         ::readoutsizer::verify::verify csa_amp
     } verify_ngspice_error
 } -returnCodes error -match glob -result {ngspice run for corner tt, device casc_out: ngspice reported an error in line 66 of the log: Error: no such parameter nosuch of @m.xdut.xcasc_out.msky130_fd_pr__nfet_01v8_lvt
@@ -298,7 +312,7 @@ last lines of build/verify/csa_amp/tt/ngspice.log:
 *fake ngspice: done}
 
 test verify-run-missing-value {a value missing from the output names the corner and the device} -body {
-    in_project [project missing verify_sizes] {
+    in_project [project missing sizes/csa_amp.tcl] {
         ::readoutsizer::verify::verify csa_amp
     } verify_ngspice_missing
 } -returnCodes error -match glob -result {ngspice run for corner tt, device casc_mir: no gm (casc_mir_gm) in the ngspice output
@@ -306,7 +320,7 @@ last lines of build/verify/csa_amp/tt/ngspice.log:
 *fake ngspice: done}
 
 test verify-run-garbled-value {a value that is not a number names the corner and the device} -body {
-    in_project [project garbled verify_sizes] {
+    in_project [project garbled sizes/csa_amp.tcl] {
         ::readoutsizer::verify::verify csa_amp
     } verify_ngspice_garbled
 } -returnCodes error -match glob -result {ngspice run for corner tt, device load_out: id (load_out_id) is 'nan', not a number

@@ -1,2 +1,0 @@
-# Fake ngspice that hangs without output
-exec sleep 30
