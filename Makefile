@@ -6,12 +6,13 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 
-# Table lengths: the tool's defaults and the long bias diode of csa_amp
-TABLE_LENGTHS := 0.35,0.5,0.75,1,1.5,2,4,18.5
+# Table lengths: the tool's defaults
+TABLE_LENGTHS := 0.35,0.5,0.75,1,1.5,2,4
 
 CELLS    := csa_amp
 SIZES    := sizes/csa_amp.tcl
-NETLISTS := $(CELLS:%=cells/%.spice) benches/csa_open_loop.sp
+BENCHES  := benches/csa_open_loop.sp benches/csa_noise.sp
+NETLISTS := $(CELLS:%=cells/%.spice) $(BENCHES)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all tables tables-tt bench-tables sizes netlists layout signoff test check pending clean
@@ -41,8 +42,8 @@ netlists: $(NETLISTS)
 cells/%.spice: templates/%.spice sizes/%.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
 	$(TCLSH) bin/readoutsizer netlist $*
 
-benches/csa_open_loop.sp: templates/csa_open_loop.sp sizes/csa_amp.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
-	$(TCLSH) bin/readoutsizer fill templates/csa_open_loop.sp sizes/csa_amp.tcl $@
+benches/%.sp: templates/%.sp sizes/csa_amp.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
+	$(TCLSH) bin/readoutsizer fill templates/$*.sp sizes/csa_amp.tcl $@
 
 layout: $(LAYOUTS)
 

@@ -1,29 +1,30 @@
-# Magic generator for csa_amp: folded cascode with a common-centroid PMOS pair
+# Magic generator for csa_amp: folded cascode with a common-centroid PMOS pair and degenerated sinks
 
 namespace eval ::csa_amp {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    variable ports {in vcsa out ibp ibn vdd vss}
+    variable ports {in vcsa out vbp vbn vbnc vdd vss}
 
-    # device -> type gate drain source (body follows the group)
+    # device -> type gate drain source (PMOS bodies are vdd, NMOS bodies vss)
     variable topology {
-        tail       {pfet_01v8_lvt ibp  cs       vdd}
-        pair_a     {pfet_01v8_lvt in   fold_out cs}
-        pair_b     {pfet_01v8_lvt vcsa fold_mir cs}
-        sink_out   {nfet_01v8_lvt ibn  fold_out vss}
-        sink_mir   {nfet_01v8_lvt ibn  fold_mir vss}
-        casc_out   {nfet_01v8_lvt vbnc out      fold_out}
-        casc_mir   {nfet_01v8_lvt vbnc mir      fold_mir}
-        load_out   {pfet_01v8_lvt mir  out      vdd}
-        load_mir   {pfet_01v8_lvt mir  mir      vdd}
-        diode_p    {pfet_01v8_lvt ibp  ibp      vdd}
-        diode_n    {nfet_01v8_lvt ibn  ibn      vss}
-        vbnc_src   {pfet_01v8_lvt ibp  vbnc     vdd}
-        vbnc_diode {nfet_01v8_lvt vbnc vbnc     vss}
+        tail     {pfet_01v8_lvt vbp  cs       vdd}
+        pair_a   {pfet_01v8_lvt in   fold_out cs}
+        pair_b   {pfet_01v8_lvt vcsa fold_mir cs}
+        sink_out {nfet_01v8_lvt vbn  fold_out deg_out}
+        sink_mir {nfet_01v8_lvt vbn  fold_mir deg_mir}
+        casc_out {nfet_01v8_lvt vbnc out      fold_out}
+        casc_mir {nfet_01v8_lvt vbnc mir      fold_mir}
+        load_out {pfet_01v8_lvt mir  out      vdd}
+        load_mir {pfet_01v8_lvt mir  mir      vdd}
+    }
+    # resistor -> type r0 r1 (the body is the substrate)
+    variable resistor_topology {
+        deg_out {res_high_po deg_out vss}
+        deg_mir {res_high_po deg_mir vss}
     }
     # matched pairs are given as {first second}
-    variable nmos_order {{sink_out sink_mir} {casc_out casc_mir} diode_n vbnc_diode}
-    variable pmos_order {tail {load_out load_mir} diode_p vbnc_src}
+    variable nmos_order {{sink_out sink_mir} deg_out deg_mir {casc_out casc_mir}}
+    variable pmos_order {{load_out load_mir} tail}
 }
 
 proc ::csa_amp::fail {message} {
@@ -32,6 +33,7 @@ proc ::csa_amp::fail {message} {
 
 proc ::csa_amp::check_sizes {sizes path} {
     variable topology
+    variable resistor_topology
     if {[dict get $sizes cell] ne "csa_amp"} {
         fail "$path: cell is '[dict get $sizes cell]', not csa_amp"
     }
@@ -47,6 +49,23 @@ proc ::csa_amp::check_sizes {sizes path} {
     dict for {name device} $devices {
         if {![dict exists $topology $name]} {
             fail "$path: device $name is not part of csa_amp"
+        }
+    }
+    if {![dict exists $sizes resistors]} {
+        fail "$path: the resistors section is missing"
+    }
+    set resistors [dict get $sizes resistors]
+    dict for {name row} $resistor_topology {
+        if {![dict exists $resistors $name]} {
+            fail "$path: resistor $name is missing"
+        }
+        if {[dict get $resistors $name type] ne [lindex $row 0]} {
+            fail "$path: resistor $name must be [lindex $row 0], not [dict get $resistors $name type]"
+        }
+    }
+    dict for {name resistor} $resistors {
+        if {![dict exists $resistor_topology $name]} {
+            fail "$path: resistor $name is not part of csa_amp"
         }
     }
     foreach key {w l nf} {
@@ -66,8 +85,17 @@ proc ::csa_amp::params {device nf} {
     return [list w [dict get $device w] l [dict get $device l] nf $nf guard 0 topc 1 botc 0]
 }
 
+proc ::csa_amp::resistor_params {resistor} {
+    return [list w [dict get $resistor w] l [dict get $resistor l] nx [dict get $resistor units] guard 0]
+}
+
 proc ::csa_amp::nets {name} {
     variable topology
+    variable resistor_topology
+    if {[dict exists $resistor_topology $name]} {
+        lassign [dict get $resistor_topology $name] - r0 r1
+        return [dict create r0 $r0 r1 $r1]
+    }
     lassign [dict get $topology $name] - gate drain source
     return [dict create gate $gate drain $drain source $source]
 }
@@ -84,10 +112,10 @@ proc ::csa_amp::draw {sizes} {
     set pair [dict get $devices pair_a]
     set model sky130_fd_pr__[dict get $pair type]
     set group [expr {[dict get $pair nf] / 4}]
-    set dummy_nets [dict create gate cs drain cs source cs]
+    set dummy_nets [dict create gate vdd drain vdd source vdd]
     set rows {}
     foreach {row order} {1 {a b b a} 2 {b a a b}} {
-        set slots [list [dict create tap cs width $pitch]]
+        set slots [list [dict create tap vdd width $pitch]]
         set shape [draw::device dummy_${row}_left $model [params $pair 1]]
         lappend slots [dict create shape $shape nets $dummy_nets \
             width [draw::slot_width [draw::width $shape 1 1] 1]]
@@ -101,7 +129,7 @@ proc ::csa_amp::draw {sizes} {
         set shape [draw::device dummy_${row}_right $model [params $pair 1]]
         lappend slots [dict create shape $shape nets $dummy_nets \
             width [draw::slot_width [draw::width $shape 1 1] 1]]
-        lappend rows [dict create well cs tap n slots $slots]
+        lappend rows [dict create well vdd tap n slots $slots]
     }
     set target 0
     foreach slot [dict get [lindex $rows 0] slots] {
@@ -109,9 +137,10 @@ proc ::csa_amp::draw {sizes} {
     }
     set target [expr {$target - $gap}]
 
-    # other devices packed into rows about as wide as the pair
-    set nmos_rows [Pack $devices $nmos_order $target]
-    set pmos_rows [Pack $devices $pmos_order $target]
+    # other devices packed into rows about as wide as the pair, where a PMOS
+    # row leaves room for its n-tap column
+    set nmos_rows [Pack $sizes $nmos_order $target]
+    set pmos_rows [Pack $sizes $pmos_order [expr {$target - $pitch - $gap}]]
     set nmos {}
     set pmos {}
     foreach row $nmos_rows {
@@ -120,7 +149,9 @@ proc ::csa_amp::draw {sizes} {
     foreach row $pmos_rows {
         lappend pmos [dict create well vdd tap n slots [linsert $row 0 [dict create tap vdd width $pitch]]]
     }
-    set rows [concat $nmos $pmos $rows]
+    # the pair sits in the middle of the PMOS rows, all in one vdd well
+    set half [expr {([llength $pmos] + 1) / 2}]
+    set rows [concat $nmos [lrange $pmos 0 [expr {$half - 1}]] $rows [lrange $pmos $half end]]
 
     # nets that appear in more than one band get a spine; vss has the ring
     set spines {}
@@ -162,12 +193,21 @@ proc ::csa_amp::draw {sizes} {
     return [list $ring_x2 $ring_y2]
 }
 
-# Draws every device of order once at full size, packs them into rows and
-# redraws the ones that were split. Returns rows of slots.
-proc ::csa_amp::Pack {devices order target} {
+# Draws every device and resistor of order once at full size, packs them
+# into rows and redraws the devices that were split. Returns rows of slots.
+proc ::csa_amp::Pack {sizes order target} {
+    set devices [dict get $sizes devices]
+    set resistors [dict get $sizes resistors]
     set items {}
     set shapes [dict create]
     foreach entry $order {
+        if {[dict exists $resistors $entry]} {
+            set resistor [dict get $resistors $entry]
+            set model [::readoutsizer::sizes::resistor_model [dict get $resistor type] [dict get $resistor w]]
+            dict set shapes $entry [draw::device $entry $model [resistor_params $resistor]]
+            lappend items [list $entry 1 2 [dict get $shapes $entry]]
+            continue
+        }
         set names {}
         foreach name $entry {
             set device [dict get $devices $name]
@@ -176,7 +216,7 @@ proc ::csa_amp::Pack {devices order target} {
             lappend names $name
         }
         set device [dict get $devices [lindex $names 0]]
-        set columns [llength [draw::mos_nets [nets [lindex $names 0]]]]
+        set columns [llength [draw::net_list [nets [lindex $names 0]]]]
         set matched [expr {[llength $names] == 2}]
         if {$matched} {
             set other [dict get $devices [lindex $names 1]]
@@ -191,7 +231,7 @@ proc ::csa_amp::Pack {devices order target} {
             foreach name $names {
                 set device [dict get $devices $name]
                 lappend items [list $name [dict get $device nf] \
-                    [llength [draw::mos_nets [nets $name]]] [dict get $shapes $name]]
+                    [llength [draw::net_list [nets $name]]] [dict get $shapes $name]]
             }
         }
     }
@@ -201,9 +241,9 @@ proc ::csa_amp::Pack {devices order target} {
         set slots {}
         foreach piece $packed {
             lassign $piece name first count width
-            set device [dict get $devices $name]
             set shape [dict get $shapes $name]
-            if {$count != [dict get $device nf]} {
+            if {[dict exists $devices $name] && $count != [dict get $devices $name nf]} {
+                set device [dict get $devices $name]
                 if {$name ni $removed} {
                     draw::remove $name
                     lappend removed $name

@@ -20,7 +20,7 @@ namespace eval ::draw {
         column_width 0.34 column_pitch 0.70 \
         track_width 0.34 track_pitch 0.70 \
         strap_height 0.40 bar_height 0.35 pad 0.40 pad3 0.50 \
-        slot_gap 0.50 tap_height 0.50 \
+        slot_gap 0.50 tap_height 0.50 resistor_gap 0.80 \
         m3_min_length 0.80 m4_min_length 0.80]
 }
 
@@ -81,8 +81,9 @@ proc ::draw::square {layer x y size} {
 # Devices
 
 # Draws one device with the PDK generator below the layout and returns its
-# shape: cell, bbox (cell coordinates), instance and offset, and for a
-# transistor also gate, strips, pads and pitch.
+# shape: cell, bbox (cell coordinates), instance and offset, for a
+# transistor also gate, strips, pads and pitch, and for a resistor ends
+# and pitch.
 proc ::draw::device {name model params} {
     variable geometry
     variable staged
@@ -113,6 +114,11 @@ proc ::draw::device {name model params} {
                                       || [llength [dict get $shape pads]] != $nf)} {
         fail "device generator gave [llength [dict get $shape strips]] diffusion strips and\
               [llength [dict get $shape pads]] gate pads for $name with nf $nf"
+    }
+    if {[dict exists $shape ends] && [dict exists $params nx]
+        && [llength [dict get $shape ends]] != [dict get $params nx]} {
+        fail "device generator gave [llength [dict get $shape ends]] resistor units for $name\
+              with nx [dict get $params nx]"
     }
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -156,7 +162,8 @@ proc ::draw::place {shape x y} {
 
 # The cell is written to workdir and its rectangles read back. In a
 # transistor, metal1 and contact tiles are merged into diffusion strips
-# (over the gate span) and gate pads (above it).
+# (over the gate span) and gate pads (above it). In a resistor they are
+# merged into the end pads of every unit.
 proc ::draw::Parse {cell} {
     variable workdir
     cellname filepath $cell $workdir
@@ -171,6 +178,7 @@ proc ::draw::Parse {cell} {
     set layer ""
     set metal {}
     set gate {}
+    set bodies {}
     set bbox {}
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
@@ -181,7 +189,12 @@ proc ::draw::Parse {cell} {
             lappend metal [list $x1 $y1 $x2 $y2]
         } elseif {[string match *mos* $layer]} {
             set gate [Union $gate [list $x1 $y1 $x2 $y2]]
+        } elseif {[string match *polyres $layer]} {
+            lappend bodies [list $x1 $y1 $x2 $y2]
         }
+    }
+    if {$gate eq "" && $bodies ne ""} {
+        return [Resistor $cell $bbox $bodies $metal]
     }
     if {$gate eq ""} {
         return [dict create cell $cell bbox $bbox]
@@ -204,6 +217,33 @@ proc ::draw::Parse {cell} {
         set pitch [expr {[lindex $strips 1 0] - [lindex $strips 0 0]}]
     }
     return [dict create cell $cell bbox $bbox gate $gate strips $strips pads $pads pitch $pitch]
+}
+
+# Units of a resistor from left to right, each as its {bottom top} end pads
+proc ::draw::Resistor {cell bbox bodies metal} {
+    set pieces [Merge $metal]
+    set ends {}
+    foreach body [lsort -integer -index 0 [Merge $bodies]] {
+        lassign $body bx1 by1 bx2 by2
+        set bottom {}
+        set top {}
+        foreach piece $pieces {
+            lassign $piece x1 y1 x2 y2
+            if {$x2 <= $bx1 || $x1 >= $bx2} continue
+            if {$y1 >= $by2} {lappend top $piece}
+            if {$y2 <= $by1} {lappend bottom $piece}
+        }
+        if {[llength $bottom] != 1 || [llength $top] != 1} {
+            fail "resistor $cell: a unit has [llength $bottom] bottom and [llength $top] top end pads,\
+                  not one each"
+        }
+        lappend ends [list [lindex $bottom 0] [lindex $top 0]]
+    }
+    set pitch 0
+    if {[llength $ends] > 1} {
+        set pitch [expr {[lindex $ends 1 0 0] - [lindex $ends 0 0 0]}]
+    }
+    return [dict create cell $cell bbox $bbox ends $ends pitch $pitch]
 }
 
 proc ::draw::Union {a b} {
@@ -246,10 +286,16 @@ proc ::draw::Root {parentVar k} {
 
 # Widths and splitting
 
-# Width of a device of k fingers, taken from a drawn one of nf fingers
+# Width of a device of k fingers, taken from a drawn one of nf fingers. A
+# resistor takes what it needs beyond the slot gap to keep resistor_gap
+# from its neighbours.
 proc ::draw::width {shape nf k} {
     lassign [dict get $shape bbox] x1 - x2
-    return [expr {$x2 - $x1 - ($nf - $k) * [dict get $shape pitch]}]
+    set width [expr {$x2 - $x1 - ($nf - $k) * [dict get $shape pitch]}]
+    if {[dict exists $shape ends]} {
+        incr width [expr {2 * max(0, [rule resistor_gap] - [rule slot_gap])}]
+    }
+    return $width
 }
 
 # Slot width: the device, or room for its columns if that is wider
@@ -263,9 +309,10 @@ proc ::draw::slot_width {device_width columns} {
 # new rows with one segment of each side per row, swapped on every
 # other row so that an even row count is common-centroid. A pair may run
 # 10 percent over the target. Every other item goes whole into the first
-# row with room, or is split into the room left in rows and then over new
-# rows, keeping at least two fingers in every piece. Returns rows of slots
-# {name first count width}.
+# row with room, or is split into the room left in rows and then evenly
+# over new rows, keeping at least two fingers in every piece. Those new
+# rows may also run 10 percent over the target where that saves one.
+# Returns rows of slots {name first count width}.
 proc ::draw::pack {items target} {
     set gap [rule slot_gap]
     set rows {}
@@ -346,32 +393,27 @@ proc ::draw::pack {items target} {
             lset used $r [expr {[lindex $used $r] + $gap + $slot}]
             incr first $k
         }
-        set row {}
-        set width 0
-        while {$first < $nf} {
-            set left [expr {$nf - $first}]
-            set room [expr {$target - $width - ($row eq "" ? 0 : $gap)}]
-            set k [Fit $shape $nf $ncols $left $room]
-            if {$k == 0} {
-                if {$row eq ""} {
-                    # wider than the target even alone
-                    set k $left
-                } else {
-                    lappend rows $row
-                    lappend used $width
-                    set row {}
-                    set width 0
-                    continue
-                }
-            }
-            set slot [slot_width [width $shape $nf $k] $ncols]
-            lappend row [list $name $first $k $slot]
-            set width [expr {$width + ($width == 0 ? 0 : $gap) + $slot}]
-            incr first $k
+        set left [expr {$nf - $first}]
+        if {$left == 0} continue
+        set most [Fit $shape $nf $ncols $left $target]
+        if {$most == 0} {
+            # wider than the target even alone
+            set most $left
         }
-        if {$row ne ""} {
-            lappend rows $row
-            lappend used $width
+        set count [expr {($left + $most - 1) / $most}]
+        if {$count > 1} {
+            set k [expr {($left + $count - 2) / ($count - 1)}]
+            if {[slot_width [width $shape $nf $k] $ncols] <= 1.1 * $target} {
+                incr count -1
+            }
+        }
+        set count [expr {max(1, min($count, $left / 2))}]
+        for {set r 0} {$r < $count} {incr r} {
+            set k [expr {($nf - $first) / ($count - $r)}]
+            set slot [slot_width [width $shape $nf $k] $ncols]
+            lappend rows [list [list $name $first $k $slot]]
+            lappend used $slot
+            incr first $k
         }
     }
     return $rows
@@ -442,9 +484,51 @@ proc ::draw::wire_mos {shape nets x1 x2} {
     return $taps
 }
 
-# Distinct nets of a transistor
-proc ::draw::mos_nets {nets} {
-    return [lsort -unique [list [dict get $nets gate] [dict get $nets drain] [dict get $nets source]]]
+# Distinct nets of a transistor or resistor
+proc ::draw::net_list {nets} {
+    return [lsort -unique [dict values $nets]]
+}
+
+# Series jumpers, straps and column taps for a resistor placed in slot
+# x1..x2, with nets {r0 NET r1 NET}. Units are joined on metal1 at
+# alternate ends, so r0 is the bottom of the first unit and r1 the free end
+# of the last. Each terminal gets a metal2 strap to its own column.
+proc ::draw::wire_resistor {shape nets x1 x2} {
+    lassign [dict get $shape offset] ox oy
+    set ends [lmap unit [dict get $shape ends] {
+        lmap pad $unit {
+            lassign $pad px1 py1 px2 py2
+            list [expr {$px1 + $ox}] [expr {$py1 + $oy}] [expr {$px2 + $ox}] [expr {$py2 + $oy}]
+        }
+    }]
+    set count [llength $ends]
+
+    # series jumpers, top after an even unit and bottom after an odd one
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set side [expr {$k % 2 == 0 ? 1 : 0}]
+        lassign [lindex $ends $k $side] ax1 ay1 ax2 ay2
+        lassign [lindex $ends [expr {$k + 1}] $side] bx1 by1 bx2 by2
+        rect metal1 $ax1 [expr {max($ay1, $by1)}] $bx2 [expr {min($ay2, $by2)}]
+    }
+
+    # terminals
+    set cut [rule via1]
+    set patch [expr {$cut / 2 + [i 0.05]}]
+    set half [expr {[rule pad] / 2}]
+    set strap [rule strap_height]
+    set k 0
+    foreach {terminal pad} [list r0 [lindex $ends 0 0] r1 [lindex $ends end [expr {$count % 2}]]] {
+        lassign $pad px1 py1 px2 py2
+        set x [expr {($px1 + $px2) / 2}]
+        set y [expr {($py1 + $py2) / 2}]
+        set xcolumn [expr {$x1 + (2 * $k + 1) * ($x2 - $x1) / 4}]
+        rect metal1 [expr {$x - $cut / 2}] [expr {$y - $patch}] [expr {$x - $cut / 2 + $cut}] [expr {$y + $patch}]
+        square via1 $x $y $cut
+        rect metal2 [expr {min($x, $xcolumn) - $half}] [expr {$y - $strap / 2}] \
+            [expr {max($x, $xcolumn) + $half}] [expr {$y - $strap / 2 + $strap}]
+        column [dict get $nets $terminal] $xcolumn [list [list $y m2]]
+        incr k
+    }
 }
 
 # Columns and bands
@@ -575,7 +659,7 @@ proc ::draw::finish_tracks {} {
 
 # A row is {well NET tap n|p|"" slots SLOTS}, with well "" for the
 # substrate. A slot is {tap NET width W} for the column of the row's tap
-# strip, or {shape SHAPE nets NETS width W} for a transistor.
+# strip, or {shape SHAPE nets NETS width W} for a transistor or resistor.
 
 # Bands each net appears in: net -> count
 proc ::draw::row_nets {rows} {
@@ -586,7 +670,7 @@ proc ::draw::row_nets {rows} {
             if {[dict exists $slot tap]} {
                 lappend names [dict get $slot tap]
             } else {
-                lappend names {*}[mos_nets [dict get $slot nets]]
+                lappend names {*}[net_list [dict get $slot nets]]
             }
         }
         foreach net [lsort -unique $names] {dict incr seen $net}
@@ -594,16 +678,30 @@ proc ::draw::row_nets {rows} {
     return $seen
 }
 
-# Top of a transistor including its gate bar, in cell coordinates
-proc ::draw::mos_top {shape} {
+# Bottom of a device in cell coordinates. A resistor is kept resistor_gap
+# from the tap strip below, where a transistor needs only the 0.30 um that
+# rows leave. Poly.9 asks 0.48 um from a poly resistor to diffusion, and
+# the rpm.3 + rpm.6 + nsd.5a check about 0.79 um from its poly to N+.
+proc ::draw::shape_bottom {shape} {
+    set bottom [lindex [dict get $shape bbox] 1]
+    if {[dict exists $shape ends]} {
+        set bottom [expr {$bottom - [rule resistor_gap] + [i 0.30]}]
+    }
+    return $bottom
+}
+
+# Top of a device including a transistor's gate bar, in cell coordinates
+proc ::draw::shape_top {shape} {
     set top [lindex [dict get $shape bbox] 3]
-    foreach pad [dict get $shape pads] {
-        set top [expr {max($top, [lindex $pad 1] + [rule bar_height])}]
+    if {[dict exists $shape pads]} {
+        foreach pad [dict get $shape pads] {
+            set top [expr {max($top, [lindex $pad 1] + [rule bar_height])}]
+        }
     }
     return $top
 }
 
-# Places rows bottom up from x0 y: tap strip, transistors, band. Wells of
+# Places rows bottom up from x0 y: tap strip, devices, band. Wells of
 # different nets are kept 1.27 um apart (nwell.2a) with some margin.
 # Returns {top Y xmax X wells {NET {y1 y2}} taps {{kind well y1 y2} ...}}.
 proc ::draw::place_rows {rows x0 y} {
@@ -630,8 +728,8 @@ proc ::draw::place_rows {rows x0 y} {
         foreach slot [dict get $row slots] {
             if {[dict exists $slot shape]} {
                 set shape [dict get $slot shape]
-                set low [expr {min($low, [lindex [dict get $shape bbox] 1])}]
-                set high [expr {max($high, [mos_top $shape])}]
+                set low [expr {min($low, [shape_bottom $shape])}]
+                set high [expr {max($high, [shape_top $shape])}]
             }
         }
         set origin [expr {$tap2 + [i 0.30] - $low}]
@@ -645,7 +743,11 @@ proc ::draw::place_rows {rows x0 y} {
                 set shape [dict get $slot shape]
                 lassign [dict get $shape bbox] bx1 - bx2
                 set shape [place $shape [expr {($x + $x2) / 2 - ($bx1 + $bx2) / 2}] $origin]
-                columns [wire_mos $shape [dict get $slot nets] $x $x2] $x $x2
+                if {[dict exists $shape gate]} {
+                    columns [wire_mos $shape [dict get $slot nets] $x $x2] $x $x2
+                } else {
+                    wire_resistor $shape [dict get $slot nets] $x $x2
+                }
             }
             set xmax [expr {max($xmax, $x2)}]
             set x [expr {$x2 + $gap}]

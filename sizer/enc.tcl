@@ -389,15 +389,24 @@ proc ::readoutsizer::enc::device_terms {args} {
 
 # noise budget of a spec file
 namespace eval ::readoutsizer::enc {
+    # the group of every device role
+    variable roles {input input sink sinks cascode cascodes load loads tail tail bias bias}
+    variable groups {input sinks degeneration cascodes loads tail bias}
+    variable resistor_roles {degeneration}
+
+    # The kit's tc1, used only while the tool has no resistor tables
+    variable resistor_tc1 {res_high_po 0.51e-3}
+
     variable term_labels {
-        pair_white   {input pair, white}
-        pair_flicker {input pair, 1/f}
-        sinks        {NMOS sinks}
-        reset        {reset units of the closed branches}
-        shaper       {R1, stage 2 and shaper OTAs}
-        vcsa         {vcsa after its filter}
-        leakage      {detector leakage}
+        amplifier  {amplifier alone}
+        reset      {reset transconductor}
+        switches   {switches in series with the feedback capacitors}
+        pole_zero  {pole-zero replica}
+        shaper     {shaper (R1, stage 2 and both OTAs)}
+        bias_lines {vcsa, bias lines and vref_out after their filters}
+        leakage    {detector leakage}
     }
+    variable density_lines [dict create]
 }
 
 proc ::readoutsizer::enc::Read {path} {
@@ -417,136 +426,542 @@ proc ::readoutsizer::enc::Corner {path spec settings} {
     list $corner [dict get $corners $corner temp]
 }
 
-# The present device keeps the fingers it is sized with at the spec's own
-# corner, and at another corner runs at the same current with a new gm/ID.
-proc ::readoutsizer::enc::Drawn {path spec sized name corner} {
-    set device [dict get $spec devices $name]
-    set fingers [dict get $sized $name nf]
-    set width [expr {[::readoutsizer::sizes::Value [dict get $sized $name w]] * $fingers}]
-    set density [expr {[::readoutsizer::sizes::Value [dict get $device id]] / $width}]
-    GmidAtDensity $path devices.$name $device $corner $density
+proc ::readoutsizer::enc::OfRole {by_role role} {
+    expr {[dict exists $by_role $role] ? [dict get $by_role $role] : {}}
 }
 
-proc ::readoutsizer::enc::GmidAtDensity {path key device corner density} {
-    set root $::readoutsizer::lookup::default_root
-    set length [dict get $device l]
-    set table [::readoutsizer::lookup::Table $root $corner [dict get $device type] \
-        [::readoutsizer::sizes::Value $length] $length]
-    if {[dict get $table noise] eq ""} {
-        Fail "the table of [dict get $table name] has no noise rows"
+# Roles of the devices and resistors, and the devices of each side of the
+# fold. The k-th device of enc.input_pair, the k-th sink and the k-th
+# cascode in the spec's order share one folding node, the strip side first.
+proc ::readoutsizer::enc::Sides {path spec} {
+    variable roles
+    variable resistor_roles
+    set devices [dict get $spec devices]
+    set by_role [dict create]
+    dict for {name device} $devices {
+        set role [dict get $device role]
+        if {![dict exists $roles $role]} {
+            Fail "$path: devices.$name: role '$role' is not one that the ENC referral knows\
+                (expected [join [dict keys $roles] {, }])"
+        }
+        dict lappend by_role $role $name
     }
-    set vds [dict get $table noise vds]
-    set vgs [::readoutsizer::size::Density $path $key $device $corner $table $vds $density]
-    ::readoutsizer::lookup::value -device [dict get $device type] -length $length -corner $corner \
-        -vds $vds -vgs $vgs gm_id
+
+    set inputs [dict get $spec enc input_pair]
+    set listed [OfRole $by_role input]
+    if {[lsort $listed] ne [lsort $inputs]} {
+        set found [expr {[llength $listed] ? "the devices of role input are [join $listed { and }]" : "no device has role input"}]
+        Fail "$path: enc.input_pair: names [join $inputs { and }], where $found"
+    }
+    set sinks [OfRole $by_role sink]
+    set cascodes [OfRole $by_role cascode]
+    foreach role {sink cascode} names [list $sinks $cascodes] {
+        foreach name [lrange $names [llength $inputs] end] {
+            Fail "$path: devices.$name: $role number [expr {[lsearch -exact $names $name] + 1}] has no\
+                input device at its side (enc.input_pair names [llength $inputs])"
+        }
+    }
+    foreach name [lrange $cascodes [llength $sinks] end] {
+        set found [expr {[llength $sinks] ? "the sinks are [join $sinks { and }]" : "no device has role sink"}]
+        Fail "$path: devices.$name: cascode number [expr {[lsearch -exact $cascodes $name] + 1}] has no\
+            sink at its side ($found)"
+    }
+
+    # the device that each resistor degenerates
+    set degenerated [dict create]
+    if {[dict exists $spec resistors]} {
+        dict for {name resistor} [dict get $spec resistors] {
+            set key resistors.$name
+            set role [dict get $resistor role]
+            if {$role ni $resistor_roles} {
+                Fail "$path: $key: role '$role' is not one that the ENC referral knows for a resistor\
+                    (expected [join $resistor_roles {, }])"
+            }
+            set device [dict get $resistor of]
+            if {![dict exists $devices $device]} {
+                Fail "$path: $key.of: no device $device in devices"
+            }
+            set device_role [dict get $devices $device role]
+            if {$device_role ni {sink bias}} {
+                Fail "$path: $key: degenerates $device, a device of role $device_role, and the ENC\
+                    referral knows degeneration of sinks and bias devices only"
+            }
+            if {[dict exists $degenerated $device]} {
+                Fail "$path: $key: $device is degenerated by [dict get $degenerated $device] already"
+            }
+            dict set degenerated $device $name
+        }
+    }
+    dict create inputs $inputs sinks $sinks cascodes $cascodes tails [OfRole $by_role tail] \
+        loads [OfRole $by_role load] degenerated $degenerated
 }
 
-# Everything of the budget that does not change with the input pair
+# id per um along the VGS grid of one table at one VDS, and where its
+# rising part at the top of the sweep starts
+proc ::readoutsizer::enc::DensityLine {table type length corner vds} {
+    variable density_lines
+    set key [list [file normalize [dict get $table path]] $vds]
+    if {![dict exists $density_lines $key]} {
+        set xs [dict get $table grid xs]
+        set line [lmap x $xs {
+            ::readoutsizer::lookup::value -device $type -length $length -corner $corner -vds $vds -vgs $x id_w
+        }]
+        set start [expr {[llength $xs] - 1}]
+        while {$start > 0 && [lindex $line $start-1] < [lindex $line $start]} {
+            incr start -1
+        }
+        dict set density_lines $key [list $xs $line $start]
+    }
+    dict get $density_lines $key
+}
+
+# VGS at a current density on the rising part of id. Between grid points
+# id is linear in VGS, so the crossing is exact.
+proc ::readoutsizer::enc::Gate {table type length corner vds density} {
+    lassign [DensityLine $table $type $length $corner $vds] xs line start
+    set top [expr {[llength $xs] - 1}]
+    set lowest [lindex $line $start]
+    set highest [lindex $line $top]
+    if {$density < $lowest || $density > $highest} {
+        error "current density [format %.6g $density] A/um is outside the range [format %.6g $lowest]\
+            to [format %.6g $highest] A/um of [dict get $table name] at VDS [format %.6g $vds] V"
+    }
+    for {set index $start} {$index < $top - 1} {incr index} {
+        if {$density <= [lindex $line $index+1]} {
+            break
+        }
+    }
+    set lower [lindex $line $index]
+    set part [expr {($density - $lower) / ([lindex $line $index+1] - $lower)}]
+    set vgs [lindex $xs $index]
+    expr {$vgs + $part * ([lindex $xs $index+1] - $vgs)}
+}
+
+# One device at a current in a total width. Its gm, gds and capacitances
+# come from its own VDS and its noise from the VDS and VSB of the noise
+# rows, both at the current density of that width.
+proc ::readoutsizer::enc::Device {path name device corner current width} {
+    set root $::readoutsizer::lookup::default_root
+    set type [dict get $device type]
+    set length [dict get $device l]
+    set vds [::readoutsizer::sizes::Value [dict get $device vds]]
+    set density [expr {$current / $width}]
+    if {[catch {
+        set table [::readoutsizer::lookup::Table $root $corner $type [::readoutsizer::sizes::Value $length] $length]
+        set noise [dict get $table noise]
+        if {$noise eq ""} {
+            error "the table of [dict get $table name] has no noise rows"
+        }
+        set request [list -device $type -length $length -corner $corner]
+        set vgs [Gate $table $type $length $corner $vds $density]
+        foreach column {gm_id gds gmb cgs cgg} {
+            set value($column) [::readoutsizer::lookup::value {*}$request -vds $vds -vgs $vgs $column]
+        }
+        set noise_vds [dict get $noise vds]
+        set noise_vgs [Gate $table $type $length $corner $noise_vds $density]
+        foreach column {sid_1k sid_10meg} {
+            set value($column) [::readoutsizer::lookup::value {*}$request -vds $noise_vds -vgs $noise_vgs $column]
+        }
+    } message]} {
+        Fail "$path: devices.$name: $message"
+    }
+    set fingers [expr {$width / [dict get $table header finger_width]}]
+    set white [expr {$fingers * $value(sid_10meg) ** 2}]
+    set flicker [expr {$fingers * ($value(sid_1k) ** 2 - $value(sid_10meg) ** 2)}]
+
+    # as in Point, a deficit of up to 1 percent is rounding
+    if {$flicker < -0.01 * $white} {
+        Fail "$path: devices.$name: the 1 kHz noise is below the 10 MHz noise at [format %.4g $current] A in\
+            [format %g $width] um"
+    }
+    dict create type $type length $length vds $vds current $current width $width fingers $fingers \
+        density $density vgs $vgs gmid $value(gm_id) gm [expr {$value(gm_id) * $current}] \
+        gds [expr {$fingers * $value(gds)}] gmb [expr {$fingers * $value(gmb)}] \
+        cgs [expr {$fingers * abs($value(cgs))}] \
+        cgg [expr {$fingers * $value(cgg)}] noise_vds $noise_vds noise_vsb [dict get $noise vsb] \
+        white_current $white flicker_current [expr {max($flicker, 0.0)}]
+}
+
+# Ohms of every resistor string at the budget's corner, and where they
+# come from. Each unit is drawn at the length that gives the spec's r at
+# the spec's corner, and the resistor tables give that unit at the
+# budget's corner. Without the resistor tables in the tool, the spec's r
+# is moved by the kit's tc1 alone, which leaves out the resistor's process
+# corner.
+proc ::readoutsizer::enc::Resistances {path spec corner temperature} {
+    variable resistor_tc1
+    if {![dict exists $spec resistors]} {
+        return {}
+    }
+    set root $::readoutsizer::lookup::default_root
+    set resistances [dict create]
+    if {[info commands ::readoutsizer::tables::resistance] ne ""
+            && [info commands ::readoutsizer::size::resistors] ne ""} {
+        dict for {name drawn} [::readoutsizer::size::resistors $spec $path] {
+            if {[catch {::readoutsizer::tables::resistance $root $corner [dict get $drawn type] \
+                    [dict get $drawn w] [dict get $drawn l]} unit]} {
+                Fail "$path: resistors.$name: $unit"
+            }
+            dict set resistances $name [dict create ohms [expr {[dict get $drawn units] * $unit}] \
+                source "table, [dict get $drawn units] x [dict get $drawn l] um"]
+        }
+        return $resistances
+    }
+
+    set reference [dict get [::readoutsizer::corners::read] [dict get $spec corner] temp]
+    dict for {name resistor} [dict get $spec resistors] {
+        set type [dict get $resistor type]
+        if {![dict exists $resistor_tc1 $type]} {
+            Fail "$path: resistors.$name: no table for $type"
+        }
+        set ohms [expr {[::readoutsizer::sizes::Value [dict get $resistor r]] * [dict get $resistor units]
+            * (1 + [dict get $resistor_tc1 $type] * ($temperature - $reference))}]
+        dict set resistances $name [dict create ohms $ohms source "spec r and tc1 from $reference C"]
+    }
+    return $resistances
+}
+
+# Everything of the budget that the spec file fixes, with every device
+# and resistor at the budget's corner
 proc ::readoutsizer::enc::Context {path spec corner temperature} {
     variable boltzmann
     set enc [dict get $spec enc]
     foreach name [dict keys $enc] {
-        if {$name ni {input_pair sinks}} {
+        if {$name ne "input_pair"} {
             dict set enc $name [::readoutsizer::sizes::Value [dict get $enc $name]]
         }
     }
+    set sides [Sides $path $spec]
     set order 2
     set tau [dict get $enc tau]
     set rise [dict get $enc rise]
     set devices [dict get $spec devices]
-    set pair [lindex [dict get $enc input_pair] 0]
+    set pair [lindex [dict get $sides inputs] 0]
     set pair_type [dict get $devices $pair type]
 
     set factors [dict create]
-    foreach type [list $pair_type {*}[lmap name [dict get $enc sinks] {dict get $devices $name type}]] {
+    foreach type [lsort -unique [lmap {name device} $devices {dict get $device type}]] {
         dict set factors $type [shaping -order $order -tau $tau -rise $rise -slope [Slope $type]]
     }
 
-    # sinks at their drawn width
+    # every device at its drawn width
     set sized [::readoutsizer::size::devices $spec $path]
-    set sinks {}
-    foreach name [dict get $enc sinks] {
-        set device [dict get $devices $name]
-        set gmid [Drawn $path $spec $sized $name $corner]
-        set point [Point [dict get $device type] [dict get $device l] $corner $gmid \
-            [::readoutsizer::sizes::Value [dict get $device id]]]
-        dict set point type [dict get $device type]
-        dict set point gmid $gmid
-        dict set sinks $name $point
+    set points [dict create]
+    dict for {name device} $devices {
+        set width [expr {[::readoutsizer::sizes::Value [dict get $sized $name w]] * [dict get $sized $name nf]}]
+        dict set points $name [Device $path $name $device $corner \
+            [::readoutsizer::sizes::Value [dict get $device id]] $width]
     }
 
     dict create path $path spec $spec enc $enc sized $sized corner $corner temperature $temperature \
         kt [expr {$boltzmann * ($temperature + 273.15)}] order $order factors $factors \
-        pair $pair pair_type $pair_type sinks $sinks
+        pair $pair pair_type $pair_type sides $sides points $points \
+        resistances [Resistances $path $spec $corner $temperature]
 }
 
-# Every term for one input pair point (from Point), in electrons rms
-proc ::readoutsizer::enc::Terms {context point} {
-    variable charge
+proc ::readoutsizer::enc::Need {role values names} {
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            Fail "refer: role $role needs $name"
+        }
+        uplevel 1 [list set $name [dict get $values $name]]
+    }
+}
+
+# Series voltage densities at the strip of one noise source, referred
+# through the amplifier by its role: white in V^2/Hz and 1/f in V^2/Hz at
+# 1 kHz. A device's source is its drain noise current (white_current and
+# flicker_current in A^2/Hz), and gm1 is the strip-side input device's gm.
+# Share is the part of the source that reaches the output, over the part of
+# the input device's current that does.
+#
+# The signal current of an input device splits at its folding node between
+# the cascode (gm + gmb) and the node's conductance g_fold (the input
+# device's gds and the degenerated sink's), so only alpha = gm_c'/(gm_c' +
+# g_fold) of it reaches the output. A source that enters at the output, such
+# as a load, is therefore referred by alpha gm1, and one that enters at the
+# folding node, such as a sink, by gm1 alone.
+proc ::readoutsizer::enc::refer {role values} {
+    set drain {white_current flicker_current gm1}
+    switch -- $role {
+        input {
+            Need $role $values $drain
+            set share 1.0
+            set note ""
+        }
+        load {
+            Need $role $values [list {*}$drain cascode_gm fold]
+            set share [expr {($cascode_gm + $fold) / $cascode_gm}]
+            set note [format "1/alpha = %.3f" $share]
+        }
+        sink {
+            Need $role $values [list {*}$drain gm gmb resistance]
+            set share [expr {1.0 / (1 + ($gm + $gmb) * $resistance)}]
+            set note [expr {$resistance > 0 ? [format "1/(1 + (gm + gmb) R) = %.3f" $share] : "undegenerated"}]
+        }
+        cascode {
+            # The folding node's capacitance is left out. Above the corner
+            # g_fold/C_fold it raises the share, so this line reads low.
+            Need $role $values [list {*}$drain gm gmb fold]
+            set share [expr {$fold / ($gm + $gmb)}]
+            set note [format "g_fold/(gm + gmb) = %.4f" $share]
+        }
+        tail {
+            # Common mode, with two ways to the strip. The source node moves by
+            # i_tail/(gm_a + gm_b) and reaches the strip through cgs_a, and the
+            # mirror load passes each side's half with an error of about
+            # omega C_mir/gm_load, taken at omega = 1/tau, the shaper's band.
+            Need $role $values {white_current flicker_current gm_a gm_b cgs_a ctotal
+                mirror_capacitance mirror_gm tau cascode_gm fold}
+            set coupling [expr {$cgs_a / (($gm_a + $gm_b) * $ctotal)}]
+            set error [expr {$mirror_capacitance / ($tau * $mirror_gm)}]
+            set leak [expr {$error / 2 * ($cascode_gm + $fold) / ($cascode_gm * $gm_a)}]
+            set share [expr {hypot($coupling, $leak)}]
+            return [dict create white [expr {$share ** 2 * $white_current}] \
+                flicker [expr {$share ** 2 * $flicker_current}] share $share \
+                note [format "common mode: cgs_a path %.3g V/A, mirror error %.3f" $coupling $error]]
+        }
+        degeneration {
+            Need $role $values {kt resistance sink_gm sink_gmb gm1}
+            set loop [expr {($sink_gm + $sink_gmb) * $resistance}]
+            set share [expr {$loop / (1 + $loop)}]
+            return [dict create white [expr {4 * $kt / $resistance * $share ** 2 / $gm1 ** 2}] flicker 0.0 \
+                share $share note [format "(gm + gmb) R/(1 + (gm + gmb) R) = %.3f" $share]]
+        }
+        bias {
+            return [dict create white 0.0 flicker 0.0 share 0.0 note "common mode, no first-order share"]
+        }
+        default {
+            Fail "refer: no referral for role '$role'"
+        }
+    }
+    dict create white [expr {$share ** 2 * $white_current / $gm1 ** 2}] \
+        flicker [expr {$share ** 2 * $flicker_current / $gm1 ** 2}] share $share note $note
+}
+
+# Conductance at the folding node of side index: the input device's gds
+# and the degenerated sink's
+proc ::readoutsizer::enc::Fold {sides points degenerated resistances index} {
+    set sink [lindex [dict get $sides sinks] $index]
+    set input [lindex [dict get $sides inputs] $index]
+    set loop [expr {([dict get $points $sink gm] + [dict get $points $sink gmb]) \
+        * [Degeneration $degenerated $resistances $sink]}]
+    expr {[dict get $points $input gds] + [dict get $points $sink gds] / (1 + $loop)}
+}
+
+proc ::readoutsizer::enc::Ohms {value} {
+    foreach {scale prefix} {1e9 G 1e6 M 1e3 k} {
+        if {$value >= $scale} {
+            return "[format %.3g [expr {$value / $scale}]] ${prefix}ohm"
+        }
+    }
+    return "[format %.3g $value] ohm"
+}
+
+# Every device and resistor line of the amplifier at one set of device
+# points and resistances, in electrons rms
+proc ::readoutsizer::enc::Lines {context points resistances} {
+    variable roles
     set enc [dict get $context enc]
-    set kt [dict get $context kt]
     set tau [dict get $enc tau]
-    set pair_factors [dict get $context factors [dict get $context pair_type]]
-    set gm [dict get $point gm]
+    set spec [dict get $context spec]
+    set devices [dict get $spec devices]
+    set sides [dict get $context sides]
+    set degenerated [dict get $sides degenerated]
+    lassign [dict get $sides inputs] strip other
+    set gm1 [dict get $points $strip gm]
 
     # strip node
     set capacitance [dict create detector [dict get $enc detector_capacitance] \
-        input [dict get $point cgg] feedback [dict get $enc feedback_capacitance] \
+        input [dict get $points $strip cgg] feedback [dict get $enc feedback_capacitance] \
         open [dict get $enc open_capacitance] wiring [dict get $enc wiring_capacitance]]
     set ctotal [::tcl::mathop::+ {*}[dict values $capacitance]]
     dict set capacitance total $ctotal
 
-    # input pair, the second member taken equal to the first
-    set terms [dict create]
-    set white [series_white [expr {[dict get $point white_current] / $gm ** 2}] $ctotal $tau $pair_factors]
-    set flicker [series_flicker [expr {[dict get $point flicker_current] / $gm ** 2}] $ctotal $tau $pair_factors]
-    dict set terms pair_white [dict create enc [expr {sqrt(2) * $white}] parts {}]
-    dict set terms pair_flicker [dict create enc [expr {sqrt(2) * $flicker}] parts {}]
-
-    # sink drain noise referred to the input by the pair's gm
-    set parts [dict create white 0.0 flicker 0.0]
-    dict for {name sink} [dict get $context sinks] {
-        set factors [dict get $context factors [dict get $sink type]]
-        set white [series_white [expr {[dict get $sink white_current] / $gm ** 2}] $ctotal $tau $factors]
-        set flicker [series_flicker [expr {[dict get $sink flicker_current] / $gm ** 2}] $ctotal $tau $factors]
-        dict set parts white [Quadrature [dict get $parts white] $white]
-        dict set parts flicker [Quadrature [dict get $parts flicker] $flicker]
+    set lines [dict create]
+    dict for {name device} $devices {
+        set point [dict get $points $name]
+        set role [dict get $device role]
+        set values [dict create white_current [dict get $point white_current] \
+            flicker_current [dict get $point flicker_current] gm1 $gm1 gm [dict get $point gm]]
+        switch -- $role {
+            sink {
+                dict set values gmb [dict get $point gmb]
+                dict set values resistance [Degeneration $degenerated $resistances $name]
+            }
+            cascode {
+                set index [lsearch -exact [dict get $sides cascodes] $name]
+                dict set values gmb [dict get $point gmb]
+                dict set values fold [Fold $sides $points $degenerated $resistances $index]
+            }
+            load {
+                # referred through the output side's cascode
+                set cascode [lindex [dict get $sides cascodes] 0]
+                dict set values cascode_gm [expr {[dict get $points $cascode gm] + [dict get $points $cascode gmb]}]
+                dict set values fold [Fold $sides $points $degenerated $resistances 0]
+            }
+            tail {
+                dict set values gm_a $gm1
+                dict set values gm_b [dict get $points $other gm]
+                dict set values cgs_a [dict get $points $strip cgs]
+                dict set values ctotal $ctotal
+                set loads [dict get $sides loads]
+                dict set values mirror_capacitance [::tcl::mathop::+ {*}[lmap load $loads {dict get $points $load cgg}]]
+                dict set values mirror_gm [dict get $points [lindex $loads end] gm]
+                dict set values tau $tau
+                set cascode [lindex [dict get $sides cascodes] 0]
+                dict set values cascode_gm [expr {[dict get $points $cascode gm] + [dict get $points $cascode gmb]}]
+                dict set values fold [Fold $sides $points $degenerated $resistances 0]
+            }
+        }
+        set referred [refer $role $values]
+        set factors [dict get $context factors [dict get $point type]]
+        set white [series_white [dict get $referred white] $ctotal $tau $factors]
+        set flicker [series_flicker [dict get $referred flicker] $ctotal $tau $factors]
+        dict set lines $name [dict create role $role group [dict get $roles $role] \
+            white $white flicker $flicker enc [Quadrature $white $flicker] \
+            share [dict get $referred share] note [dict get $referred note] \
+            read_at [format "gm/ID %.1f, noise at VDS %g V against its %g V" [dict get $point gmid] \
+                [dict get $point noise_vds] [dict get $point vds]]]
     }
-    dict set terms sinks [dict create enc [Quadrature {*}[dict values $parts]] parts $parts]
 
-    # The reset units carry no current without leakage, so they sit at
-    # VDS = 0 where subthreshold shot noise 2q(IF + IR) equals 4kT/R.
-    set reset [parallel [expr {4 * $kt / [dict get $enc reset_resistance]}] $tau $pair_factors]
-    dict set terms reset [dict create enc $reset parts {}]
+    # resistors
+    if {[dict exists $spec resistors]} {
+        set factors [dict get $context factors [dict get $context pair_type]]
+        dict for {name resistor} [dict get $spec resistors] {
+            set device [dict get $resistor of]
+            set resistance [dict get $resistances $name ohms]
+            if {[dict get $devices $device role] eq "sink"} {
+                set group degeneration
+                set referred [refer degeneration [dict create kt [dict get $context kt] \
+                    resistance $resistance sink_gm [dict get $points $device gm] \
+                    sink_gmb [dict get $points $device gmb] gm1 $gm1]]
+            } else {
+                set group bias
+                set referred [refer bias {}]
+            }
+            set white [series_white [dict get $referred white] $ctotal $tau $factors]
+            dict set lines $name [dict create role [dict get $resistor role] group $group \
+                white $white flicker 0.0 enc $white share [dict get $referred share] \
+                note "of $device, [dict get $referred note]" \
+                read_at "[Ohms $resistance] at [dict get $context temperature] C\
+                    ([dict get $resistances $name source])"]
+        }
+    }
+    dict create lines $lines capacitance $capacitance ctotal $ctotal gm1 $gm1
+}
+
+proc ::readoutsizer::enc::Degeneration {degenerated resistances device} {
+    if {![dict exists $degenerated $device]} {
+        return 0.0
+    }
+    dict get $resistances [dict get $degenerated $device] ohms
+}
+
+# The lines beyond the amplifier for a strip node of ctotal, in electrons rms
+proc ::readoutsizer::enc::Beyond {context ctotal} {
+    variable charge
+    set enc [dict get $context enc]
+    set kt [dict get $context kt]
+    set tau [dict get $enc tau]
+    set factors [dict get $context factors [dict get $context pair_type]]
+    set cf [dict get $enc feedback_capacitance]
+    set cz [dict get $enc cz]
+    set terms [dict create]
+
+    # The reset's signal branch and its leakage mirror each put half of its
+    # tail into the strip with full shot noise.
+    set tail [dict get $enc reset_tail]
+    dict set terms reset [dict create enc [parallel [expr {2 * $charge * $tail}] $tau $factors] parts {} \
+        note "2q I_k with I_k = [format %g [expr {$tail * 1e12}]] pA"]
+
+    dict set terms switches [dict create enc [dict get $enc switch_enc] parts {} \
+        note "estimate until the feedback cell exists"]
+
+    # The replica's tail is Cz/Cf times the reset's, and a current at stage
+    # 1 reaches the strip scaled by (Cf/Cz)^2.
+    dict set terms pole_zero [dict create enc [parallel [expr {2 * $charge * $tail * $cf / $cz}] $tau $factors] \
+        parts {} note "2q I_k Cf/Cz with Cz = [format %g [expr {$cz * 1e12}]] pF"]
 
     # A current at the stage 1 summing node sees the charge of the strip
     # scaled by Cz/Cf, so R1 and Rz refer to the input by (Cf/Cz)^2. The
     # OTAs' input noise is referred to the CSA output by noise gain over
     # signal gain, then to the strip through Cf.
-    set cf [dict get $enc feedback_capacitance]
-    set cz [dict get $enc cz]
     set c1 [expr {$tau / [dict get $enc r1]}]
     set referral [expr {($cf / $cz) ** 2}]
-    set r1 [parallel [expr {4 * $kt / [dict get $enc r1] * $referral}] $tau $pair_factors]
-    set rz [parallel [expr {4 * $kt / [dict get $enc rz] * $referral}] $tau $pair_factors]
+    set r1 [parallel [expr {4 * $kt / [dict get $enc r1] * $referral}] $tau $factors]
+    set rz [parallel [expr {4 * $kt / [dict get $enc rz] * $referral}] $tau $factors]
     set gain [expr {(1 + $c1 / $cz) ** 2 + ((1 + 1 / [dict get $enc stage2_gain]) * $c1 / $cz) ** 2}]
-    set otas [series_white [expr {[dict get $enc ota_noise] ** 2 * $gain}] $cf $tau $pair_factors]
+    set otas [series_white [expr {[dict get $enc ota_noise] ** 2 * $gain}] $cf $tau $factors]
     set parts [dict create r1 $r1 rz $rz otas $otas]
-    dict set terms shaper [dict create enc [Quadrature {*}[dict values $parts]] parts $parts]
+    dict set terms shaper [dict create enc [Quadrature {*}[dict values $parts]] parts $parts \
+        note [format "estimate until the shaper exists: R1 %.1f, Rz %.1f, OTAs %.1f" $r1 $rz $otas]]
 
     # The filter turns its resistor's current noise into a 1/f^2 voltage at
     # vcsa, which the pair amplifies like its own noise.
     set resistance [dict get $enc vcsa_resistance]
     set current [expr {4 * $kt / $resistance + ([dict get $enc vcsa_noise] / $resistance) ** 2}]
-    set vcsa [expr {$ctotal / [dict get $enc vcsa_capacitance] * [parallel $current $tau $pair_factors]}]
-    dict set terms vcsa [dict create enc $vcsa parts {}]
+    dict set terms bias_lines [dict create \
+        enc [expr {$ctotal / [dict get $enc vcsa_capacitance] * [parallel $current $tau $factors]}] parts {} \
+        note "estimate until the bias cell exists: vcsa's filter and generator only"]
 
-    set leakage [parallel [expr {2 * $charge * [dict get $enc leakage]}] $tau $pair_factors]
-    dict set terms leakage [dict create enc $leakage parts {}]
+    set leakage [dict get $enc leakage]
+    dict set terms leakage [dict create enc [parallel [expr {2 * $charge * $leakage}] $tau $factors] parts {} \
+        note "2q I with I = [format %g [expr {$leakage * 1e12}]] pA"]
+    return $terms
+}
 
+# Groups, the amplifier alone, every term and the total of one set of lines
+proc ::readoutsizer::enc::Assemble {context amplifier} {
+    variable groups
+    set lines [dict get $amplifier lines]
+    set totals [dict create]
+    foreach group $groups {
+        dict set totals $group [Quadrature {*}[lmap {name line} $lines {
+            if {[dict get $line group] ne $group} continue
+            dict get $line enc
+        }]]
+    }
+    set alone [Quadrature {*}[lmap {name line} $lines {dict get $line enc}]]
+    set cell [dict get $context spec cell]
+    set terms [dict create amplifier [dict create enc $alone parts $totals \
+        note "every device and resistor of $cell"]]
+    set terms [dict merge $terms [Beyond $context [dict get $amplifier ctotal]]]
     set total [Quadrature {*}[lmap {name term} $terms {dict get $term enc}]]
-    dict create terms $terms total $total capacitance $capacitance gm $gm \
-        cgg [dict get $point cgg] w [dict get $point w]
+    dict merge $amplifier [dict create groups $totals terms $terms total $total]
+}
+
+# Names of the COUNT largest values of a dict, largest first. Of equal
+# values the one given first comes first, because lsort is stable.
+proc ::readoutsizer::enc::largest {values {count 3}} {
+    if {![regexp {^[1-9][0-9]*$} $count]} {
+        Fail "largest: count '$count' is not a positive whole number"
+    }
+    if {[catch {dict size $values}] || [dict size $values] == 0} {
+        Fail "largest: no values to pick from"
+    }
+    set pairs [lmap {name value} $values {
+        if {![string is double -strict $value]} {
+            Fail "largest: the value of $name '$value' is not a number"
+        }
+        list $name $value
+    }]
+    lmap pair [lrange [lsort -real -decreasing -index 1 $pairs] 0 $count-1] {lindex $pair 0}
+}
+
+# Every line of the amplifier and every term beyond it, by its printed name
+proc ::readoutsizer::enc::Candidates {result} {
+    variable term_labels
+    set values [dict create]
+    dict for {name line} [dict get $result lines] {
+        dict set values $name [dict get $line enc]
+    }
+    dict for {name term} [dict get $result terms] {
+        if {$name ne "amplifier"} {
+            dict set values [dict get $term_labels $name] [dict get $term enc]
+        }
+    }
+    return $values
 }
 
 proc ::readoutsizer::enc::budget {path args} {
@@ -555,14 +970,9 @@ proc ::readoutsizer::enc::budget {path args} {
     set spec [Read $path]
     lassign [Corner $path $spec $settings] corner temperature
     set context [Context $path $spec $corner $temperature]
-
-    # present pair
-    set pair [dict get $context pair]
-    set device [dict get $spec devices $pair]
-    set gmid [Drawn $path $spec [dict get $context sized] $pair $corner]
-    set current [::readoutsizer::sizes::Value [dict get $device id]]
-    set point [Point [dict get $device type] [dict get $device l] $corner $gmid $current]
-    set result [Terms $context $point]
+    set result [Assemble $context [Lines $context [dict get $context points] [dict get $context resistances]]]
+    set candidates [Candidates $result]
+    dict set result largest [lmap name [largest $candidates 3] {list $name [dict get $candidates $name]}]
 
     # detector leakage for comparison only
     set enc [dict get $context enc]
@@ -573,29 +983,25 @@ proc ::readoutsizer::enc::budget {path args} {
     dict set result comparison [dict create leakage $leakage enc $shot \
         total [Quadrature [dict get $result total] $shot]]
 
+    set pair [dict get $context pair]
     dict merge $result [dict create corner $corner temperature $temperature \
         design_corner [dict get $spec corner] cell [dict get $spec cell] pair $pair \
-        type [dict get $device type] length [dict get $device l] id $current gmid $gmid \
+        type [dict get $context pair_type] point [dict get $context points $pair] \
         fingers [dict get $context sized $pair nf] tau $tau rise [dict get $enc rise] \
         order [dict get $context order] factors [dict get $context factors] \
-        sinks [dict keys [dict get $context sinks]]]
+        points [dict get $context points] resistances [dict get $context resistances]]
 }
 
 # input pair sweep
-proc ::readoutsizer::enc::Range {device length corner} {
-    set root $::readoutsizer::lookup::default_root
-    set table [::readoutsizer::lookup::Table $root $corner $device $length [format %g $length]]
-    if {[dict get $table noise] eq ""} {
-        Fail "the table of [dict get $table name] has no noise rows"
-    }
-    set vds [dict get $table noise vds]
-    set request [list -device $device -length $length -corner $corner -vds $vds]
-    set xs [dict get $table noise xs]
+# The gm/ID span of the falling branch at the pair's own VDS whose current
+# densities the noise rows also reach, as the lowest and highest gm/ID
+proc ::readoutsizer::enc::Range {table type length corner vds noise_vds} {
+    set request [list -device $type -length $length -corner $corner -vds $vds]
+    lassign [DensityLine $table $type $length $corner $vds] xs line
+    lassign [DensityLine $table $type $length $corner $noise_vds] - noise_line noise_start
     set ratios {}
-    foreach vgs $xs {
-        set id [::readoutsizer::lookup::value {*}$request -vgs $vgs id]
-        set gm [::readoutsizer::lookup::value {*}$request -vgs $vgs gm]
-        lappend ratios [expr {$id > 0 ? $gm / $id : "none"}]
+    foreach vgs $xs density $line {
+        lappend ratios [expr {$density > 0 ? [::readoutsizer::lookup::value {*}$request -vgs $vgs gm_id] : "none"}]
     }
 
     # falling branch, as the lookup inverts it
@@ -608,23 +1014,89 @@ proc ::readoutsizer::enc::Range {device length corner} {
     if {$start == $top} {
         Fail "gm/ID of [dict get $table name] does not fall with VGS at the top of the sweep"
     }
-    list [lindex $ratios $top] [lindex $ratios $start] $vds
+
+    # where the noise rows reach the same density
+    set lowest [lindex $noise_line $noise_start]
+    set highest [lindex $noise_line end]
+    while {$top > $start && [lindex $line $top] > $highest} {
+        incr top -1
+    }
+    while {$start < $top && [lindex $line $start] < $lowest} {
+        incr start
+    }
+    if {$start == $top} {
+        Fail "the noise rows of [dict get $table name] reach no density of its falling gm/ID branch\
+            at VDS [format %g $vds] V"
+    }
+    list [lindex $ratios $top] [lindex $ratios $start]
+}
+
+# Sinks, their resistors and the tail at a new current per pair side. A
+# sink keeps its branch current (its id less that of its side's input
+# device) and its resistor the same drop, and the tail carries both sides.
+proc ::readoutsizer::enc::Scaled {context current} {
+    set path [dict get $context path]
+    set corner [dict get $context corner]
+    set devices [dict get $context spec devices]
+    set sides [dict get $context sides]
+    set points [dict get $context points]
+    set resistances [dict get $context resistances]
+    foreach sink [dict get $sides sinks] input [dict get $sides inputs] {
+        if {$sink eq ""} {
+            continue
+        }
+        set old [::readoutsizer::sizes::Value [dict get $devices $sink id]]
+        set new [expr {$current + $old - [::readoutsizer::sizes::Value [dict get $devices $input id]]}]
+        if {!($new > 0)} {
+            Fail "$path: devices.$sink: carries no current at [format %g [expr {$current * 1e6}]] uA per side"
+        }
+        dict set points $sink [Device $path $sink [dict get $devices $sink] $corner $new \
+            [dict get $points $sink width]]
+        if {[dict exists $sides degenerated $sink]} {
+            set resistor [dict get $sides degenerated $sink]
+            dict set resistances $resistor ohms [expr {[dict get $resistances $resistor ohms] * $old / $new}]
+        }
+    }
+    foreach tail [dict get $sides tails] {
+        dict set points $tail [Device $path $tail [dict get $devices $tail] $corner [expr {2 * $current}] \
+            [dict get $points $tail width]]
+    }
+    list $points $resistances
+}
+
+# The budget with both input devices at one length, width and current
+proc ::readoutsizer::enc::Row {context scaled length width current} {
+    lassign $scaled points resistances
+    set path [dict get $context path]
+    set devices [dict get $context spec devices]
+    foreach input [dict get $context sides inputs] {
+        set device [dict merge [dict get $devices $input] [dict create l $length]]
+        dict set points $input [Device $path $input $device [dict get $context corner] $current $width]
+    }
+    set pair [dict get $context pair]
+    set result [Assemble $context [Lines $context $points $resistances]]
+    dict merge $result [dict create current $current length $length w $width \
+        gmid [dict get $points $pair gmid] cgg [dict get $points $pair cgg]]
 }
 
 # Budget rows along gm/ID at one length, up to the widest pair side
-proc ::readoutsizer::enc::Rows {context type length corner current vds first last step} {
+proc ::readoutsizer::enc::Rows {context scaled length current first last step} {
     variable widest
+    set pair [dict get $context pair]
+    set vds [dict get $context spec devices $pair vds]
+    set request [list -device [dict get $context pair_type] -length $length -corner [dict get $context corner] \
+        -vds $vds]
     set rows {}
     set count [expr {int(floor(($last - $first) / $step + 1e-9))}]
     for {set index 0} {$index <= $count} {incr index} {
         set gmid [expr {$first + $index * $step}]
-        set density [::readoutsizer::lookup::value -device $type -length $length -corner $corner \
-            -vds $vds -gmid $gmid id_w]
-        if {$current / $density > $widest} {
+        set width [expr {$current / [::readoutsizer::lookup::value {*}$request -gmid $gmid id_w]}]
+        if {$width > $widest} {
             break
         }
-        set result [Terms $context [Point $type $length $corner $gmid $current]]
-        lappend rows [dict merge $result [dict create length $length gmid $gmid]]
+        set row [Row $context $scaled $length $width $current]
+        dict set row gmid $gmid
+        lappend rows $row
     }
     return $rows
 }
@@ -643,8 +1115,22 @@ proc ::readoutsizer::enc::pick {rows} {
     return $best
 }
 
+proc ::readoutsizer::enc::Currents {text present} {
+    if {$text eq ""} {
+        return [list $present]
+    }
+    set currents [list $present]
+    foreach word [split $text ,] {
+        if {![::readoutsizer::sizes::IsNumber $word] || !([::readoutsizer::sizes::Value $word] > 0)} {
+            Fail "sweep: current '$word' is not a positive number of amperes"
+        }
+        lappend currents [::readoutsizer::sizes::Value $word]
+    }
+    lsort -real -unique $currents
+}
+
 proc ::readoutsizer::enc::sweep {path args} {
-    set settings [Options sweep {-corner corner -step step} {} $args]
+    set settings [Options sweep {-corner corner -step step -currents currents} {} $args]
     set step [Number sweep step [expr {[dict exists $settings step] ? [dict get $settings step] : 1.0}]]
     set spec [Read $path]
     lassign [Corner $path $spec $settings] corner temperature
@@ -652,7 +1138,9 @@ proc ::readoutsizer::enc::sweep {path args} {
     set pair [dict get $context pair]
     set device [dict get $spec devices $pair]
     set type [dict get $device type]
-    set current [::readoutsizer::sizes::Value [dict get $device id]]
+    set vds [::readoutsizer::sizes::Value [dict get $device vds]]
+    set present [::readoutsizer::sizes::Value [dict get $device id]]
+    set currents [Currents [expr {[dict exists $settings currents] ? [dict get $settings currents] : ""}] $present]
     set root $::readoutsizer::lookup::default_root
 
     set lengths [::readoutsizer::tables::lengths $root $corner $type]
@@ -660,40 +1148,46 @@ proc ::readoutsizer::enc::sweep {path args} {
         Fail "no $type table at corner $corner in [file join $root $corner]\
             (bin/readoutsizer tables --corners $corner writes them)"
     }
-
-    set rows {}
     foreach length $lengths {
-        lassign [Range $type $length $corner] lowest highest vds
-        set range($length) [list $lowest $highest $vds]
-        set first [expr {$step * ceil($lowest / $step)}]
-        lappend rows {*}[Rows $context $type $length $corner $current $vds $first $highest $step]
+        set table($length) [::readoutsizer::lookup::Table $root $corner $type $length [format %g $length]]
+        if {[dict get $table($length) noise] eq ""} {
+            Fail "the table of [dict get $table($length) name] has no noise rows"
+        }
+        set range($length) [Range $table($length) $type $length $corner $vds [dict get $table($length) noise vds]]
     }
-    set coarse [pick $rows]
-
-    # a tenth of the step around the coarse pick
-    set length [dict get $coarse length]
-    lassign $range($length) lowest highest vds
-    set middle [dict get $coarse gmid]
-    set fine [Rows $context $type $length $corner $current $vds \
-        [expr {max($lowest, $middle - $step)}] [expr {min($highest, $middle + $step)}] [expr {$step / 10.0}]]
-    set best [pick [list $coarse {*}$fine]]
-
-    # the pick drawn in whole fingers
-    set length [dict get $best length]
     set multiple [expr {[dict exists $device nf_multiple] ? [dict get $device nf_multiple] : 1}]
-    set finger_width [dict get [::readoutsizer::lookup::Table $root $corner $type $length [format %g $length]] \
-        header finger_width]
-    set fingers [::readoutsizer::size::fingers [expr {[dict get $best w] / $finger_width}] $multiple]
-    set drawn_device [dict merge $device [dict create l $length]]
-    set gmid [GmidAtDensity $path devices.$pair $drawn_device $corner \
-        [expr {$current / ($fingers * $finger_width)}]]
-    set drawn [Terms $context [Point $type $length $corner $gmid $current]]
-    dict set drawn length $length
-    dict set drawn gmid $gmid
-    dict set drawn fingers $fingers
 
-    dict create corner $corner temperature $temperature pair $pair type $type id $current \
-        rows $rows pick $best drawn $drawn step $step
+    set sweeps [dict create]
+    foreach current $currents {
+        set scaled [Scaled $context $current]
+        set rows {}
+        foreach length $lengths {
+            lassign $range($length) lowest highest
+            set first [expr {$step * ceil($lowest / $step)}]
+            lappend rows {*}[Rows $context $scaled $length $current $first $highest $step]
+        }
+        set coarse [pick $rows]
+
+        # a tenth of the step around the coarse pick
+        set length [dict get $coarse length]
+        lassign $range($length) lowest highest
+        set middle [dict get $coarse gmid]
+        set fine [Rows $context $scaled $length $current \
+            [expr {max($lowest, $middle - $step)}] [expr {min($highest, $middle + $step)}] [expr {$step / 10.0}]]
+        set best [pick [list $coarse {*}$fine]]
+
+        # the pick drawn in whole fingers
+        set length [dict get $best length]
+        set finger_width [dict get $table($length) header finger_width]
+        set fingers [::readoutsizer::size::fingers [expr {[dict get $best w] / $finger_width}] $multiple]
+        set drawn [Row $context $scaled $length [expr {$fingers * $finger_width}] $current]
+        dict set drawn fingers $fingers
+        dict set sweeps $current [dict create rows $rows pick $best drawn $drawn]
+    }
+
+    dict create corner $corner temperature $temperature pair $pair type $type id $present \
+        vds $vds currents $currents sweeps $sweeps pick [dict get $sweeps $present pick] \
+        drawn [dict get $sweeps $present drawn] step $step
 }
 
 # printed report
@@ -703,46 +1197,55 @@ proc ::readoutsizer::enc::command {args} {
     }
     set path [lindex $args 0]
     set options {}
-    foreach {flag value} [lrange $args 1 end] {
-        if {$flag ne "--corner"} {
-            Fail "enc: unknown option '$flag' (expected --corner)"
-        }
-        if {$value eq ""} {
-            Fail "enc: option --corner needs a value"
-        }
-        lappend options -corner $value
-    }
+    set sweep_options {}
     if {[llength $args] % 2 == 0} {
         Fail "enc: option [lindex $args end] needs a value"
     }
+    foreach {flag value} [lrange $args 1 end] {
+        if {$flag ni {--corner --currents}} {
+            Fail "enc: unknown option '$flag' (expected --corner or --currents)"
+        }
+        if {$value eq ""} {
+            Fail "enc: option $flag needs a value"
+        }
+        if {$flag eq "--corner"} {
+            lappend options -corner $value
+        } else {
+            lappend sweep_options -currents $value
+        }
+    }
     set budget [budget $path {*}$options]
-    set sweep [sweep $path {*}$options]
+    set sweep [sweep $path {*}$options {*}$sweep_options]
     puts [budget_report $budget]
     puts ""
     puts [sweep_report $sweep $budget]
 }
 
-
 proc ::readoutsizer::enc::Picofarads {value} {
     format %.3g [expr {$value * 1e12}]
 }
 
+proc ::readoutsizer::enc::Microamperes {value} {
+    format %g [expr {$value * 1e6}]
+}
+
 proc ::readoutsizer::enc::budget_report {budget} {
     variable term_labels
+    variable groups
     set capacitance [dict get $budget capacitance]
     set pair [dict get $budget pair]
+    set point [dict get $budget point]
     set factors [dict get $budget factors]
     set pair_factors [dict get $factors [dict get $budget type]]
-    set width [expr {round([dict get $budget w])}]
 
     set lines {}
     lappend lines "[dict get $budget cell] ENC budget at [dict get $budget corner] ([dict get $budget temperature] C),\
         CR-RC^[dict get $budget order] with tau [format %g [expr {[dict get $budget tau] * 1e6}]] us\
         after a [format %g [expr {[dict get $budget rise] * 1e6}]] us rise pole"
-    lappend lines "Input pair $pair: [dict get $budget type] L = [format %g [dict get $budget length]] um,\
-        [dict get $budget fingers] fingers ($width um) sized at [dict get $budget design_corner],\
-        [format %g [expr {[dict get $budget id] * 1e6}]] uA, gm/ID [format %.1f [dict get $budget gmid]],\
-        gm [format %.0f [expr {[dict get $budget gm] * 1e6}]] uS"
+    lappend lines "Strip-side input device $pair: [dict get $budget type] L = [format %g [dict get $point length]] um,\
+        [dict get $budget fingers] fingers ([format %g [dict get $point width]] um) sized at\
+        [dict get $budget design_corner], [Microamperes [dict get $point current]] uA, gm/ID\
+        [format %.1f [dict get $point gmid]], gm1 [format %.0f [expr {[dict get $budget gm1] * 1e6}]] uS"
     lappend lines "Strip node [Picofarads [dict get $capacitance total]] pF: detector\
         [Picofarads [dict get $capacitance detector]] pF, $pair cgg [Picofarads [dict get $capacitance input]] pF,\
         Cf [Picofarads [dict get $capacitance feedback]] pF, open 4C [Picofarads [dict get $capacitance open]] pF,\
@@ -754,31 +1257,45 @@ proc ::readoutsizer::enc::budget_report {budget} {
         F_i [format %.3f [dict get $pair_factors parallel]], [join $slopes {, }];\
         peak [format %.3f [dict get $pair_factors peak_factor]] of the step at\
         [format %.2f [expr {[dict get $pair_factors peak_time] * 1e6}]] us"
-    lappend lines "Every device is read from the tables at their noise VDS of 0.6 V, and the\
-        second pair member is taken equal to $pair."
+    lappend lines "Every device runs at the current density of its drawn fingers. Its gm, gds and cgs\
+        are read at its own VDS, and its noise at the VDS and VSB of the tables' noise rows\
+        (VDS [format %g [dict get $point noise_vds]] V, VSB [format %g [dict get $point noise_vsb]] V), the only ones\
+        that hold noise."
     lappend lines ""
 
-    set notes {
-        pair_white {}
-        pair_flicker {}
-        sinks {}
-        reset {4kT/Rf of the closed units}
-        shaper {}
-        vcsa {estimate until the bias cell exists: 4kT/R of the filter and the generator}
-        leakage {}
+    # device and resistor lines
+    set rows [list {line role group {bias read at} white 1/f {e- rms} referral}]
+    foreach group $groups {
+        dict for {name line} [dict get $budget lines] {
+            if {[dict get $line group] ne $group} {
+                continue
+            }
+            lappend rows [list $name [dict get $line role] $group [dict get $line read_at] \
+                [format %.1f [dict get $line white]] [format %.1f [dict get $line flicker]] \
+                [format %.1f [dict get $line enc]] [dict get $line note]]
+        }
     }
-    set terms [dict get $budget terms]
-    dict set notes sinks [format "[join [dict get $budget sinks] { and }], white %.1f and 1/f %.1f" \
-        [dict get $terms sinks parts white] [dict get $terms sinks parts flicker]]
-    dict set notes shaper [format "estimate until the shaper exists: R1 %.1f, Rz %.1f, OTAs %.1f" \
-        [dict get $terms shaper parts r1] [dict get $terms shaper parts rz] [dict get $terms shaper parts otas]]
+    lappend lines [::readoutsizer::text_table $rows llllrrrl]
+    lappend lines ""
+
+    set rows [list {group {e- rms}}]
+    dict for {group value} [dict get $budget groups] {
+        lappend rows [list $group [format %.1f $value]]
+    }
+    lappend rows [list [dict get $term_labels amplifier] [format %.1f [dict get $budget terms amplifier enc]]]
+    lappend lines [::readoutsizer::text_table $rows lr]
+    lappend lines ""
+
+    # budget
     set rows [list {term {e- rms} {}}]
-    dict for {name label} $term_labels {
-        lappend rows [list $label [format %.1f [dict get $terms $name enc]] [dict get $notes $name]]
+    dict for {name term} [dict get $budget terms] {
+        lappend rows [list [dict get $term_labels $name] [format %.1f [dict get $term enc]] [dict get $term note]]
     }
     lappend rows [list total [format %.1f [dict get $budget total]] ""]
     lappend lines [::readoutsizer::text_table $rows lrl]
     lappend lines ""
+    set largest [lmap item [dict get $budget largest] {format "%s %.1f" {*}$item}]
+    lappend lines "Largest terms: [join $largest {, }] e- rms."
     set comparison [dict get $budget comparison]
     lappend lines "For comparison, [format %g [expr {[dict get $comparison leakage] * 1e12}]] pA of detector\
         leakage adds [format %.1f [dict get $comparison enc]] e- of shot noise (2qI),\
@@ -787,37 +1304,70 @@ proc ::readoutsizer::enc::budget_report {budget} {
 }
 
 proc ::readoutsizer::enc::sweep_report {sweep budget} {
-    variable term_labels
+    variable groups
+    set currents [dict get $sweep currents]
+    set present [dict get $sweep id]
     set lines {}
     lappend lines "Input pair sweep at [dict get $sweep corner]: [dict get $sweep type] at\
-        [format %g [expr {[dict get $sweep id] * 1e6}]] uA per side, every table length,\
-        gm/ID in steps of [format %g [dict get $sweep step]], the rest of the budget as above"
+        [join [lmap current $currents {Microamperes $current}] {, }] uA per side, every table length,\
+        gm/ID at VDS [format %g [dict get $sweep vds]] V in steps of [format %g [dict get $sweep step]].\
+        Both input devices carry the swept current, each sink that current and its own branch current\
+        with the same drop on its resistor, and the tail twice the current. The rest is as above."
     lappend lines ""
-    set rows [list {{L (um)} gm/ID {W (um)} {cgg (pF)} {strip (pF)} {pair white} {pair 1/f} sinks reset shaper vcsa leakage total}]
-    foreach row [dict get $sweep rows] {
-        set cells [list [format %g [dict get $row length]] [format %.1f [dict get $row gmid]] \
-            [format %.0f [dict get $row w]] [Picofarads [dict get $row cgg]] \
-            [Picofarads [dict get $row capacitance total]]]
-        foreach name [dict keys $term_labels] {
-            lappend cells [format %.1f [dict get $row terms $name enc]]
+
+    # the best row of every current and length
+    set rows [list [list {I (uA)} {L (um)} gm/ID {W (um)} {strip (pF)} {*}$groups amplifier total]]
+    dict for {current item} [dict get $sweep sweeps] {
+        set by_length [dict create]
+        foreach row [dict get $item rows] {
+            dict lappend by_length [dict get $row length] $row
         }
-        lappend cells [format %.1f [dict get $row total]]
-        lappend rows $cells
+        dict for {length length_rows} $by_length {
+            set row [pick $length_rows]
+            set cells [list [Microamperes $current] [format %g $length] [format %.1f [dict get $row gmid]] \
+                [format %.0f [dict get $row w]] [Picofarads [dict get $row capacitance total]]]
+            foreach group $groups {
+                lappend cells [format %.1f [dict get $row groups $group]]
+            }
+            lappend cells [format %.1f [dict get $row terms amplifier enc]] [format %.1f [dict get $row total]]
+            lappend rows $cells
+        }
     }
+    lappend lines "Best gm/ID of every current and length:"
     lappend lines [::readoutsizer::text_table $rows [string repeat r [llength [lindex $rows 0]]]]
+    lappend lines ""
+
+    # the pick of every current, drawn in whole fingers
+    set rows [list {{I (uA)} {L (um)} gm/ID fingers {W (um)} {amplifier} total {swept width total}}]
+    dict for {current item} [dict get $sweep sweeps] {
+        set pick [dict get $item pick]
+        set drawn [dict get $item drawn]
+        lappend rows [list [Microamperes $current] [format %g [dict get $pick length]] \
+            [format %.1f [dict get $pick gmid]] [dict get $drawn fingers] [format %.0f [dict get $drawn w]] \
+            [format %.1f [dict get $drawn terms amplifier enc]] [format %.1f [dict get $drawn total]] \
+            [format %.1f [dict get $pick total]]]
+    }
+    set lowest [dict get [pick [lmap item [dict values [dict get $sweep sweeps]] {dict get $item drawn}]] current]
+    lappend lines "Pick of every current (refined to a tenth of the step, then drawn in whole fingers):"
+    lappend lines [::readoutsizer::text_table $rows rrrrrrrr]
     lappend lines ""
 
     set pick [dict get $sweep pick]
     set drawn [dict get $sweep drawn]
-    set present [dict get $budget total]
     set fingers [dict get $drawn fingers]
-    set below [expr {100 * ($present - [dict get $drawn total]) / $present}]
-    lappend lines "Pick (refined to a tenth of the step): gm/ID [format %.1f [dict get $pick gmid]], L = [format %g [dict get $pick length]] um,\
-        W = [format %.0f [dict get $drawn w]] um ($fingers fingers of\
+    lappend lines "Pick at the spec's [Microamperes $present] uA per side: gm/ID [format %.1f [dict get $pick gmid]],\
+        L = [format %g [dict get $pick length]] um, W = [format %.0f [dict get $drawn w]] um ($fingers fingers of\
         [format %g [expr {[dict get $drawn w] / $fingers}]] um, gm/ID [format %.1f [dict get $drawn gmid]] as drawn),\
-        ENC [format %.1f [dict get $drawn total]] e- rms\
-        ([format %.1f [dict get $pick total]] e- at the swept width)"
-    lappend lines "That is [format %.1f $below] percent below the present design's [format %.1f $present] e-\
-        at [dict get $sweep corner]."
+        ENC [format %.1f [dict get $drawn total]] e- rms with [format %.1f [dict get $drawn terms amplifier enc]]\
+        e- for the amplifier alone ([format %.1f [dict get $pick total]] e- at the swept width)"
+    set present_total [dict get $budget total]
+    set change [expr {100 * ($present_total - [dict get $drawn total]) / $present_total}]
+    lappend lines "That is [format %.1f [expr {abs($change)}]] percent [expr {$change >= 0 ? "below" : "above"}]\
+        the present design's [format %.1f $present_total] e- at [dict get $sweep corner]."
+    set largest [lindex $currents end]
+    set where [expr {$lowest == $largest ? "at the largest current" : "at [Microamperes $lowest] uA, not at the largest current"}]
+    lappend lines "The pair current is a power choice, and the lowest ENC here comes $where\
+        ([format %.1f [dict get $sweep sweeps $lowest drawn total]] e-). So the pick is the best row at\
+        the spec's current, and the other currents are shown for the trade."
     join $lines \n
 }

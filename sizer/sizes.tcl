@@ -1,11 +1,14 @@
 # Sizes file reader, plain Tcl so that Magic generators can source it too
 
 namespace eval ::readoutsizer::sizes {
-    variable top_keys {cell devices bias predicted}
+    variable top_keys {cell devices resistors bias predicted}
     variable device_keys {type w nf l}
+    variable resistor_keys {type w l units r}
     variable predicted_keys {id gm_id vgs vds vdsat gm gds cgg ft}
     variable device_types {nfet_01v8_lvt pfet_01v8_lvt}
     variable minimum_length 0.35
+    variable resistor_widths {res_high_po {0.35 0.69 1.41 2.85 5.73}}
+    variable resistor_minimum_length 0.50
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -99,6 +102,83 @@ proc ::readoutsizer::sizes::PositiveNumber {path key value} {
     }
 }
 
+# resistor kit
+# A width as the kit spells it, or nothing for a width that the kit does not draw
+proc ::readoutsizer::sizes::resistor_width {type width} {
+    variable resistor_widths
+    if {![IsNumber $width] || ![dict exists $resistor_widths $type]} {
+        return ""
+    }
+    foreach kit [dict get $resistor_widths $type] {
+        if {abs([Value $width] - $kit) < 1e-9} {
+            return $kit
+        }
+    }
+    return ""
+}
+
+proc ::readoutsizer::sizes::resistor_model {type width} {
+    variable resistor_widths
+    if {![dict exists $resistor_widths $type]} {
+        return -code error -errorcode {READOUTSIZER SIZES resistor} \
+            "unknown resistor type '$type' (expected [join [dict keys $resistor_widths] { or }])"
+    }
+    set kit [resistor_width $type $width]
+    if {$kit eq ""} {
+        return -code error -errorcode {READOUTSIZER SIZES resistor} \
+            "'$width' is not a width of $type (expected one of [join [dict get $resistor_widths $type] {, }] um)"
+    }
+    return sky130_fd_pr__${type}_[string map {. p} $kit]
+}
+
+proc ::readoutsizer::sizes::Resistors {path sizes} {
+    variable resistor_keys
+    variable resistor_widths
+    variable resistor_minimum_length
+
+    set resistors [Dict $path resistors [dict get $sizes resistors]]
+    if {[dict size $resistors] == 0} {
+        Fail $path resistors "no resistors"
+    }
+    dict for {name resistor} $resistors {
+        set key resistors.$name
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            Fail $path $key "'$name' is not a resistor name"
+        }
+        if {[dict exists $sizes devices $name]} {
+            Fail $path $key "$name is also the name of a device"
+        }
+        set resistor [Dict $path $key $resistor]
+        dict for {field value} $resistor {
+            if {$field ni $resistor_keys} {
+                Fail $path $key.$field "unknown key (expected [join $resistor_keys {, }])"
+            }
+        }
+        foreach field $resistor_keys {
+            if {![dict exists $resistor $field]} {
+                Fail $path $key.$field "missing"
+            }
+        }
+        set type [dict get $resistor type]
+        if {![dict exists $resistor_widths $type]} {
+            Fail $path $key.type "unknown resistor type '$type' (expected [join [dict keys $resistor_widths] { or }])"
+        }
+        if {[catch {resistor_model $type [dict get $resistor w]} message]} {
+            Fail $path $key.w $message
+        }
+        PositiveNumber $path $key.l [dict get $resistor l]
+        set length [dict get $resistor l]
+        if {[Value $length] < $resistor_minimum_length} {
+            Fail $path $key.l "$length um is under the $resistor_minimum_length um minimum length of $type"
+        }
+        set units [dict get $resistor units]
+        if {![regexp {^[1-9][0-9]*$} $units]} {
+            Fail $path $key.units "'$units' is not a positive integer"
+        }
+        PositiveNumber $path $key.r [dict get $resistor r]
+    }
+}
+
 proc ::readoutsizer::sizes::read {path} {
     variable top_keys
     variable device_keys
@@ -157,6 +237,11 @@ proc ::readoutsizer::sizes::read {path} {
         if {[Value $length] < $minimum_length} {
             Fail $path devices.$name.l "$length um is under the $minimum_length um minimum length"
         }
+    }
+
+    # resistors
+    if {[dict exists $sizes resistors]} {
+        Resistors $path $sizes
     }
 
     # bias
@@ -223,6 +308,16 @@ proc ::readoutsizer::sizes::fields {sizes} {
         dict set fields $name.l [dict get $device l]
         # 12 digits drop the binary noise of products such as 0.42 * 3
         dict set fields $name.wtotal [format %.12g [expr {[Value $width] * [Value $fingers]}]]
+    }
+    if {[dict exists $sizes resistors]} {
+        dict for {name resistor} [dict get $sizes resistors] {
+            set type [dict get $resistor type]
+            dict set fields $name.type $type
+            dict set fields $name.model [resistor_model $type [dict get $resistor w]]
+            foreach key {w l units r} {
+                dict set fields $name.$key [dict get $resistor $key]
+            }
+        }
     }
     if {[dict exists $sizes bias]} {
         dict for {name value} [dict get $sizes bias] {

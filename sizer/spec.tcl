@@ -5,19 +5,21 @@ if {[info commands ::readoutsizer::sizes::read] eq ""} {
 }
 
 namespace eval ::readoutsizer::spec {
-    variable top_keys {cell corner targets bias devices enc}
+    variable top_keys {cell corner targets bias devices resistors enc}
     variable required_keys {cell corner targets devices}
     variable target_keys {gain_bandwidth load_capacitance output_swing}
     variable device_keys {role type l gm_id id_w id vds nf_multiple match}
     variable required_device_keys {role type l id vds}
+    variable resistor_keys {role type w r units of match}
+    variable required_resistor_keys {role type w r units of}
     variable name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
 
-    # noise budget, every value in SI units
+    # noise budget, in SI units apart from switch_enc (e- rms)
     variable enc_positive {detector_capacitance feedback_capacitance open_capacitance tau
-        reset_resistance r1 cz rz stage2_gain ota_noise vcsa_resistance vcsa_capacitance
+        reset_tail r1 cz rz stage2_gain ota_noise vcsa_resistance vcsa_capacitance
         leakage_comparison}
-    variable enc_not_negative {wiring_capacitance rise vcsa_noise leakage}
-    variable enc_device_lists {input_pair 2 sinks 0}
+    variable enc_not_negative {wiring_capacitance rise vcsa_noise leakage switch_enc}
+    variable enc_device_lists {input_pair 2}
 }
 
 proc ::readoutsizer::spec::Fail {path key message} {
@@ -49,6 +51,72 @@ proc ::readoutsizer::spec::Keys {path key value known required} {
         if {![dict exists $value $name]} {
             set prefix [expr {$key eq "" ? "" : "$key."}]
             Fail $path $prefix$name "missing"
+        }
+    }
+}
+
+# Each resistor is a string of UNITS equal units in series, R ohm each
+proc ::readoutsizer::spec::Resistors {path spec} {
+    variable resistor_keys
+    variable required_resistor_keys
+    set kit $::readoutsizer::sizes::resistor_widths
+
+    set resistors [::readoutsizer::sizes::Dict $path resistors [dict get $spec resistors]]
+    if {[dict size $resistors] == 0} {
+        Fail $path resistors "no resistors"
+    }
+    set devices [dict get $spec devices]
+    dict for {name resistor} $resistors {
+        set key resistors.$name
+        Word $path $key $name "a resistor name"
+        if {[dict exists $devices $name]} {
+            Fail $path $key "$name is also the name of a device"
+        }
+        set resistor [::readoutsizer::sizes::Dict $path $key $resistor]
+        Keys $path $key $resistor $resistor_keys $required_resistor_keys
+
+        Word $path $key.role [dict get $resistor role] "a role"
+        set type [dict get $resistor type]
+        if {![dict exists $kit $type]} {
+            Fail $path $key.type "unknown resistor type '$type' (expected [join [dict keys $kit] { or }])"
+        }
+        if {[catch {::readoutsizer::sizes::resistor_model $type [dict get $resistor w]} message]} {
+            Fail $path $key.w $message
+        }
+        PositiveNumber $path $key.r [dict get $resistor r]
+        set units [dict get $resistor units]
+        if {![regexp {^[1-9][0-9]*$} $units]} {
+            Fail $path $key.units "'$units' is not a positive integer"
+        }
+        set device [dict get $resistor of]
+        if {![dict exists $devices $device]} {
+            Fail $path $key.of "no device $device in devices"
+        }
+    }
+
+    # matched resistors
+    dict for {name resistor} $resistors {
+        if {![dict exists $resistor match]} {
+            continue
+        }
+        set key resistors.$name.match
+        set other [dict get $resistor match]
+        if {$other eq $name} {
+            Fail $path $key "a resistor cannot match itself"
+        }
+        if {![dict exists $resistors $other]} {
+            Fail $path $key "no resistor $other in resistors"
+        }
+        set twin [dict get $resistors $other]
+        if {[dict get $resistor type] ne [dict get $twin type]} {
+            Fail $path $key "$name is a [dict get $resistor type] and $other a [dict get $twin type]"
+        }
+        foreach {field what unit} {w W um r R {ohm per unit}} {
+            set value [dict get $resistor $field]
+            set other_value [dict get $twin $field]
+            if {[::readoutsizer::sizes::Value $value] != [::readoutsizer::sizes::Value $other_value]} {
+                Fail $path $key "$name has $what = $value $unit and $other $what = $other_value $unit"
+            }
         }
     }
 }
@@ -150,6 +218,9 @@ proc ::readoutsizer::spec::read {path} {
         }
     }
 
+    if {[dict exists $spec resistors]} {
+        Resistors $path $spec
+    }
     if {[dict exists $spec enc]} {
         Enc $path $spec
     }

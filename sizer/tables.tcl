@@ -1004,5 +1004,462 @@ proc ::readoutsizer::tables::command {args} {
     set options [options {*}$args]
     set start [clock milliseconds]
     set count [run [dict get $options corners] [dict get $options lengths] [dict get $options jobs] [dict get $options out]]
+    incr count [resistor_run [dict get $options corners] [dict get $options jobs] [dict get $options out]]
     puts [format "%d ngspice processes, %.1f s wall" $count [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+# resistor tables
+namespace eval ::readoutsizer::tables {
+    variable resistor_tables {res_high_po 0.35}
+    variable resistor_lengths {1 2 5 10 20 50 100 200}
+    variable resistor_voltage 0.1
+    variable resistor_header_keys {kit corner process temperature device width model}
+    variable resistor_columns {l r}
+    variable fit_tolerance 0.005
+    variable range_tolerance 1e-9
+}
+
+proc ::readoutsizer::tables::resistor_path {root corner type width} {
+    set model [::readoutsizer::sizes::resistor_model $type $width]
+    return [file join $root $corner [string range $model [string length sky130_fd_pr__] end].tbl]
+}
+
+# One op point with every length on its own source. The body sits on its
+# own 0 V source and the far end on ground.
+proc ::readoutsizer::tables::ResistorDeck {corner process temperature model} {
+    variable resistor_lengths
+    variable resistor_voltage
+    set lines [list "* resistance of $model, corner $corner" \
+        ".lib [model_file] $process" \
+        ".temp $temperature" "" "vsub sub 0 dc 0"]
+    set vectors {}
+    set index 0
+    foreach length $resistor_lengths {
+        incr index
+        lappend lines "v$index r$index 0 dc $resistor_voltage" "x$index r$index 0 sub $model l=$length"
+        lappend vectors v(r$index) i(v$index)
+    }
+    lappend lines "" .control "set wr_singlescale" "set wr_vecnames" op \
+        "wrdata $model.txt [join $vectors { }]" "echo readoutsizer: done" quit .endc .end
+    return [join $lines \n]\n
+}
+
+# R = V/I of every length from the op file. The op plot has no scale of its
+# own, so wrdata puts a node voltage first, and the columns are found by
+# their names.
+proc ::readoutsizer::tables::ResistorResults {dir model} {
+    variable resistor_lengths
+    variable resistor_voltage
+    set name $model.txt
+    set file [file join $dir $name]
+    if {![file exists $file]} {
+        return -code error "$name is missing"
+    }
+    set channel [open $file r]
+    set text [::read $channel]
+    close $channel
+    set octal [OctalProblem $text]
+    if {$octal ne ""} {
+        return -code error "$name line [join $octal {: }]"
+    }
+    set lines [lmap line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        string trim $line
+    }]
+    if {[llength $lines] != 2} {
+        return -code error "$name has [llength $lines] lines where a line of names and one of values were expected"
+    }
+    lassign $lines names values
+    set names [regexp -all -inline {\S+} $names]
+    set problem [RowProblem $values [llength $names]]
+    if {$problem ne ""} {
+        return -code error "$name line 2: $problem"
+    }
+    foreach vector $names value $values {
+        dict set found $vector $value
+    }
+
+    set rows {}
+    set index 0
+    foreach length $resistor_lengths {
+        incr index
+        foreach vector [list v(r$index) i(v$index)] {
+            if {![dict exists $found $vector]} {
+                return -code error "$name has no column $vector"
+            }
+        }
+        set voltage [dict get $found v(r$index)]
+        set current [expr {-[dict get $found i(v$index)]}]
+        if {![Near $voltage $resistor_voltage]} {
+            return -code error "$name: L = $length um is at $voltage V where $resistor_voltage V was expected"
+        }
+        if {!($current > 0)} {
+            return -code error "$name: L = $length um draws $current A, not a current into the resistor"
+        }
+        lappend rows [list $length [format %.10e [expr {$voltage / $current}]]]
+    }
+    return $rows
+}
+
+proc ::readoutsizer::tables::ResistorTable {dir corner process temperature type width} {
+    variable kit
+    variable resistor_columns
+    variable resistor_voltage
+    set model [::readoutsizer::sizes::resistor_model $type $width]
+    set rows [ResistorResults $dir $model]
+    set lines [list "# Resistor table written by bin/readoutsizer tables, R = V/I at $resistor_voltage V" \
+        "kit $kit" "corner $corner" "process $process" "temperature $temperature" \
+        "device $type" "width [::readoutsizer::sizes::resistor_width $type $width]" "model [model_file]" \
+        "columns [join $resistor_columns { }]" "rows [llength $rows]"]
+    foreach row $rows {
+        lappend lines [join $row { }]
+    }
+    lappend lines end
+    return [join $lines \n]\n
+}
+
+# Waits for one run and keeps its output as the log. Returns what went
+# wrong, or nothing.
+proc ::readoutsizer::tables::ResistorFinish {channel dir} {
+    variable error_pattern
+    set log [file join $dir ngspice.log]
+    set output [::read $channel]
+    set code [catch {close $channel} message options]
+    WriteFile $log $output
+    if {$code} {
+        set status [dict get $options -errorcode]
+        switch -- [lindex $status 0] {
+            CHILDSTATUS { return "ngspice failed: exit status [lindex $status 2]" }
+            CHILDKILLED { return "ngspice failed: killed by [lindex $status 2]" }
+            default { return "ngspice failed: $message" }
+        }
+    }
+    set number 0
+    foreach line [split $output \n] {
+        incr number
+        if {[regexp $error_pattern $line]} {
+            return "ngspice reported an error in line $number of the log: [string trim $line]"
+        }
+    }
+    if {![regexp -line {^readoutsizer: done$} $output]} {
+        return "ngspice stopped before the end of the deck"
+    }
+    return ""
+}
+
+# One ngspice run per corner and resistor table, up to JOBS at once. The
+# runs are waited for in the order they started, which holds a later run
+# back at most until the earlier one ends. Returns the number of runs.
+proc ::readoutsizer::tables::resistor_run {corners jobs out} {
+    variable resistor_tables
+    variable spiceinit
+    set limits [::readoutsizer::corners::read]
+    set waiting {}
+    foreach corner $corners {
+        foreach {type width} $resistor_tables {
+            lappend waiting [list $corner $type $width]
+        }
+    }
+    set total [llength $waiting]
+    set running {}
+    set failures {}
+    set finished 0
+    try {
+        while {[llength $waiting] || [llength $running]} {
+            while {[llength $running] < $jobs && [llength $waiting] && ![llength $failures]} {
+                set waiting [lassign $waiting job]
+                lassign $job corner type width
+                set target [resistor_path $out $corner $type $width]
+                set dir [file join $out runs ${corner}_[file rootname [file tail $target]]]
+                file delete -force -- $dir
+                file mkdir $dir
+                file delete -- $target
+                WriteFile [file join $dir deck.sp] [ResistorDeck $corner [dict get $limits $corner process] \
+                    [dict get $limits $corner temp] [::readoutsizer::sizes::resistor_model $type $width]]
+                WriteFile [file join $dir .spiceinit] [join [lmap line [split [string trim $spiceinit] \n] {string trim $line}] \n]\n
+                lappend running [list $job $dir $target [start_ngspice $dir] [clock milliseconds]]
+            }
+            if {![llength $running]} {
+                break
+            }
+            set running [lassign $running run]
+            lassign $run job dir target channel started
+            lassign $job corner type width
+            set failure [ResistorFinish $channel $dir]
+            if {$failure eq "" && [catch {ResistorTable $dir $corner [dict get $limits $corner process] \
+                    [dict get $limits $corner temp] $type $width} text]} {
+                set failure $text
+            }
+            set name "$corner [file rootname [file tail $target]]"
+            set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+            if {$failure ne ""} {
+                set log [file join $dir ngspice.log]
+                lappend failures "ngspice run for corner $corner, resistor\
+                    [::readoutsizer::sizes::resistor_model $type $width]: $failure\nlast lines of $log:\n[Tail $log]"
+                puts [format "tables: %-14s failed after %.1f s" $name $seconds]
+            } else {
+                file mkdir [file dirname $target]
+                WriteFile $target.partial $text
+                file rename -force -- $target.partial $target
+                puts [format "tables: %-14s %.1f s" $name $seconds]
+            }
+            flush stdout
+            incr finished
+        }
+    } on error {message options} {
+        # runs still going are stopped, so that no ngspice outlives the command
+        foreach run $running {
+            set channel [lindex $run 3]
+            catch {exec kill -KILL {*}[pid $channel]}
+            catch {close $channel}
+        }
+        return -options $options $message
+    }
+    if {[llength $failures]} {
+        set summary "[llength $failures] of $total ngspice resistor runs failed"
+        if {$total - $finished} {
+            append summary ", [expr {$total - $finished}] not started"
+        }
+        return -code error -errorcode {READOUTSIZER TABLES run} "$summary\n[join $failures \n\n]"
+    }
+    return $finished
+}
+
+# Reads one resistor table. Every failure names the line, and a missing
+# header line is reported at the columns line that ends the header.
+# EXPECTED may hold corner, device, width, model and kit.
+proc ::readoutsizer::tables::read_resistor {path {expected {}}} {
+    variable kit
+    variable resistor_header_keys
+    variable resistor_columns
+    variable number_pattern
+
+    set text [::readoutsizer::read_text $path "resistor table" {READOUTSIZER TABLES file}]
+    set octal [OctalProblem $text]
+    if {$octal ne ""} {
+        Fail $path {*}$octal
+    }
+
+    # sections
+    set header [dict create]
+    set where [dict create]
+    set rows {}
+    set row_lines {}
+    set state header
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $trimmed]
+        set key [lindex $words 0]
+        switch -- $state {
+            header {
+                if {$key eq "columns"} {
+                    foreach name $resistor_header_keys {
+                        if {![dict exists $header $name]} {
+                            Fail $path $number "missing header line '$name' before the columns"
+                        }
+                    }
+                    Columns $path $number [lrange $words 1 end] $resistor_columns column
+                    set state count
+                    continue
+                }
+                if {$key ni $resistor_header_keys} {
+                    Fail $path $number "unknown header line '$key'"
+                }
+                if {[dict exists $header $key]} {
+                    Fail $path $number "header line '$key' is given twice"
+                }
+                if {[llength $words] != 2} {
+                    Fail $path $number "header line '$key' needs exactly one value"
+                }
+                dict set header $key [lindex $words 1]
+                dict set where $key $number
+            }
+            count {
+                if {$key ne "rows"} {
+                    Fail $path $number "'rows' expected where '$key' is"
+                }
+                set declared [Count $path $number $words]
+                if {$declared < 2} {
+                    Fail $path $number "a straight line needs at least two rows"
+                }
+                set state rows
+            }
+            rows {
+                if {[llength $rows] == $declared} {
+                    if {$trimmed ne "end"} {
+                        Fail $path $number "'end' expected after the $declared rows where '$key' is"
+                    }
+                    set state done
+                    continue
+                }
+                if {$trimmed eq "end"} {
+                    Fail $path $number "[llength $rows] rows where 'rows' gives $declared"
+                }
+                set problem [RowProblem $trimmed [llength $resistor_columns]]
+                if {$problem ne ""} {
+                    Fail $path $number $problem
+                }
+                lassign $words length resistance
+                if {!($length > 0) || !($resistance > 0)} {
+                    Fail $path $number "length and resistance must be positive"
+                }
+                if {[llength $rows] && $length <= [lindex $rows end 0]} {
+                    Fail $path $number "length $length um does not follow [lindex $rows end 0] um upwards"
+                }
+                lappend rows [list $length $resistance]
+                lappend row_lines $number
+            }
+            done {
+                Fail $path $number "text after 'end'"
+            }
+        }
+    }
+    switch -- $state {
+        header { Fail $path $number "missing 'columns' line" }
+        count { Fail $path $number "missing 'rows' line" }
+        rows { Fail $path $number "[llength $rows] rows where 'rows' gives $declared and no 'end' line" }
+    }
+
+    # header values
+    if {[dict get $header kit] ne $kit} {
+        Fail $path [dict get $where kit] "kit '[dict get $header kit]' where $kit was expected"
+    }
+    set corner [dict get $header corner]
+    set corners [::readoutsizer::corners::read]
+    if {![dict exists $corners $corner]} {
+        Fail $path [dict get $where corner] "unknown corner '$corner' (expected one of [join [dict keys $corners] {, }])"
+    }
+    set process [dict get $corners $corner process]
+    if {[dict get $header process] ne $process} {
+        Fail $path [dict get $where process] "process '[dict get $header process]' where corner $corner has $process"
+    }
+    set temperature [dict get $header temperature]
+    if {![regexp "^$number_pattern\$" $temperature]} {
+        Fail $path [dict get $where temperature] "temperature '$temperature' is not a number"
+    }
+    if {$temperature != [dict get $corners $corner temp]} {
+        Fail $path [dict get $where temperature] "temperature $temperature where corner $corner is at [dict get $corners $corner temp]"
+    }
+    set device [dict get $header device]
+    if {![dict exists $::readoutsizer::sizes::resistor_widths $device]} {
+        Fail $path [dict get $where device] "unknown resistor '$device'\
+            (expected [join [dict keys $::readoutsizer::sizes::resistor_widths] { or }])"
+    }
+    if {[catch {::readoutsizer::sizes::resistor_model $device [dict get $header width]} message]} {
+        Fail $path [dict get $where width] $message
+    }
+    if {[dict get $header model] ne [model_file]} {
+        Fail $path [dict get $where model] "model file [dict get $header model] where [model_file] was expected"
+    }
+
+    # expected header
+    dict for {key value} $expected {
+        if {$key ni {corner device width model kit}} {
+            return -code error -errorcode {READOUTSIZER TABLES expected} "unknown expected header '$key'"
+        }
+        set found [dict get $header $key]
+        if {$key eq "width" ? !([string is double -strict $value] && abs($found - $value) < 1e-9) : $found ne $value} {
+            Fail $path [dict get $where $key] "$key $found where $value was expected"
+        }
+    }
+
+    return [dict create header $header columns $resistor_columns rows $rows lines $row_lines]
+}
+
+# The straight line r = a + b l through a table, by least squares, and the
+# table's length range. A point off the line by more than the fit tolerance
+# fails.
+proc ::readoutsizer::tables::ResistorFit {path table} {
+    variable fit_tolerance
+    set count 0
+    set sum_l 0.0
+    set sum_r 0.0
+    set sum_ll 0.0
+    set sum_lr 0.0
+    foreach row [dict get $table rows] {
+        lassign $row length resistance
+        incr count
+        set sum_l [expr {$sum_l + $length}]
+        set sum_r [expr {$sum_r + $resistance}]
+        set sum_ll [expr {$sum_ll + $length * $length}]
+        set sum_lr [expr {$sum_lr + $length * $resistance}]
+    }
+    set slope [expr {($count * $sum_lr - $sum_l * $sum_r) / ($count * $sum_ll - $sum_l * $sum_l)}]
+    set offset [expr {($sum_r - $slope * $sum_l) / $count}]
+    if {!($slope > 0)} {
+        Fail $path "" "resistance does not rise with length (slope [format %.6g $slope] ohm/um)"
+    }
+    foreach row [dict get $table rows] line [dict get $table lines] {
+        lassign $row length resistance
+        set miss [expr {abs($offset + $slope * $length - $resistance) / $resistance}]
+        if {$miss > $fit_tolerance} {
+            Fail $path $line "the straight line [format %.6g $offset] + [format %.6g $slope] ohm/um * L misses\
+                [format %.6g $resistance] ohm at L = $length um by [format %.3f [expr {100 * $miss}]] percent\
+                ([format %g [expr {100 * $fit_tolerance}]] percent allowed)"
+        }
+    }
+    set rows [dict get $table rows]
+    return [dict create offset $offset slope $slope shortest [lindex $rows 0 0] longest [lindex $rows end 0]]
+}
+
+proc ::readoutsizer::tables::ResistorLine {root corner type width} {
+    if {[catch {resistor_path $root $corner $type $width} path]} {
+        return -code error -errorcode {READOUTSIZER TABLES resistor} $path
+    }
+    if {![file exists $path]} {
+        return -code error -errorcode {READOUTSIZER TABLES file} \
+            "$path: resistor table not found (bin/readoutsizer tables --corners $corner writes it)"
+    }
+    variable kit
+    set expected [dict create kit $kit corner $corner device $type width $width model [model_file]]
+    set line [ResistorFit $path [read_resistor $path $expected]]
+    dict set line path $path
+    return $line
+}
+
+proc ::readoutsizer::tables::InRange {line length} {
+    variable range_tolerance
+    set shortest [dict get $line shortest]
+    set longest [dict get $line longest]
+    expr {$length >= $shortest * (1 - $range_tolerance) && $length <= $longest * (1 + $range_tolerance)}
+}
+
+# Resistance in ohm of one resistor of LENGTH um
+proc ::readoutsizer::tables::resistance {root corner type width length} {
+    variable number_pattern
+    set line [ResistorLine $root $corner $type $width]
+    if {![regexp "^$number_pattern\$" $length]} {
+        return -code error -errorcode {READOUTSIZER TABLES length} "'$length' is not a length in um"
+    }
+    set text $length
+    scan $length %g length
+    if {![InRange $line $length]} {
+        Fail [dict get $line path] "" "L = $text um is outside the table's range of\
+            [dict get $line shortest] to [dict get $line longest] um"
+    }
+    expr {[dict get $line offset] + [dict get $line slope] * $length}
+}
+
+# Length in um of one resistor of OHMS
+proc ::readoutsizer::tables::resistor_length {root corner type width ohms} {
+    variable number_pattern
+    set line [ResistorLine $root $corner $type $width]
+    if {![regexp "^$number_pattern\$" $ohms] || [scan $ohms %g value] != 1 || !($value > 0)} {
+        return -code error -errorcode {READOUTSIZER TABLES resistance} "'$ohms' is not a resistance in ohm"
+    }
+    set ohms $value
+    set length [expr {($ohms - [dict get $line offset]) / [dict get $line slope]}]
+    if {![InRange $line $length]} {
+        set lowest [expr {[dict get $line offset] + [dict get $line slope] * [dict get $line shortest]}]
+        set highest [expr {[dict get $line offset] + [dict get $line slope] * [dict get $line longest]}]
+        Fail [dict get $line path] "" "R = [format %.6g $ohms] ohm needs L = [format %.6g $length] um,\
+            outside the table's range of [dict get $line shortest] to [dict get $line longest] um\
+            ([format %.6g $lowest] to [format %.6g $highest] ohm)"
+    }
+    return $length
 }

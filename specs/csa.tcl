@@ -1,4 +1,5 @@
-# csa_amp: folded cascode with a PMOS input pair, at the tt operating point of the hand design
+# csa_amp: folded cascode with a PMOS input pair and degenerated NMOS sinks, at the tt operating point with
+# vcsa at the low end of its window
 cell csa_amp
 corner tt
 targets {
@@ -7,40 +8,44 @@ targets {
     output_swing 0.35
 }
 bias {
-    ibp 2.5e-6
-    ibn 2.6e-6
-    vtail 0.252
+    # references and bench bias, read by the benches' templates. The sinks run about 0.3 uA under the
+    # diode-connected replica that sets vbn, so the replica carries 37.3 uA for the sinks' 37 uA.
+    vcsa_low 0.40
+    vcsa_high 0.50
+    vref_out 0.65
+    itail 68e-6
+    isink 37.3e-6
+    ibranch 3.0e-6
+    # vbnc puts the folding nodes at this multiple of the sinks' degeneration drop
+    fold_ratio 1.75
 }
 devices {
-    # input pair and tail
-    tail       {role tail type pfet_01v8_lvt l 2.0 gm_id 9.9 id 40.1e-6 vds 0.257}
-    pair_a     {role input type pfet_01v8_lvt l 1.0 gm_id 15.6 id 20.0e-6 vds 0.744 nf_multiple 8}
-    pair_b     {role input type pfet_01v8_lvt l 1.0 gm_id 15.6 id 20.1e-6 vds 0.744 nf_multiple 8 match pair_a}
+    # input pair and tail, n-well on vdd
+    tail     {role tail type pfet_01v8_lvt l 4.0 id_w 4.25e-8 id 68e-6 vds 0.35}
+    pair_a   {role input type pfet_01v8_lvt l 0.5 id_w 4.830e-8 id 34e-6 vds 0.40 nf_multiple 8}
+    pair_b   {role input type pfet_01v8_lvt l 0.5 id_w 4.830e-8 id 34e-6 vds 0.40 nf_multiple 8 match pair_a}
 
-    # folded sinks and cascodes
-    sink_out   {role sink type nfet_01v8_lvt l 4.0 gm_id 12.3 id 25.0e-6 vds 0.199}
-    sink_mir   {role sink type nfet_01v8_lvt l 4.0 gm_id 12.3 id 25.0e-6 vds 0.199 match sink_out}
-    casc_out   {role cascode type nfet_01v8_lvt l 2.0 gm_id 19.2 id 4.95e-6 vds 0.296}
-    casc_mir   {role cascode type nfet_01v8_lvt l 2.0 gm_id 19.2 id 4.90e-6 vds 0.497 match casc_out}
+    # sinks over 0.2 V of degeneration, and cascodes
+    sink_out {role sink type nfet_01v8_lvt l 2.0 id_w 5.781e-7 id 37e-6 vds 0.21}
+    sink_mir {role sink type nfet_01v8_lvt l 2.0 id_w 5.781e-7 id 37e-6 vds 0.21 match sink_out}
+    casc_out {role cascode type nfet_01v8_lvt l 2.0 id_w 1.875e-7 id 3.0e-6 vds 0.24}
+    casc_mir {role cascode type nfet_01v8_lvt l 2.0 id_w 1.875e-7 id 3.0e-6 vds 0.32 match casc_out}
 
     # mirror load
-    load_out   {role load type pfet_01v8_lvt l 4.0 gm_id 14.1 id 4.95e-6 vds 0.705}
-    load_mir   {role load type pfet_01v8_lvt l 4.0 gm_id 14.15 id 4.90e-6 vds 0.504 match load_out}
-
-    # bias branches, every diode at its own VGS
-    diode_p    {role bias type pfet_01v8_lvt l 2.0 gm_id 10.1 id 2.50e-6 vds 0.600}
-    diode_n    {role bias type nfet_01v8_lvt l 4.0 gm_id 12.3 id 2.60e-6 vds 0.574}
-    vbnc_src   {role bias type pfet_01v8_lvt l 2.0 gm_id 10.1 id 2.47e-6 vds 0.466}
-    vbnc_diode {role bias type nfet_01v8_lvt l 18.5 gm_id 6.3 id 2.47e-6 vds 0.734}
+    load_out {role load type pfet_01v8_lvt l 4.0 id_w 2.344e-8 id 3.0e-6 vds 0.55}
+    load_mir {role load type pfet_01v8_lvt l 4.0 id_w 2.344e-8 id 3.0e-6 vds 0.47 match load_out}
+}
+resistors {
+    # 0.235 V at the sinks' 37 uA
+    deg_out  {role degeneration type res_high_po w 0.35 r 6.35e3 units 1 of sink_out}
+    deg_mir  {role degeneration type res_high_po w 0.35 r 6.35e3 units 1 of sink_mir match deg_out}
 }
 enc {
-    # strip node at 18.4 mV/fC, where Cf is 4C and the other 4C is open
+    # strip node at 18.4 mV/fC, where Cf is 4C and the other 4C is open, and about 1 mm of met2 at
+    # 0.05 fF/um for the run to the pin and across the feedback array
     detector_capacitance 5e-12
     feedback_capacitance 200e-15
     open_capacitance 200e-15
-    # About 1 mm of met2 at 0.05 fF/um, for the run to the pin and the input
-    # net across the feedback array, which makes the strip node 6.05 pF with
-    # the wider pair.
     wiring_capacitance 50e-15
 
     # CR-RC^2 shaping, the rise being the CSA's own pole
@@ -49,18 +54,16 @@ enc {
 
     # the strip-side device first
     input_pair {pair_a pair_b}
-    sinks {sink_out sink_mir}
 
-    # four closed units of 2 Gohm
-    reset_resistance 500e6
+    # one Krummenacher reset unit in every setting, and the series switches until the feedback cell exists
+    reset_tail 200e-12
+    switch_enc 24
 
-    # stage 1 network, stage 2 gain and the OTAs' white input noise. The OTA
-    # figure is an estimate for a 6 uA two-stage Miller OTA until the shaper
-    # is sized.
-    r1 1.76e6
-    cz 1e-12
+    # the shaper split of the architecture's study with 45 nV/rtHz OTAs, until the shaper is sized
+    r1 1.19e6
+    cz 4e-12
     rz 100e6
-    stage2_gain 6.8
+    stage2_gain 2.24
     ota_noise 45e-9
 
     # vcsa filter and the generator ahead of it

@@ -1,22 +1,30 @@
 csa_amp operating point at rest
-* The DC surroundings of the open-loop bench. bin/readoutsizer verify adds the models, temperature,
-* supply voltage, cell and op run.
+* The DC surroundings of the open-loop bench with vcsa at the low end of its window. bin/readoutsizer verify
+* adds the models, temperature, supply voltage, cell and op run.
 
-* supply and bias
+* supply and references
 Vdd vdd 0 {vdd}
-Ibp ibp 0 ${bias.ibp}
-Ibn 0 ibn ${bias.ibn}
+Vvcsa vcsa 0 ${bias.vcsa_low}
+Vvref_out vref_out 0 ${bias.vref_out}
 
-* vcsa from a one-finger replica of the pair
-Vtail_drop vdd replica_cs ${bias.vtail}
-Xreplica_pair replica_gate replica_gate replica_cs replica_cs ${pair_a.model} W=${pair_a.w} L=${pair_a.l} nf=1
-Ireplica_pair replica_gate 0 {20e-6/${pair_a.nf}}
-Evcsa vcsa 0 replica_gate 0 1
+* bias lines from replicas of the cell's own devices
+Xbias_tail bias_vbp bias_vbp vdd vdd ${tail.model} W=${tail.w} L=${tail.l} nf=1
+Ibias_tail bias_vbp 0 {${bias.itail}/${tail.nf}}
+Xbias_sink bias_vbn bias_vbn bias_deg 0 ${sink_out.model} W=${sink_out.wtotal} L=${sink_out.l} nf=${sink_out.nf}
+Xbias_deg bias_deg 0 0 ${deg_out.model} L=${deg_out.l}
+Ibias_sink vdd bias_vbn ${bias.isink}
+Xbias_casc bias_vbnc bias_vbnc bias_fold 0 ${casc_out.model} W=${casc_out.wtotal} L=${casc_out.l} nf=${casc_out.nf}
+Ebias_fold bias_fold 0 bias_deg 0 ${bias.fold_ratio}
+Ibias_casc vdd bias_vbnc ${bias.ibranch}
+Evbp vbp 0 bias_vbp 0 1
+Evbn vbn 0 bias_vbn 0 1
+Evbnc vbnc 0 bias_vbnc 0 1
 
 * amplifier
-Xdut in vcsa out ibp ibn vdd 0 csa_amp
+Xdut in vcsa out vbp vbn vbnc vdd 0 csa_amp
 
-* strip, feedback and reset stand-in
+* strip, feedback and the servo that stands for the reset
 Cstrip in 0 5p
 Cf out in 200f
-Rf out in 500meg
+Rservo out in 500meg noisy=0
+Gshift in 0 vref_out vcsa {1/500meg}

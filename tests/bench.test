@@ -9,7 +9,7 @@ namespace eval ::bench {
     variable cases [file join $root tests cases]
     variable scratch [file join $root build tests bench]
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    variable headroom {sink_out sink_mir casc_out casc_mir load_out tail}
+    variable headroom {tail pair_a pair_b sink_out sink_mir casc_out casc_mir load_out load_mir}
 }
 
 proc ::bench::read_text {path} {
@@ -95,7 +95,7 @@ proc ::bench::run {name cell body {corner tt} {temperature 27}} {
     }
     foreach line [split $output \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> figure value]} {
-            dict set figures [string tolower $figure] $value
+            dict lappend figures [string tolower $figure] $value
         } elseif {[regexp -nocase {^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed} $line -> figure]} {
             lappend failed [string tolower $figure]
         } elseif {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small} $line]} {
@@ -105,7 +105,8 @@ proc ::bench::run {name cell body {corner tt} {temperature 27}} {
     return [dict create figures $figures failed $failed errors $errors log $log]
 }
 
-proc ::bench::figure {result name} {
+# Every value printed under a name, in order (the bench prints one per end of the vcsa window)
+proc ::bench::figures {result name} {
     set figures [dict get $result figures]
     if {![dict exists $figures $name]} {
         error "no figure $name in [dict get $result log]"
@@ -114,6 +115,10 @@ proc ::bench::figure {result name} {
         error "the run failed ([join [concat [dict get $result failed] [dict get $result errors]] {; }]), see [dict get $result log]"
     }
     return [dict get $figures $name]
+}
+
+proc ::bench::figure {result name} {
+    lindex [figures $result $name] 0
 }
 
 # complex numbers as {re im}
@@ -238,28 +243,31 @@ test open_loop_ideal_amp {DC gain and phase margin of an ideal amplifier match t
     join $misses \n
 } -result {}
 
-test open_loop_replica_vdsat {replica headroom figures match the cell's own devices at tt} -body {
+test open_loop_replica_vdsat {replica headroom figures match the cell's own devices at tt, at rest and lifted} -body {
     set cell [file join $::bench::root cells csa_amp.spice]
     set result [::bench::run replica_bench $cell [::bench::body]]
 
-    # same netlist, margins read from the cell's devices at rest and with the output lifted
+    # same netlist at the low end of the vcsa window, margins read from the cell's own devices
     set lines {.control set\ num_threads=1 op}
+    set lifted {}
     foreach device $::bench::headroom {
-        set type [expr {$device in {load_out tail} ? "pfet" : "nfet"}]
+        set type [expr {$device in {tail pair_a pair_b load_out load_mir} ? "pfet" : "nfet"}]
         set m "@m.xdut.x$device.msky130_fd_pr__${type}_01v8_lvt"
-        lappend lines "let ${device}_own = 1e3*($m\[vds\] - $m\[vdsat\])" "print ${device}_own"
+        lappend lines "let ${device}_own = 1e3*(abs($m\[vds\]) - abs($m\[vdsat\]))" "print ${device}_own"
+        lappend lifted "let ${device}_top_own = 1e3*(abs($m\[vds\]) - abs($m\[vdsat\]))" "print ${device}_top_own"
     }
-    set m "@m.xdut.xload_out.msky130_fd_pr__pfet_01v8_lvt"
-    lappend lines {alter @vlift[dc] = 0.35} op \
-        "let load_top_own = 1e3*($m\[vds\] - $m\[vdsat\])" "print load_top_own" .endc
+    lappend lines {alter vlift dc = 0.35} op {*}$lifted .endc
     set own [::bench::run replica_own $cell "[::bench::netlist_only]\n[join $lines \n]"]
 
+    # the bench prints every figure once per end of the window, the low end first
     set misses {}
-    foreach device [concat $::bench::headroom load_top] {
-        set bench [::bench::figure $result ${device}_mv]
-        set direct [::bench::figure $own ${device}_own]
-        if {abs($bench - $direct) > 2.0} {
-            lappend misses [format "%s_mv %.1f against %.1f from the cell" $device $bench $direct]
+    foreach device $::bench::headroom {
+        foreach name [list ${device} ${device}_top] {
+            set bench [lindex [::bench::figures $result ${name}_mv] 0]
+            set direct [::bench::figure $own ${name}_own]
+            if {abs($bench - $direct) > 2.0} {
+                lappend misses [format "%s_mv %.1f against %.1f from the cell" $name $bench $direct]
+            }
         }
     }
     join $misses \n

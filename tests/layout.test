@@ -30,6 +30,32 @@ proc sizes_case {name pattern replacement} {
     return $path
 }
 
+# The committed sizes without one top-level section
+proc sizes_without {name section} {
+    set kept {}
+    set skipping 0
+    foreach line [split [read_text sizes/csa_amp.tcl] \n] {
+        if {[regexp "^$section \\\{" $line]} {
+            set skipping 1
+        }
+        if {!$skipping} {
+            lappend kept $line
+        }
+        if {$skipping && $line eq "\}"} {
+            set skipping 0
+        }
+    }
+    if {[llength $kept] == [llength [split [read_text sizes/csa_amp.tcl] \n]]} {
+        error "sizes/csa_amp.tcl: no $section section, so the $name case cannot be built"
+    }
+    set path $::scratch/cases/$name.tcl
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+    return $path
+}
+
 # pair_b without its closing brace
 proc garbled_sizes {} {
     sizes_case garbled {^(\s*pair_b\s+\{.*)\}$} {\1}
@@ -100,5 +126,31 @@ test layout-stale-gds {a failed run leaves no earlier GDS at the path} -setup {
 } -body {
     layout_failure [garbled_sizes] $scratch/stale.gds
 } -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *}}
+
+test layout-resistor-garbled {a resistor entry with an odd number of words fails naming it, with no GDS} -body {
+    layout_failure [sizes_case resistor_garbled {^(\s*deg_out\s+\{.*) r [^ ]+(\})$} {\1 r\2}] \
+        $scratch/resistor_garbled.gds
+} -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *resistors.deg_out*}}
+
+test layout-resistor-missing-units {a resistor without units fails naming units, with no GDS} -body {
+    layout_failure [sizes_case resistor_missing_units {^(\s*deg_out\s+\{.*) units [0-9]+} {\1}] \
+        $scratch/resistor_missing_units.gds
+} -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *resistors.deg_out.units*}}
+
+test layout-resistors-missing {sizes without a resistors section fail, with no GDS} -body {
+    layout_failure [sizes_without resistors_missing resistors] $scratch/resistors_missing.gds
+} -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *resistors section is missing*}}
+
+test layout-resistor-renamed {a sizes file that lacks deg_mir fails naming it, with no GDS} -body {
+    layout_failure [sizes_case resistor_renamed {^(\s*)deg_mir(\s)} {\1deg_spare\2}] \
+        $scratch/resistor_renamed.gds
+} -match glob -result {{exit nonzero} {no GDS} {csa_amp layout: *resistor deg_mir is missing*}}
+
+test layout-resistor-three-units {a resistor of three series units draws and exits 0} -body {
+    set gds $scratch/three_units.gds
+    set sizes [sizes_case three_units {^(\s*deg_out\s+\{.*) units 1 } {\1 units 3 }]
+    lassign [run_layout $sizes $gds] code errors
+    list $code [gds_header $gds]
+} -result {0 00060002}
 
 cleanupTests

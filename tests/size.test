@@ -27,8 +27,8 @@ proc write_text {path text} {
 # tt tables
 # The tt tables are built before the tests, so a missing one is a failure.
 set table_lengths {
-    nfet_01v8_lvt {0.5 0.75 2 4 18.5}
-    pfet_01v8_lvt {1 2 4}
+    nfet_01v8_lvt {0.5 0.75 2 4}
+    pfet_01v8_lvt {0.5 1 2 4}
 }
 
 proc need_tables {} {
@@ -95,7 +95,8 @@ proc csa_text {} {
     need_tables
     set spec [::readoutsizer::spec::read specs/csa.tcl]
     set sized [::readoutsizer::size::devices $spec specs/csa.tcl]
-    ::readoutsizer::size::sizes_text $spec $sized "bin/readoutsizer size specs/csa.tcl"
+    set resistors [::readoutsizer::size::resistors $spec specs/csa.tcl]
+    ::readoutsizer::size::sizes_text $spec $sized "bin/readoutsizer size specs/csa.tcl" $resistors
 }
 
 # The highest gm/ID of the falling branch at one grid VDS, from the table rows
@@ -158,17 +159,16 @@ test size-csa-committed {the csa spec sizes to exactly the committed sizes file}
     join $differences \n
 } -result {}
 
-# Signoff passes on these sizes with 1 mV of headroom to spare, so the spec
-# must keep them.
+# Signoff's headroom rows pass on these sizes with a few mV to spare, so the
+# spec must keep them.
 test size-csa-signoff-sizes {the csa spec keeps the fingers and lengths that signoff passes} -body {
     set sized [::readoutsizer::size::devices [::readoutsizer::spec::read specs/csa.tcl] specs/csa.tcl]
     dict map {name device} $sized {
         list [dict get $device w] [dict get $device nf] [dict get $device l]
     }
-} -setup need_tables -result [list tail {4.0 34 2.0} pair_a {4.0 48 1.0} pair_b {4.0 48 1.0} \
-    sink_out {4.0 10 4.0} sink_mir {4.0 10 4.0} casc_out {4.0 4 2.0} casc_mir {4.0 4 2.0} \
-    load_out {4.0 28 4.0} load_mir {4.0 28 4.0} diode_p {4.0 2 2.0} diode_n {4.0 1 4.0} \
-    vbnc_src {4.0 2 2.0} vbnc_diode {4.0 1 18.5}]
+} -setup need_tables -result [list tail {4.0 400 4.0} pair_a {4.0 176 0.5} pair_b {4.0 176 0.5} \
+    sink_out {4.0 16 2.0} sink_mir {4.0 16 2.0} casc_out {4.0 4 2.0} casc_mir {4.0 4 2.0} \
+    load_out {4.0 32 4.0} load_mir {4.0 32 4.0}]
 
 test size-csa-margin {every csa device is at least 0.15 fingers from a rounding boundary} -body {
     set spec [::readoutsizer::spec::read specs/csa.tcl]
@@ -190,7 +190,7 @@ test size-csa-margin {every csa device is at least 0.15 fingers from a rounding 
 
 test size-csa-bias {the bias block is copied from the spec} -body {
     list {*}[dict get [::readoutsizer::sizes::read sizes/csa_amp.tcl] bias]
-} -result {ibp 2.5e-6 ibn 2.6e-6 vtail 0.252}
+} -result {vcsa_low 0.40 vcsa_high 0.50 vref_out 0.65 itail 68e-6 isink 37.3e-6 ibranch 3.0e-6 fold_ratio 1.75}
 
 # hand calculations
 test size-hand-gm-id {W is the current over the table's ID/W at the spec's gm/ID} -body {
@@ -430,5 +430,165 @@ test size-command-arguments {size without a spec exits 1} -setup {
 } -body {
     lindex [run_tool $project size] 0
 } -result 1
+
+# resistors
+# Each failing spec is tests/cases/spec_resistors.tcl with one entry changed, written to the scratch folder.
+proc resistor_spec {name from to} {
+    set text [read_text tests/cases/spec_resistors.tcl]
+    if {[string first $from $text] < 0} {
+        error "'$from' is not in tests/cases/spec_resistors.tcl"
+    }
+    set path $::scratch/$name.tcl
+    write_text $path [string map [list $from $to] $text]
+    return $path
+}
+
+proc read_resistor_spec {name from to} {
+    ::readoutsizer::spec::read [resistor_spec $name $from $to]
+}
+
+proc need_resistor_table {} {
+    need_tables
+    set path [::readoutsizer::tables::resistor_path build/tables tt res_high_po 0.35]
+    if {![file exists $path]} {
+        error "missing tt resistor table $path, build it with make tables-tt"
+    }
+}
+
+proc size_resistors {path} {
+    need_resistor_table
+    set spec [::readoutsizer::spec::read $path]
+    ::readoutsizer::size::resistors $spec $path
+}
+
+test spec-resistors-read {a spec with two matched resistors reads} -body {
+    set spec [read_case spec_resistors]
+    list [dict get $spec resistors deg_mir match] [dict get $spec resistors deg_out of] [dict get $spec resistors deg_out r]
+} -result {deg_out sink 6.56e3}
+
+test spec-resistor-unknown-key {an unknown resistor key fails} -body {
+    read_resistor_spec resistor_unknown_key {units 2 of sink} {units 2 of sink l 5}
+} -returnCodes error -result "$scratch/resistor_unknown_key.tcl: resistors.deg_out.l: unknown key (expected one of role, type, w, r, units, of, match)"
+
+test spec-resistor-missing-key {a resistor without the device it degenerates fails} -body {
+    read_resistor_spec resistor_missing_key {units 2 of sink} {units 2}
+} -returnCodes error -result "$scratch/resistor_missing_key.tcl: resistors.deg_out.of: missing"
+
+test spec-resistor-bad-number {a resistance with a unit fails} -body {
+    read_resistor_spec resistor_bad_number {r 6.56e3 units 2 of sink} {r 6.56k units 2 of sink}
+} -returnCodes error -result "$scratch/resistor_bad_number.tcl: resistors.deg_out.r: '6.56k' is not a positive number"
+
+test spec-resistor-zero {a resistance of zero fails} -body {
+    read_resistor_spec resistor_zero {r 6.56e3 units 2 of sink} {r 0 units 2 of sink}
+} -returnCodes error -result "$scratch/resistor_zero.tcl: resistors.deg_out.r: '0' is not a positive number"
+
+test spec-resistor-units {fractional units fail} -body {
+    read_resistor_spec resistor_units {units 2 of sink} {units 2.5 of sink}
+} -returnCodes error -result "$scratch/resistor_units.tcl: resistors.deg_out.units: '2.5' is not a positive integer"
+
+test spec-resistor-unknown-device {a resistor of an unknown device fails} -body {
+    read_resistor_spec resistor_unknown_device {of sink} {of tail}
+} -returnCodes error -result "$scratch/resistor_unknown_device.tcl: resistors.deg_out.of: no device tail in devices"
+
+test spec-resistor-type {a resistor type other than res_high_po fails} -body {
+    read_resistor_spec resistor_type {type res_high_po w 0.35 r 6.56e3 units 2 of sink} {type res_xhigh_po w 0.35 r 6.56e3 units 2 of sink}
+} -returnCodes error -result "$scratch/resistor_type.tcl: resistors.deg_out.type: unknown resistor type 'res_xhigh_po' (expected res_high_po)"
+
+test spec-resistor-width {a width that the kit does not draw fails} -body {
+    read_resistor_spec resistor_width {w 0.35 r 6.56e3 units 2 of sink} {w 0.7 r 6.56e3 units 2 of sink}
+} -returnCodes error -result "$scratch/resistor_width.tcl: resistors.deg_out.w: '0.7' is not a width of res_high_po (expected one of 0.35, 0.69, 1.41, 2.85, 5.73 um)"
+
+test spec-resistor-device-name {a resistor named like a device fails} -body {
+    read_resistor_spec resistor_device_name "deg_out \{" "input \{"
+} -returnCodes error -result "$scratch/resistor_device_name.tcl: resistors.input: input is also the name of a device"
+
+test spec-resistor-match-r {a match to a unit of another resistance fails} -body {
+    read_resistor_spec resistor_match_r {r 6.56e3 units 2 of input} {r 6.57e3 units 2 of input}
+} -returnCodes error -result "$scratch/resistor_match_r.tcl: resistors.deg_mir.match: deg_mir has R = 6.57e3 ohm per unit and deg_out R = 6.56e3 ohm per unit"
+
+test spec-resistor-match-r-order {the same mismatch fails with the larger unit on the other side} -body {
+    read_resistor_spec resistor_match_r_order {r 6.56e3 units 2 of input} {r 6.55e3 units 2 of input}
+} -returnCodes error -result "$scratch/resistor_match_r_order.tcl: resistors.deg_mir.match: deg_mir has R = 6.55e3 ohm per unit and deg_out R = 6.56e3 ohm per unit"
+
+test spec-resistor-match-w {a match to a unit of another width fails} -body {
+    read_resistor_spec resistor_match_w {w 0.35 r 6.56e3 units 2 of input} {w 0.69 r 6.56e3 units 2 of input}
+} -returnCodes error -result "$scratch/resistor_match_w.tcl: resistors.deg_mir.match: deg_mir has W = 0.69 um and deg_out W = 0.35 um"
+
+test spec-resistor-match-units {a match with other units passes, the unit being the same} -body {
+    dict get [read_resistor_spec resistor_match_units {units 2 of input} {units 3 of input}] resistors deg_mir units
+} -result 3
+
+test spec-resistor-match-unknown {a match to an unknown resistor fails} -body {
+    read_resistor_spec resistor_match_unknown {match deg_out} {match deg_in}
+} -returnCodes error -result "$scratch/resistor_match_unknown.tcl: resistors.deg_mir.match: no resistor deg_in in resistors"
+
+test spec-resistor-match-self {a resistor matched to itself fails} -body {
+    read_resistor_spec resistor_match_self {match deg_out} {match deg_mir}
+} -returnCodes error -result "$scratch/resistor_match_self.tcl: resistors.deg_mir.match: a resistor cannot match itself"
+
+# resistor sizing on the tt resistor table
+test size-resistors-matched {the matched pair comes out with one unit length, rounded to 0.01 um} -body {
+    set sized [size_resistors tests/cases/spec_resistors.tcl]
+    set out [dict get $sized deg_out]
+    set mir [dict get $sized deg_mir]
+    list [expr {[dict get $out l] eq [dict get $mir l]}] [expr {[dict get $out r] == [dict get $mir r]}] \
+        [regexp {^[0-9]+\.[0-9]{2}$} [dict get $out l]] \
+        [expr {abs([dict get $out l] - [dict get $out exact]) <= 0.005 + 1e-12}] [dict get $out units] [dict get $out w]
+} -result {1 1 1 1 2 0.35}
+
+test size-resistors-unit {the unit resistance is the table's at the drawn length and within the rounding of the spec} -body {
+    set sized [size_resistors tests/cases/spec_resistors.tcl]
+    set length [dict get $sized deg_out l]
+    set unit [dict get $sized deg_out r]
+    set slope [expr {[::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 2]
+        - [::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 1]}]
+    list [expr {$unit == [::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 $length]}] \
+        [expr {abs($unit - 6.56e3) <= 0.005 * $slope * (1 + 1e-9)}]
+} -result {1 1}
+
+test size-resistors-below-table {a unit below the resistance of the 1 um point fails naming the key} -body {
+    need_resistor_table
+    set ohms [format %.6g [expr {[::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 1] * 0.999}]]
+    size_resistors [resistor_spec resistor_below {r 6.56e3} "r $ohms"]
+} -returnCodes error -match glob -result "$scratch/resistor_below.tcl: resistors.deg_out.r: build/tables/tt/res_high_po_0p35.tbl: R = * ohm needs L = 0.99* um, outside the table's range of 1 to 200 um*"
+
+test size-resistors-text {the sizes file gets a resistors section after devices that reads back} -body {
+    need_resistor_table
+    set spec [::readoutsizer::spec::read tests/cases/spec_resistors.tcl]
+    set sized [::readoutsizer::size::devices $spec tests/cases/spec_resistors.tcl]
+    set strings [::readoutsizer::size::resistors $spec tests/cases/spec_resistors.tcl]
+    set text [::readoutsizer::size::sizes_text $spec $sized "bin/readoutsizer size specs/resistors.tcl" $strings]
+    write_text $scratch/sizes_resistors.tcl $text
+    set sizes [::readoutsizer::sizes::read $scratch/sizes_resistors.tcl]
+    set lines [split $text \n]
+    set at [lsearch -exact $lines "resistors \{"]
+    list [expr {$at > [lsearch -exact $lines "devices \{"]}] \
+        [regexp {^    deg_out \{type res_high_po w 0\.35 l [0-9]+\.[0-9]{2} units 2 r [0-9]\.[0-9]{3}e\+03\}$} [lindex $lines $at+1]] \
+        [regexp {^    deg_mir \{type res_high_po w 0\.35 l [0-9]+\.[0-9]{2} units 2 r [0-9]\.[0-9]{3}e\+03\}$} [lindex $lines $at+2]] \
+        [lindex $lines $at+3] [dict get $sizes resistors deg_out l] \
+        [dict get [::readoutsizer::sizes::fields $sizes] deg_mir.model]
+} -result [list 1 1 1 "\}" [dict get [size_resistors tests/cases/spec_resistors.tcl] deg_out l] sky130_fd_pr__res_high_po_0p35]
+
+test size-resistors-report {the report gets a resistor table with the string's total resistance} -body {
+    need_resistor_table
+    set spec [::readoutsizer::spec::read tests/cases/spec_resistors.tcl]
+    set sized [::readoutsizer::size::devices $spec tests/cases/spec_resistors.tcl]
+    set strings [::readoutsizer::size::resistors $spec tests/cases/spec_resistors.tcl]
+    set report [::readoutsizer::size::report $spec $sized $strings]
+    set total [::readoutsizer::size::engineering [expr {2 * [dict get $strings deg_out r]}]]
+    list [regexp -line {^resistor +role +of +W \(um\) +L/unit \(um\) +units +R total \(ohm\)$} $report] \
+        [regexp -line "^deg_out +degeneration +sink +0\\.35 +[dict get $strings deg_out l] +2 +[string map {. \\.} $total]\$" $report] \
+        [regexp -line "^deg_mir +degeneration +input +0\\.35 +[dict get $strings deg_mir l] +2 +[string map {. \\.} $total]\$" $report]
+} -result {1 1 1}
+
+test size-resistors-command {size writes the resistors of a spec into its sizes file} -setup {
+    set project [make_project]
+    file copy tests/cases/spec_resistors.tcl $project/specs/resistors.tcl
+} -body {
+    need_resistor_table
+    lassign [run_tool $project size $project/specs/resistors.tcl] code output errors
+    set sizes [::readoutsizer::sizes::read $project/sizes/size_case.tcl]
+    list $code $errors [lsort [dict keys [dict get $sizes resistors]]] [regexp -line {^deg_out +degeneration +sink } $output]
+} -result {0 {} {deg_mir deg_out} 1}
 
 cleanupTests

@@ -24,8 +24,7 @@ test sizes-real-reads {the committed csa_amp sizes read} -body {
 
 test sizes-real-devices {the committed sizes hold exactly the csa_amp devices} -body {
     lsort [dict keys [dict get [::readoutsizer::sizes::read sizes/csa_amp.tcl] devices]]
-} -result [lsort {tail pair_a pair_b sink_out sink_mir casc_out casc_mir load_out load_mir
-    diode_p diode_n vbnc_src vbnc_diode}]
+} -result [lsort {tail pair_a pair_b sink_out sink_mir casc_out casc_mir load_out load_mir}]
 
 test sizes-real-finger-width {every committed finger is 4.0 um wide} -body {
     set widths {}
@@ -191,5 +190,79 @@ test sizes-predicted-no-corner {predicted points without their corner fail} -bod
 test sizes-predicted-duplicate {a predicted point given twice fails} -body {
     read_case sizes_predicted_duplicate
 } -returnCodes error -result {tests/cases/sizes_predicted_duplicate.tcl: predicted: key sink is given twice}
+
+# resistors
+# Each failing case is the good case with one entry changed, written to the scratch folder.
+proc resistor_case {name from to} {
+    set channel [open tests/cases/sizes_resistors.tcl r]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "'$from' is not in tests/cases/sizes_resistors.tcl"
+    }
+    set path $::scratch/$name.tcl
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    ::readoutsizer::sizes::read $path
+}
+
+test sizes-resistors-read {a resistors section reads} -body {
+    dict get [read_case sizes_resistors] resistors deg_mir
+} -result {type res_high_po w 0.69 l 0.50 units 3 r 1.249e+03}
+
+test sizes-resistors-fields {every resistor field is given, with the kit model} -body {
+    set fields [case_fields sizes_resistors]
+    list [lmap key {type model w l units r} {dict get $fields deg_out.$key}] \
+        [dict get $fields deg_mir.model] [dict get $fields sink_out.model]
+} -result {{res_high_po sky130_fd_pr__res_high_po_0p35 0.35 6.75 1 6.561e+03} sky130_fd_pr__res_high_po_0p69 sky130_fd_pr__nfet_01v8_lvt}
+
+test sizes-resistor-length-at-limit {0.50 um passes} -body {
+    dict get [resistor_case resistor_at_limit {l 6.75} {l 0.50}] resistors deg_out l
+} -result 0.50
+
+test sizes-resistor-short {0.49 um fails} -body {
+    resistor_case resistor_short {l 6.75} {l 0.49}
+} -returnCodes error -result "$scratch/resistor_short.tcl: resistors.deg_out.l: 0.49 um is under the 0.50 um minimum length of res_high_po"
+
+test sizes-resistor-missing-units {a resistor without units fails} -body {
+    resistor_case resistor_missing_units {units 1 } {}
+} -returnCodes error -result "$scratch/resistor_missing_units.tcl: resistors.deg_out.units: missing"
+
+test sizes-resistor-unknown-key {an unknown resistor key fails} -body {
+    resistor_case resistor_unknown_key {units 1} {units 1 nf 2}
+} -returnCodes error -result "$scratch/resistor_unknown_key.tcl: resistors.deg_out.nf: unknown key (expected type, w, l, units, r)"
+
+test sizes-resistor-type {a resistor type we do not draw fails} -body {
+    resistor_case resistor_type {type res_high_po w 0.35} {type res_xhigh_po w 0.35}
+} -returnCodes error -result "$scratch/resistor_type.tcl: resistors.deg_out.type: unknown resistor type 'res_xhigh_po' (expected res_high_po)"
+
+test sizes-resistor-width {a width between the kit widths fails} -body {
+    resistor_case resistor_width {w 0.35} {w 0.36}
+} -returnCodes error -result "$scratch/resistor_width.tcl: resistors.deg_out.w: '0.36' is not a width of res_high_po (expected one of 0.35, 0.69, 1.41, 2.85, 5.73 um)"
+
+test sizes-resistor-units {zero units fail} -body {
+    resistor_case resistor_units {units 3} {units 0}
+} -returnCodes error -result "$scratch/resistor_units.tcl: resistors.deg_mir.units: '0' is not a positive integer"
+
+test sizes-resistor-fractional-units {1.5 units fail} -body {
+    resistor_case resistor_fractional_units {units 3} {units 1.5}
+} -returnCodes error -result "$scratch/resistor_fractional_units.tcl: resistors.deg_mir.units: '1.5' is not a positive integer"
+
+test sizes-resistor-bad-number {a resistance with a unit fails} -body {
+    resistor_case resistor_bad_number {r 6.561e+03} {r 6.561k}
+} -returnCodes error -result "$scratch/resistor_bad_number.tcl: resistors.deg_out.r: '6.561k' is not a positive number"
+
+test sizes-resistor-device-name {a resistor named like a device fails} -body {
+    resistor_case resistor_device_name "deg_out \{" "sink_out \{"
+} -returnCodes error -result "$scratch/resistor_device_name.tcl: resistors.sink_out: sink_out is also the name of a device"
+
+test sizes-resistor-garbled {a garbled resistor entry fails} -body {
+    resistor_case resistor_garbled {units 1 r 6.561e+03} {units 1 r}
+} -returnCodes error -result "$scratch/resistor_garbled.tcl: resistors.deg_out: not a Tcl dict (odd number of words)"
+
+test sizes-resistor-empty {an empty resistors section fails} -body {
+    resistor_case resistor_empty "\n    deg_out {type res_high_po w 0.35 l 6.75 units 1 r 6.561e+03}\n    deg_mir {type res_high_po w 0.69 l 0.50 units 3 r 1.249e+03}\n" {}
+} -returnCodes error -result "$scratch/resistor_empty.tcl: resistors: no resistors"
 
 cleanupTests

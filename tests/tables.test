@@ -246,4 +246,244 @@ test tables-noise-factor-two {the ratio is far enough inside the range to catch 
     expr {$ratio > 0.8 && $ratio < 1.25 ? "caught both ways" : "ratio $ratio"}
 } -result {caught both ways}
 
+# resistor tables
+proc read_resistor_case {name {expected {}}} {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) /opt/pdk
+    try {
+        ::readoutsizer::tables::read_resistor tests/cases/tables_resistor_$name.tbl $expected
+    } finally {
+        unset ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+}
+
+# A table root at test time that holds one case as the tt table of res_high_po 0.35
+proc resistor_root {name} {
+    set root $::scratch/resistor_$name
+    file mkdir $root/tt
+    file copy -force tests/cases/tables_resistor_$name.tbl $root/tt/res_high_po_0p35.tbl
+    return $root
+}
+
+proc with_case_pdk {script} {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) /opt/pdk
+    try {
+        uplevel 1 $script
+    } finally {
+        unset ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+}
+
+proc real_resistor_table {} {
+    set path [::readoutsizer::tables::resistor_path build/tables tt res_high_po 0.35]
+    if {![file exists $path]} {
+        error "$path: missing, build the tt tables with 'make tables-tt'"
+    }
+    return $path
+}
+
+# Runs the resistor runs of tt with a fake ngspice and returns the result
+# or the error message.
+proc fake_resistor_run {script} {
+    set ::env(READOUTSIZER_NGSPICE) [list sh [file normalize tests/cases/$script.sh]]
+    try {
+        catch {::readoutsizer::tables::resistor_run tt 1 $::scratch/$script} message
+    } finally {
+        unset ::env(READOUTSIZER_NGSPICE)
+    }
+    return $message
+}
+
+test tables-resistor-path {a resistor table is named after its model} -body {
+    list [::readoutsizer::tables::resistor_path build/tables tt res_high_po 0.35] \
+        [::readoutsizer::tables::resistor_path build/tables ss_hot res_high_po 5.730]
+} -result {build/tables/tt/res_high_po_0p35.tbl build/tables/ss_hot/res_high_po_5p73.tbl}
+
+test tables-resistor-path-width {a width that the kit does not draw fails} -body {
+    ::readoutsizer::tables::resistor_path build/tables tt res_high_po 0.5
+} -returnCodes error -result {'0.5' is not a width of res_high_po (expected one of 0.35, 0.69, 1.41, 2.85, 5.73 um)}
+
+test tables-resistor-read-good {the small case reads with its rows} -body {
+    set table [read_resistor_case good {corner tt device res_high_po width 0.350 kit sky130}]
+    list [dict get $table header width] [llength [dict get $table rows]] [lindex [dict get $table rows] 3]
+} -result {0.35 8 {10 1.1000000000e+04}}
+
+test tables-resistor-read-garbled {a garbled number fails naming the line} -body {
+    read_resistor_case garbled
+} -returnCodes error -result {tests/cases/tables_resistor_garbled.tbl line 14: '1.1000000000e+O4' is not a number}
+
+test tables-resistor-read-missing-column {a missing column fails} -body {
+    read_resistor_case missing_column
+} -returnCodes error -result {tests/cases/tables_resistor_missing_column.tbl line 9: missing column 'r'}
+
+test tables-resistor-read-unknown-column {an unknown column fails} -body {
+    read_resistor_case unknown_column
+} -returnCodes error -result {tests/cases/tables_resistor_unknown_column.tbl line 9: unknown column 'ohm' (expected l r)}
+
+test tables-resistor-read-short-row {a row without its resistance fails} -body {
+    read_resistor_case short_row
+} -returnCodes error -result {tests/cases/tables_resistor_short_row.tbl line 13: row of 1 numbers where 2 columns are declared}
+
+test tables-resistor-read-other-model {another model file fails} -body {
+    read_resistor_case other_model
+} -returnCodes error -result {tests/cases/tables_resistor_other_model.tbl line 8: model file /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice where /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice was expected}
+
+test tables-resistor-read-missing-header {a table without its width fails} -body {
+    read_resistor_case missing_header
+} -returnCodes error -result {tests/cases/tables_resistor_missing_header.tbl line 8: missing header line 'width' before the columns}
+
+test tables-resistor-read-unknown-corner {a corner outside the specification fails} -body {
+    read_resistor_case unknown_corner
+} -returnCodes error -match glob -result {tests/cases/tables_resistor_unknown_corner.tbl line 3: unknown corner 'tt_warm'*}
+
+test tables-resistor-read-wrong-corner {a tt table read as ss_hot fails} -body {
+    read_resistor_case good {corner ss_hot}
+} -returnCodes error -result {tests/cases/tables_resistor_good.tbl line 3: corner tt where ss_hot was expected}
+
+test tables-resistor-read-row-count {rows that fall short of the count fail} -body {
+    read_resistor_case row_count
+} -returnCodes error -result {tests/cases/tables_resistor_row_count.tbl line 19: 8 rows where 'rows' gives 9}
+
+test tables-resistor-read-unsorted {lengths out of order fail} -body {
+    read_resistor_case unsorted
+} -returnCodes error -result {tests/cases/tables_resistor_unsorted.tbl line 15: length 10 um does not follow 20 um upwards}
+
+test tables-resistor-read-missing-file {a missing resistor table is named} -body {
+    ::readoutsizer::tables::read_resistor $scratch/no_such.tbl
+} -returnCodes error -result "$scratch/no_such.tbl: resistor table not found"
+
+test tables-resistor-missing-table {a lookup without the table names it and the command that writes it} -body {
+    ::readoutsizer::tables::resistance $scratch/no_tables tt res_high_po 0.35 10
+} -returnCodes error -result "$scratch/no_tables/tt/res_high_po_0p35.tbl: resistor table not found (bin/readoutsizer tables --corners tt writes it)"
+
+# straight line
+test tables-resistor-line {the case's line gives 1000 + 1000 L between its points} -body {
+    set root [resistor_root good]
+    with_case_pdk {
+        lmap length {1 7.5 200} {::readoutsizer::tables::resistance $root tt res_high_po 0.35 $length}
+    }
+} -result {2000.0 8500.0 201000.0}
+
+test tables-resistor-bent {a point 0.507 percent off the line fails} -body {
+    set root [resistor_root bent]
+    with_case_pdk {::readoutsizer::tables::resistance $root tt res_high_po 0.35 10}
+} -returnCodes error -match glob -result "$scratch/resistor_bent/tt/res_high_po_0p35.tbl line 11: the straight line * misses 2012.6 ohm at L = 1 um by 0.507 percent (0.5 percent allowed)"
+
+test tables-resistor-bent-inside {a point 0.499 percent off the line passes} -body {
+    set root [resistor_root bent_inside]
+    with_case_pdk {expr {abs([::readoutsizer::tables::resistance $root tt res_high_po 0.35 10] / 11000.0 - 1) < 0.005}}
+} -result 1
+
+# runner checks with a fake ngspice
+test tables-resistor-run-values {the runner writes R = V/I of every length} -body {
+    set count [fake_resistor_run tables_resistor_ngspice_values]
+    set table [::readoutsizer::tables::read_resistor $scratch/tables_resistor_ngspice_values/tt/res_high_po_0p35.tbl]
+    list $count [lmap row [dict get $table rows] {
+        lassign $row length resistance
+        expr {abs($resistance / (1000.0 + 1000.0 * $length) - 1) < 1e-9}
+    }] [lmap row [dict get $table rows] {lindex $row 0}]
+} -result {1 {1 1 1 1 1 1 1 1} {1 2 5 10 20 50 100 200}}
+
+test tables-resistor-run-deck {the deck loads the model file at the corner's process and temperature} -body {
+    fake_resistor_run tables_resistor_ngspice_values
+    set dir $scratch/tables_resistor_ngspice_values/runs/tt_res_high_po_0p35
+    set channel [open $dir/deck.sp r]
+    set deck [read $channel]
+    close $channel
+    set channel [open $dir/.spiceinit r]
+    set init [read $channel]
+    close $channel
+    list [regexp -line "^\\.lib [::readoutsizer::tables::model_file] tt\$" $deck] [regexp -line {^\.temp 27$} $deck] \
+        [regexp -line {^vsub sub 0 dc 0$} $deck] [regexp -line {^x4 r4 0 sub sky130_fd_pr__res_high_po_0p35 l=10$} $deck] \
+        [regexp -line {^set num_threads=1$} $init]
+} -result {1 1 1 1 1}
+
+test tables-resistor-run-exit {a non-zero exit names the run, shows the log and leaves no table} -setup {
+    file mkdir $scratch/tables_resistor_ngspice_exit/tt
+    close [open $scratch/tables_resistor_ngspice_exit/tt/res_high_po_0p35.tbl w]
+} -body {
+    list [fake_resistor_run tables_resistor_ngspice_exit] [glob -nocomplain $scratch/tables_resistor_ngspice_exit/tt/*]
+} -match glob -result {{1 of 1 ngspice resistor runs failed
+ngspice run for corner tt, resistor sky130_fd_pr__res_high_po_0p35: ngspice failed: exit status 1
+*fake ngspice: giving up with exit status 1} {}}
+
+test tables-resistor-run-error-line {an error line in the log fails} -body {
+    fake_resistor_run tables_resistor_ngspice_error
+} -match glob -result {*sky130_fd_pr__res_high_po_0p35: ngspice reported an error in line 2 of the log: Error: unknown subckt:*}
+
+test tables-resistor-run-missing {a run without its op file fails} -body {
+    list [fake_resistor_run tables_resistor_ngspice_missing] [glob -nocomplain $scratch/tables_resistor_ngspice_missing/tt/*]
+} -match glob -result {{*sky130_fd_pr__res_high_po_0p35: sky130_fd_pr__res_high_po_0p35.txt is missing*} {}}
+
+test tables-resistor-run-garbled {a garbled current fails} -body {
+    fake_resistor_run tables_resistor_ngspice_garbled
+} -match glob -result {*sky130_fd_pr__res_high_po_0p35: sky130_fd_pr__res_high_po_0p35.txt line 2: '-3.3333333333333e-O5' is not a number*}
+
+test tables-resistor-run-column {an op file without a current fails} -body {
+    fake_resistor_run tables_resistor_ngspice_column
+} -match glob -result {*sky130_fd_pr__res_high_po_0p35: sky130_fd_pr__res_high_po_0p35.txt has no column i(v8)*}
+
+# tt resistor table from make tables-tt
+test tables-resistor-tt-read {the tt table holds the eight lengths at tt and 27 C} -body {
+    set table [::readoutsizer::tables::read_resistor [real_resistor_table] \
+        [list corner tt device res_high_po width 0.35 model [::readoutsizer::tables::model_file] kit sky130]]
+    list [lmap row [dict get $table rows] {lindex $row 0}] [dict get $table header temperature]
+} -result {{1 2 5 10 20 50 100 200} 27}
+
+# The hand figure is the sheet and end resistance of the kit's Magic
+# device defaults (319.8 ohm/sq, 194.82 ohm per end). The ngspice model
+# gives about 15 percent more at 10 um, so the window is 0.8 to 1.25,
+# which still catches a factor of 2 either way.
+proc hand_ratio {} {
+    real_resistor_table
+    set hand [expr {319.8 * 10 / 0.35 + 2 * 194.82}]
+    expr {[::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 10] / $hand}
+}
+
+test tables-resistor-tt-hand {10 um at tt is 0.8 to 1.25 times the hand figure} -body {
+    set ratio [hand_ratio]
+    expr {$ratio > 0.8 && $ratio < 1.25 ? "in range" : "ratio $ratio"}
+} -result {in range}
+
+test tables-resistor-tt-row {the line at 10 um is within 0.5 percent of the table's own point} -body {
+    set path [real_resistor_table]
+    set rows [dict get [::readoutsizer::tables::read_resistor $path] rows]
+    set point [lindex [lsearch -inline -index 0 -real $rows 10] 1]
+    expr {abs([::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 10] / $point - 1) < 0.005}
+} -result 1
+
+test tables-resistor-tt-ends {1 and 200 um, the ends of the table, pass} -body {
+    real_resistor_table
+    lmap length {1 200} {expr {[::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 $length] > 0}}
+} -result {1 1}
+
+test tables-resistor-tt-below {0.999 um, just below the table, fails} -setup real_resistor_table -body {
+    ::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 0.999
+} -returnCodes error -result {build/tables/tt/res_high_po_0p35.tbl: L = 0.999 um is outside the table's range of 1 to 200 um}
+
+test tables-resistor-tt-above {200.001 um, just above the table, fails} -setup real_resistor_table -body {
+    ::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 200.001
+} -returnCodes error -result {build/tables/tt/res_high_po_0p35.tbl: L = 200.001 um is outside the table's range of 1 to 200 um}
+
+test tables-resistor-tt-inverse {resistor_length inverts resistance} -body {
+    real_resistor_table
+    lmap length {1 6.75 37.2 200} {
+        set ohms [::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 $length]
+        expr {abs([::readoutsizer::tables::resistor_length build/tables tt res_high_po 0.35 $ohms] - $length) < 1e-9}
+    }
+} -result {1 1 1 1}
+
+test tables-resistor-tt-inverse-below {a resistance below that of 1 um fails} -body {
+    real_resistor_table
+    set ohms [expr {[::readoutsizer::tables::resistance build/tables tt res_high_po 0.35 1] * 0.999}]
+    ::readoutsizer::tables::resistor_length build/tables tt res_high_po 0.35 $ohms
+} -returnCodes error -match glob -result {build/tables/tt/res_high_po_0p35.tbl: R = * ohm needs L = 0.99* um, outside the table's range of 1 to 200 um*}
+
+test tables-resistor-tt-inverse-bad {a resistance with a unit fails} -setup real_resistor_table -body {
+    ::readoutsizer::tables::resistor_length build/tables tt res_high_po 0.35 6.5k
+} -returnCodes error -result {'6.5k' is not a resistance in ohm}
+
 cleanupTests

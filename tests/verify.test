@@ -232,10 +232,10 @@ test verify-no-predicted {sizes without predictions fail and point to the size c
 } -returnCodes error -result {sizes/csa_amp.tcl: predicted: missing, so there is nothing to verify (bin/readoutsizer size SPEC writes the sizes with their predictions)}
 
 test verify-predicted-missing-device {predictions without one device fail naming it} -body {
-    in_project [project missing_device [sizes_case predicted_missing_device unset predicted vbnc_diode]] {
+    in_project [project missing_device [sizes_case predicted_missing_device unset predicted load_mir]] {
         ::readoutsizer::verify::verify csa_amp
     }
-} -returnCodes error -result {sizes/csa_amp.tcl: predicted.vbnc_diode: missing}
+} -returnCodes error -result {sizes/csa_amp.tcl: predicted.load_mir: missing}
 
 test verify-predicted-zero {a predicted gm of zero fails naming the key} -body {
     in_project [project zero [sizes_case predicted_zero set predicted pair_a gm 0.0]] {
@@ -259,7 +259,7 @@ test verify-run-values {every value printed gives a row for every device} -body 
     } verify_ngspice_values
     list [dict keys $result] [dict size [dict get $result tt]] \
         [format %.4g [dict get $result tt tail gm_simulated]] [dict get $result tt tail headroom]
-} -result {tt 13 1e-05 0.0}
+} -result {tt 9 1e-05 0.0}
 
 test verify-run-folder {the run folder holds the deck, the cell and the settings of signoff's runs} -body {
     set folder [project folder sizes/csa_amp.tcl]
@@ -281,7 +281,7 @@ set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
-} 1 1 1 13 1}
+} 1 1 1 9 1}
 
 test verify-run-all {--corner all runs the seven corners, each in its own folder} -body {
     set folder [project all sizes/csa_amp.tcl]
@@ -307,7 +307,7 @@ test verify-run-error-line {an error line names the corner and the device it men
     in_project [project error sizes/csa_amp.tcl] {
         ::readoutsizer::verify::verify csa_amp
     } verify_ngspice_error
-} -returnCodes error -match glob -result {ngspice run for corner tt, device casc_out: ngspice reported an error in line 66 of the log: Error: no such parameter nosuch of @m.xdut.xcasc_out.msky130_fd_pr__nfet_01v8_lvt
+} -returnCodes error -match glob -result {ngspice run for corner tt, device casc_out: ngspice reported an error in line 46 of the log: Error: no such parameter nosuch of @m.xdut.xcasc_out.msky130_fd_pr__nfet_01v8_lvt
 last lines of build/verify/csa_amp/tt/ngspice.log:
 *fake ngspice: done}
 

@@ -1,0 +1,510 @@
+# ENC of csa_amp by device group, from the integrated noise of the csa_noise bench
+
+# group rules
+# A MOS matches its type, its gate net and its drain and source nets in either order, because
+# extraction swaps drain and source freely. A resistor matches the two end nets of the series
+# chain that it belongs to, so the units of a chain need no names of their own. A net may list
+# alternatives (vbn|ibn). A device of the cell that matches no rule (a dummy, say) is counted in
+# other, and so is every noise source of the bench itself.
+set rules {
+    input         pfet  in         {fold_out cs}
+    input         pfet  vcsa       {fold_mir cs}
+    tail          pfet  vbp|ibp    {cs vdd}
+    sinks         nfet  vbn|ibn    {fold_out deg_out}
+    sinks         nfet  vbn|ibn    {fold_mir deg_mir}
+    degeneration  res   -          {deg_out vss}
+    degeneration  res   -          {deg_mir vss}
+    cascodes      nfet  vbnc       {out fold_out}
+    cascodes      nfet  vbnc       {mir fold_mir}
+    loads         pfet  mir        {out vdd}
+    loads         pfet  mir        {mir vdd}
+    bias          pfet  vbp|ibp    {vbp|ibp vdd}
+    bias          nfet  vbn|ibn    {vbn|ibn deg_diode}
+    bias          res   -          {deg_diode vss}
+    bias          pfet  vbp|ibp    {vbnc vdd}
+    bias          nfet  vbnc       {vbnc vbnc_low}
+    bias          nfet  vbn|ibn    {vbnc_low deg_vbnc}
+    bias          res   -          {deg_vbnc vss}
+}
+set groups {input tail sinks degeneration cascodes loads bias other}
+
+# kit subcircuits by name, with their pins in order
+# Kit capacitors carry no noise, so they are not expected among the contributions.
+set kit {
+    *nfet*   nfet  {d g s b}
+    *pfet*   pfet  {d g s b}
+    *__res_* res   {r0 r1 sub}
+    *__cap_* cap   {}
+}
+
+set cell csa_amp
+set total_tolerance 0.01
+set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+proc fail {message} {
+    puts stderr "csa_noise_shares: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path ($channel)"
+    }
+    if {[catch {read $channel} text]} {
+        close $channel
+        fail "cannot read $path ($text)"
+    }
+    close $channel
+    return $text
+}
+
+# Logical lines of a netlist: continuations joined, comments and blank lines dropped. Quoted and
+# braced expressions lose their spaces, and "name = value" closes up to name=value.
+proc netlist_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        regsub {\s[$;].*$} $line {} line
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    lmap line $lines {
+        regsub -all {\s*=\s*} [squeeze $line] = line
+        string tolower $line
+    }
+}
+
+proc squeeze {line} {
+    set result ""
+    set quoted 0
+    set depth 0
+    foreach char [split $line ""] {
+        switch -- $char {
+            ' { set quoted [expr {!$quoted}] }
+            \{ { incr depth }
+            \} { incr depth -1 }
+        }
+        if {($quoted || $depth > 0) && [string is space $char]} continue
+        append result $char
+    }
+    return $result
+}
+
+proc lookup {dictionary key} {
+    expr {[dict exists $dictionary $key] ? [dict get $dictionary $key] : ""}
+}
+
+proc words {line} {
+    lmap word [regexp -all -inline {\S+} $line] {
+        if {[string first = $word] >= 0} continue
+        set word
+    }
+}
+
+proc parameters {line} {
+    set found [dict create]
+    foreach word [regexp -all -inline {\S+} $line] {
+        if {[regexp {^([^=]+)=(.*)$} $word -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# Every element of the cell as a dict: letter, kind, model, nets by pin and noisy.
+proc element {line} {
+    global kit
+    set tokens [words $line]
+    set name [lindex $tokens 0]
+    set letter [string index $name 0]
+    set entry [dict create name $name letter $letter kind $letter model "" pins {} noisy 1]
+    switch -- $letter {
+        x {
+            set model [lindex $tokens end]
+            set nets [lrange $tokens 1 end-1]
+            dict set entry model $model
+            dict set entry kind block
+            foreach {pattern kind pins} $kit {
+                if {[string match $pattern $model]} {
+                    dict set entry kind $kind
+                    if {$kind eq "cap"} {
+                        dict set entry noisy 0
+                    }
+                    break
+                }
+            }
+            if {[dict get $entry kind] eq "block"} {
+                set pins {}
+                set index 0
+                foreach net $nets {
+                    lappend pins p[incr index]
+                }
+            }
+            foreach pin $pins net $nets {
+                if {$pin ne "" && $net ne ""} {
+                    dict lappend entry pins $pin $net
+                }
+            }
+        }
+        m {
+            set model [lindex $tokens 5]
+            dict set entry model $model
+            dict set entry kind [expr {[string match *nfet* $model] ? "nfet" : [string match *pfet* $model] ? "pfet" : "mos"}]
+            foreach pin {d g s b} net [lrange $tokens 1 4] {
+                dict lappend entry pins $pin $net
+            }
+        }
+        r {
+            dict set entry kind res
+            dict set entry pins [list r0 [lindex $tokens 1] r1 [lindex $tokens 2]]
+            dict set entry noisy [expr {[lookup [parameters $line] noisy] ni {0 false}}]
+        }
+        d - q {
+            foreach pin {1 2 3} net [lrange $tokens 1 [expr {$letter eq "d" ? 2 : 3}]] {
+                if {$net ne ""} {
+                    dict lappend entry pins $pin $net
+                }
+            }
+        }
+        e - g {
+            dict set entry noisy 0
+            foreach pin {1 2 3 4} net [lrange $tokens 1 4] {
+                if {[string is double -strict $net]} break
+                dict lappend entry pins $pin $net
+            }
+        }
+        default {
+            dict set entry noisy 0
+            foreach pin {1 2} net [lrange $tokens 1 2] {
+                dict lappend entry pins $pin $net
+            }
+        }
+    }
+    return $entry
+}
+
+# The cell's ports and elements from the .subckt of its name
+proc read_cell {path name} {
+    set ports ""
+    set elements [dict create]
+    set depth 0
+    set inside 0
+    foreach line [netlist_lines [read_file $path]] {
+        set tokens [words $line]
+        set keyword [lindex $tokens 0]
+        if {$keyword eq ".subckt"} {
+            incr depth
+            if {$depth == 1 && [lindex $tokens 1] eq $name} {
+                if {$ports ne ""} {
+                    fail "$path defines $name twice"
+                }
+                set ports [lrange $tokens 2 end]
+                if {[set index [lsearch -exact $ports params:]] >= 0} {
+                    set ports [lrange $ports 0 $index-1]
+                }
+                set inside 1
+            }
+        } elseif {$keyword eq ".ends"} {
+            incr depth -1
+            if {$depth == 0} {
+                set inside 0
+            }
+        } elseif {$inside && $depth == 1 && [string index $keyword 0] ne "."} {
+            if {[dict exists $elements $keyword]} {
+                fail "$path: $name holds $keyword twice"
+            }
+            dict set elements $keyword [element $line]
+        }
+    }
+    if {$ports eq ""} {
+        fail "$path holds no .subckt $name"
+    }
+    list $ports $elements
+}
+
+# Top-level elements of the deck, after its title line, and the one instance of the cell
+proc read_deck {path name} {
+    set elements {}
+    set instances {}
+    set depth 0
+    set control 0
+    set text [read_file $path]
+    foreach line [netlist_lines [string range $text [string first \n $text] end]] {
+        set tokens [words $line]
+        set keyword [lindex $tokens 0]
+        switch -- $keyword {
+            .subckt { incr depth }
+            .ends { incr depth -1 }
+            .control { set control 1 }
+            .endc { set control 0 }
+            default {
+                if {$depth || $control || [string index $keyword 0] eq "."} continue
+                lappend elements $keyword
+                if {[string index $keyword 0] eq "x" && [lindex $tokens end] eq $name} {
+                    lappend instances $keyword
+                }
+            }
+        }
+    }
+    if {[llength $instances] != 1} {
+        fail "$path instantiates $name [llength $instances] times, where the noise shares need exactly one instance"
+    }
+    list $elements [lindex $instances 0]
+}
+
+proc net_matches {rule net} {
+    expr {$net in [split $rule |]}
+}
+
+proc pair_matches {rule nets} {
+    lassign $rule first second
+    lassign $nets one two
+    expr {[llength $nets] == 2 && (([net_matches $first $one] && [net_matches $second $two])
+        || ([net_matches $first $two] && [net_matches $second $one]))}
+}
+
+proc root {parent name} {
+    while {[dict get $parent $name] ne $name} {
+        set name [dict get $parent $name]
+    }
+    return $name
+}
+
+# Series chains of resistors
+# A net joins two resistor units when nothing but resistor ends touches it and it is no port.
+# Capacitors are left out, so the parasitic capacitance of an extracted chain does not cut it.
+proc chain_ends {ports elements} {
+    set touched [dict create]
+    dict for {name entry} $elements {
+        if {[dict get $entry letter] eq "c" || [dict get $entry kind] eq "cap"} continue
+        dict for {pin net} [dict get $entry pins] {
+            if {[dict get $entry kind] eq "res"} {
+                if {$pin eq "sub"} continue
+                dict lappend touched $net res
+            } else {
+                dict lappend touched $net other
+            }
+        }
+    }
+    set parent [dict create]
+    dict for {name entry} $elements {
+        if {[dict get $entry kind] eq "res"} {
+            dict set parent $name $name
+        }
+    }
+    set members [dict create]
+    dict for {name entry} $elements {
+        if {[dict get $entry kind] ne "res"} continue
+        foreach pin {r0 r1} {
+            set net [lookup [dict get $entry pins] $pin]
+            if {$net eq "" || $net in $ports || "other" in [dict get $touched $net]} continue
+            dict lappend members $net $name
+        }
+    }
+    dict for {net names} $members {
+        set first [root $parent [lindex $names 0]]
+        foreach name [lrange $names 1 end] {
+            dict set parent [root $parent $name] $first
+        }
+    }
+    set ends [dict create]
+    dict for {name entry} $elements {
+        if {[dict get $entry kind] ne "res"} continue
+        set chain [root $parent $name]
+        dict lappend ends $chain
+        foreach pin {r0 r1} {
+            set net [lookup [dict get $entry pins] $pin]
+            if {$net ne "" && ![dict exists $members $net] && $net ni [dict get $ends $chain]} {
+                dict lappend ends $chain $net
+            }
+        }
+    }
+    dict map {name entry} $elements {
+        if {[dict get $entry kind] ne "res"} continue
+        dict get $ends [root $parent $name]
+    }
+}
+
+# group of every element that carries noise
+proc classify {ports elements} {
+    global rules
+    set ends [chain_ends $ports $elements]
+    set classes [dict create]
+    dict for {name entry} $elements {
+        if {![dict get $entry noisy]} continue
+        set kind [dict get $entry kind]
+        set pins [dict get $entry pins]
+        set found {}
+        foreach {group rule_kind gate nets} $rules {
+            if {$rule_kind ne $kind} continue
+            if {$kind eq "res"} {
+                set match [pair_matches $nets [dict get $ends $name]]
+            } else {
+                set match [expr {[net_matches $gate [lookup $pins g]]
+                    && [pair_matches $nets [list [lookup $pins d] [lookup $pins s]]]}]
+            }
+            if {$match && $group ni $found} {
+                lappend found $group
+            }
+        }
+        if {[llength $found] > 1} {
+            fail "device $name of the cell matches the rules of [join $found { and }]"
+        }
+        dict set classes $name [expr {[llength $found] ? [lindex $found 0] : "other"}]
+    }
+    return $classes
+}
+
+# Integrated contributions as written by print all in the integrated noise plot
+proc read_contributions {path} {
+    global number_pattern
+    set values [dict create]
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            fail "$path line $number: expected one name = value, found '[string trim $line]'"
+        }
+        set name [string tolower $name]
+        if {![regexp $number_pattern $value] || !($value >= 0)} {
+            fail "$path line $number: $name is '$value', not an rms noise voltage"
+        }
+        if {[dict exists $values $name]} {
+            fail "$path line $number: $name appears twice"
+        }
+        if {[string match inoise_* $name]} continue
+        if {![string match onoise_total* $name]} {
+            fail "$path line $number: $name is no vector of the integrated noise plot"
+        }
+        dict set values $name $value
+    }
+    if {![dict exists $values onoise_total]} {
+        fail "$path holds no onoise_total"
+    }
+    return $values
+}
+
+# One vector per noise source. The parts that ngspice adds to a source (.id, .1overf, _thermal
+# and the like) are the source's name and one more word, and are left out.
+proc sources {values} {
+    set found [dict create]
+    dict for {name value} $values {
+        if {$name eq "onoise_total"} continue
+        if {[regexp {^(.+)[._][a-z0-9]+$} $name -> parent] && $parent ne "onoise_total"
+                && [dict exists $values $parent]} {
+            continue
+        }
+        if {![regexp {^onoise_total[._](.+)$} $name -> element]} {
+            fail "contribution $name names no element"
+        }
+        dict set found $element $value
+    }
+    return $found
+}
+
+# charge gain from the deck's log
+proc charge_gain {path} {
+    global number_pattern
+    set found [regexp -all -inline -line {^\s*charge_gain\s*=\s*(\S*)\s*$} [read_file $path]]
+    if {[llength $found] == 0} {
+        fail "$path prints no charge_gain"
+    }
+    if {[llength $found] > 2} {
+        fail "$path prints charge_gain [expr {[llength $found] / 2}] times"
+    }
+    set value [lindex $found 1]
+    if {![regexp $number_pattern $value] || !($value > 0)} {
+        fail "$path: charge_gain is '$value', not a positive gain in V per electron"
+    }
+    return $value
+}
+
+# run folder
+if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+    fail "SIGNOFF_DIR is not set"
+}
+set folder $env(SIGNOFF_DIR)
+lassign [read_cell [file join $folder cells.spice] $cell] ports elements
+lassign [read_deck [file join $folder run.sp] $cell] bench dut
+set gain [charge_gain [file join $folder run.log]]
+set values [read_contributions [file join $folder noise_contributions.txt]]
+set classes [classify $ports $elements]
+
+# contributions by group
+set power [dict create]
+foreach group $groups {
+    dict set power $group 0.0
+}
+set heard [dict create]
+dict for {element value} [sources $values] {
+    set path [split $element .]
+    if {[llength $path] > 1 && [string length [lindex $path 0]] == 1} {
+        set path [lrange $path 1 end]
+    }
+    set top [lindex $path 0]
+    if {$top eq $dut && [llength $path] > 1} {
+        set device [lindex $path 1]
+        if {![dict exists $classes $device]} {
+            fail "contribution of $element: $cell holds no noisy device $device"
+        }
+        set group [dict get $classes $device]
+        dict set heard $device 1
+    } elseif {$top ne $dut && $top in $bench} {
+        set group other
+    } else {
+        fail "contribution of $element maps to no device of $cell or of the deck"
+    }
+    dict set power $group [expr {[dict get $power $group] + $value * $value}]
+}
+
+# checks of the whole
+set silent [lmap device [dict keys $classes] {
+    if {[dict exists $heard $device]} continue
+    set device
+}]
+if {[llength $silent]} {
+    fail "no noise contribution from [join $silent {, }] of $cell, so the noise run does not cover the cell"
+}
+set total [dict get $values onoise_total]
+if {!($total > 0)} {
+    fail "onoise_total is $total"
+}
+set sum 0.0
+foreach group $groups {
+    set sum [expr {$sum + [dict get $power $group]}]
+}
+if {abs($sum / ($total * $total) - 1) > $total_tolerance} {
+    fail [format "the contributions add up to %.4g V^2 where onoise_total gives %.4g V^2" $sum [expr {$total * $total}]]
+}
+set unmatched [lmap device [dict keys $classes] {
+    if {[dict get $classes $device] ne "other"} continue
+    set device
+}]
+if {[llength $unmatched]} {
+    set named [join [lrange $unmatched 0 9] {, }]
+    if {[llength $unmatched] > 10} {
+        append named " and [expr {[llength $unmatched] - 10}] more"
+    }
+    puts stderr "csa_noise_shares: no group rule matches $named, counted in other"
+}
+
+# The kit's xhigh-po body is a behavioural resistor, so ngspice gives it no thermal noise.
+set quiet [lmap device [dict keys $elements] {
+    if {![string match *xhigh_po* [dict get $elements $device model]]} continue
+    set device
+}]
+if {[llength $quiet]} {
+    puts stderr "csa_noise_shares: res_xhigh_po in [join $quiet {, }], whose body noise ngspice leaves out"
+}
+
+puts [format "enc_e = %.6g" [expr {$total / $gain}]]
+foreach group $groups {
+    puts [format "enc_%s_e = %.6g" $group [expr {sqrt([dict get $power $group]) / $gain}]]
+}

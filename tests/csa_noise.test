@@ -1,0 +1,574 @@
+# Checks of the CSA noise shares against hand ENC figures, broken inputs and the group rules
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::csa_noise {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable script [file join $root benches csa_noise_shares.tcl]
+    variable cases [file join $root tests cases]
+    variable bench [file join $root tests cases csa_noise_ideal_bench.sp]
+    variable scratch [file join $root build tests csa_noise]
+    variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable groups {input tail sinks degeneration cascodes loads bias other}
+    variable boltzmann 1.380649e-23
+    variable electron 1.602176634e-19
+    variable kelvin 300.15
+    variable tau 0.88e-6
+    variable high sky130_fd_pr__res_high_po_0p35
+    variable xhigh sky130_fd_pr__res_xhigh_po_0p35
+}
+
+proc ::csa_noise::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::csa_noise::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::csa_noise::fresh {name} {
+    variable scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    return $folder
+}
+
+proc ::csa_noise::ngspice {folder deck} {
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b $deck >& run.log} message]
+    cd $here
+    if {$code} {
+        error "ngspice failed in $folder: [lindex [split $message \n] 0]"
+    }
+}
+
+# The ideal bench on a stand-in cell, laid out as signoff lays out a run folder.
+proc ::csa_noise::simulate {name cell} {
+    variable bench
+    variable pdk
+    variable cases
+    set folder [fresh $name]
+    file copy [file join $cases $cell] [file join $folder cells.spice]
+    set body [join [lrange [split [read_text $bench] \n] 1 end] \n]
+    write_text [file join $folder run.sp] [join [list \
+        "* $name" \
+        ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".temp 27" \
+        ".option seed=1 rshunt=1e15" \
+        ".param vdd=1.2" \
+        ".include cells.spice" \
+        $body \
+        ".end"] \n]\n
+    ngspice $folder run.sp
+    return $folder
+}
+
+# The strip resistor run, made once and copied by the tests that break it.
+proc ::csa_noise::base {} {
+    variable base_folder
+    if {![info exists base_folder]} {
+        set base_folder [simulate strip_resistor csa_noise_strip_resistor.spice]
+    }
+    return $base_folder
+}
+
+proc ::csa_noise::copy {name} {
+    variable scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file copy [base] $folder
+    return $folder
+}
+
+# Runs the post script as signoff does, from the project root, and returns its exit code,
+# its figures and what it wrote on stderr.
+proc ::csa_noise::shares {folder} {
+    variable root
+    variable script
+    variable scratch
+    set errors [file join $scratch shares.err]
+    file mkdir $scratch
+    set here [pwd]
+    cd $root
+    if {$folder eq ""} {
+        set command [list env -u SIGNOFF_DIR [info nameofexecutable] $script]
+    } else {
+        set command [list env SIGNOFF_DIR=$folder [info nameofexecutable] $script]
+    }
+    set code [catch {exec {*}$command 2> $errors} output]
+    cd $here
+    set message [string trim [read_text $errors]]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    dict create code $code figures $figures errors $message output $output
+}
+
+proc ::csa_noise::figure {result name} {
+    if {[dict get $result code]} {
+        error "the shares failed: [dict get $result errors]"
+    }
+    if {![dict exists [dict get $result figures] $name]} {
+        error "no $name in the shares output:\n[dict get $result output]"
+    }
+    dict get [dict get $result figures] $name
+}
+
+# A failed run leaves non-zero status, a message and no enc_e.
+proc ::csa_noise::failed {result pattern} {
+    set problems {}
+    if {![dict get $result code]} {
+        lappend problems "exit status 0"
+    }
+    if {[dict exists [dict get $result figures] enc_e]} {
+        lappend problems "enc_e printed"
+    }
+    if {![regexp -nocase -- $pattern [dict get $result errors]]} {
+        lappend problems "stderr '[dict get $result errors]' does not match '$pattern'"
+    }
+    join $problems {; }
+}
+
+# DC resistance of series chains, each given as model and unit lengths
+proc ::csa_noise::resistances {chains} {
+    variable pdk
+    set folder [fresh resistance]
+    set lines [list "* resistance" ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt" ".temp 27"]
+    set printed {}
+    dict for {name chain} $chains {
+        lassign $chain model lengths
+        lappend lines "I$name 0 ${name}_0 1u"
+        set index 0
+        foreach length $lengths {
+            set next [expr {$index == [llength $lengths] - 1 ? 0 : "${name}_[expr {$index + 1}]"}]
+            lappend lines "X${name}_$index ${name}_$index $next 0 $model l=$length"
+            incr index
+        }
+        lappend printed "let r_$name = v(${name}_0)/1u" "print r_$name"
+    }
+    lappend lines .control op {*}$printed .endc .end
+    write_text [file join $folder deck.sp] [join $lines \n]\n
+    ngspice $folder deck.sp
+    set values [dict create]
+    foreach line [split [read_text [file join $folder run.log]] \n] {
+        if {[regexp {^r_(\w+) = (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    dict for {name chain} $chains {
+        if {![dict exists $values $name]} {
+            error "no resistance of $name in [file join $folder run.log]"
+        }
+    }
+    return $values
+}
+
+# ENC of the thermal noise 4kT/R on the strip. The parallel factor of CR-RC^2 with equal
+# time constants and no rise pole is 3 e^4 / 128, for a response scaled to a peak of one.
+proc ::csa_noise::hand {resistance} {
+    variable boltzmann
+    variable electron
+    variable kelvin
+    variable tau
+    set density [expr {4 * $boltzmann * $kelvin / $resistance}]
+    expr {sqrt($density * $tau * 3 * exp(4) / 128) / $electron}
+}
+
+proc ::csa_noise::within {name value reference tolerance} {
+    if {abs($value / $reference - 1) > $tolerance} {
+        return [format "%s %.5g against %.5g by hand" $name $value $reference]
+    }
+    return ""
+}
+
+proc ::csa_noise::edit {path pattern replacement} {
+    set text [read_text $path]
+    if {[regsub -all -line -- $pattern $text $replacement text] == 0} {
+        error "$path: nothing matches $pattern"
+    }
+    write_text $path $text
+}
+
+# resistances of the stand-in cells, measured once
+proc ::csa_noise::resistance {name} {
+    variable high
+    variable xhigh
+    variable measured
+    if {![info exists measured]} {
+        set measured [resistances [list \
+            strip [list $high 1000] \
+            xhigh [list $xhigh 100] \
+            degeneration [list $high 500] \
+            chain [list $high {700 700 700}] \
+            swapped_degeneration [list $high 2000] \
+            swapped_chain [list $high {200 200 200}]]]
+    }
+    dict get $measured $name
+}
+
+# hand figures
+
+test csa_noise_strip_resistor {one high-po resistor on the strip gives the hand ENC of 4kT/R} -body {
+    set result [::csa_noise::shares [::csa_noise::base]]
+    set hand [::csa_noise::hand [::csa_noise::resistance strip]]
+    set misses [list \
+        [::csa_noise::within enc_e [::csa_noise::figure $result enc_e] $hand 0.05] \
+        [::csa_noise::within enc_other_e [::csa_noise::figure $result enc_other_e] $hand 0.05]]
+    foreach group [lrange $::csa_noise::groups 0 end-1] {
+        if {[::csa_noise::figure $result enc_${group}_e] != 0} {
+            lappend misses "enc_${group}_e is not zero"
+        }
+    }
+    join [lsearch -all -inline -not -exact $misses ""] \n
+} -result {}
+
+test csa_noise_xhigh_body_kit_fact {the kit's xhigh-po body carries no thermal noise in ngspice} -body {
+    set folder [::csa_noise::simulate strip_xhigh csa_noise_strip_xhigh.spice]
+    set result [::csa_noise::shares $folder]
+    set enc [::csa_noise::figure $result enc_e]
+    set hand [::csa_noise::hand [::csa_noise::resistance xhigh]]
+    set misses {}
+    if {$enc >= 0.1 * $hand} {
+        lappend misses [format "enc_e %.4g is not far below %.4g of 4kT/R" $enc $hand]
+    }
+    if {![string match "*res_xhigh_po in xstrip*" [dict get $result errors]]} {
+        lappend misses "no note of the xhigh-po body on stderr"
+    }
+    join $misses \n
+} -result {}
+
+foreach {name cell degeneration bias} {
+    csa_noise_two_groups csa_noise_two_groups.spice degeneration chain
+    csa_noise_two_groups_swapped csa_noise_two_groups_swapped.spice swapped_degeneration swapped_chain
+} {
+    test $name "a degeneration resistor and a bias chain land in their own groups ($cell)" -body {
+        set result [::csa_noise::shares [::csa_noise::simulate $name $cell]]
+        set first [::csa_noise::hand [::csa_noise::resistance $degeneration]]
+        set second [::csa_noise::hand [::csa_noise::resistance $bias]]
+        set misses [list \
+            [::csa_noise::within enc_degeneration_e [::csa_noise::figure $result enc_degeneration_e] $first 0.05] \
+            [::csa_noise::within enc_bias_e [::csa_noise::figure $result enc_bias_e] $second 0.05] \
+            [::csa_noise::within enc_e [::csa_noise::figure $result enc_e] [expr {hypot($first, $second)}] 0.05]]
+        foreach group {input tail sinks cascodes loads other} {
+            if {[::csa_noise::figure $result enc_${group}_e] != 0} {
+                lappend misses "enc_${group}_e is not zero"
+            }
+        }
+        join [lsearch -all -inline -not -exact $misses ""] \n
+    } -result {}
+}
+
+# broken inputs
+
+test csa_noise_missing_charge_gain {a log without charge_gain fails} -body {
+    set folder [::csa_noise::copy no_charge_gain]
+    ::csa_noise::edit [file join $folder run.log] {^charge_gain = .*$} {}
+    ::csa_noise::failed [::csa_noise::shares $folder] {prints no charge_gain}
+} -result {}
+
+test csa_noise_bad_charge_gain {a charge_gain that is no positive number fails} -body {
+    set misses {}
+    foreach value {nan 0 -2.1e-07 2.1e-07x} {
+        set folder [::csa_noise::copy bad_charge_gain]
+        ::csa_noise::edit [file join $folder run.log] {^charge_gain = .*$} "charge_gain = $value"
+        set problem [::csa_noise::failed [::csa_noise::shares $folder] {charge_gain is}]
+        if {$problem ne ""} {
+            lappend misses "$value: $problem"
+        }
+    }
+    join $misses \n
+} -result {}
+
+test csa_noise_garbled_value {a contribution that is no number fails} -body {
+    set misses {}
+    foreach value {1.85x-04 nan -nan -1.851791e-04 {}} {
+        set folder [::csa_noise::copy garbled_value]
+        ::csa_noise::edit [file join $folder noise_contributions.txt] \
+            {^(onoise_total_r\.xdut\.xstrip\.x0\.rbody) = .*$} "\\1 = $value"
+        set pattern [expr {$value eq "" ? {expected one name = value} : {not an rms noise voltage}}]
+        set problem [::csa_noise::failed [::csa_noise::shares $folder] $pattern]
+        if {$problem ne ""} {
+            lappend misses "'$value': $problem"
+        }
+    }
+    join $misses \n
+} -result {}
+
+test csa_noise_charge_gain_twice {a log with two charge_gain lines fails} -body {
+    set folder [::csa_noise::copy charge_gain_twice]
+    set path [file join $folder run.log]
+    ::csa_noise::write_text $path "[::csa_noise::read_text $path]charge_gain = 2.0e-07\n"
+    ::csa_noise::failed [::csa_noise::shares $folder] {prints charge_gain 2 times}
+} -result {}
+
+test csa_noise_repeated_or_missing_total {a repeated vector or a missing onoise_total fails} -body {
+    set folder [::csa_noise::copy repeated_vector]
+    set path [file join $folder noise_contributions.txt]
+    set text [::csa_noise::read_text $path]
+    regexp -line {^onoise_total_r\.xdut\.xstrip\.x0\.rhead = .*$} $text line
+    ::csa_noise::write_text $path "$text$line\n"
+    set misses [list [::csa_noise::failed [::csa_noise::shares $folder] {appears twice}]]
+    set folder [::csa_noise::copy missing_total]
+    ::csa_noise::edit [file join $folder noise_contributions.txt] {^onoise_total = .*$} {}
+    lappend misses [::csa_noise::failed [::csa_noise::shares $folder] {holds no onoise_total}]
+    join [lsearch -all -inline -not -exact $misses ""] \n
+} -result {}
+
+test csa_noise_wrong_plot {contributions printed from the constants plot fail} -body {
+    set folder [::csa_noise::copy wrong_plot]
+    ::csa_noise::write_text [file join $folder noise_contributions.txt] \
+        "false = 0.000000e+00\ntrue = 1.000000e+00\nboltz = 1.380649e-23\n"
+    ::csa_noise::failed [::csa_noise::shares $folder] {no vector of the integrated noise plot}
+} -result {}
+
+test csa_noise_missing_files {a missing or unreadable file of the run folder fails} -body {
+    set misses {}
+    foreach file {noise_contributions.txt cells.spice run.sp run.log} {
+        foreach how {missing unreadable} {
+            set folder [::csa_noise::copy missing_file]
+            file delete [file join $folder $file]
+            if {$how eq "unreadable"} {
+                file mkdir [file join $folder $file]
+            }
+            set problem [::csa_noise::failed [::csa_noise::shares $folder] "cannot read .*$file"]
+            if {$problem ne ""} {
+                lappend misses "$how $file: $problem"
+            }
+        }
+    }
+    set problem [::csa_noise::failed [::csa_noise::shares ""] {SIGNOFF_DIR is not set}]
+    if {$problem ne ""} {
+        lappend misses "no SIGNOFF_DIR: $problem"
+    }
+    join $misses \n
+} -result {}
+
+test csa_noise_no_subckt {cells without a csa_amp subckt fail} -body {
+    set folder [::csa_noise::copy no_subckt]
+    ::csa_noise::edit [file join $folder cells.spice] {csa_amp} csa_other
+    ::csa_noise::failed [::csa_noise::shares $folder] {no \.subckt csa_amp}
+} -result {}
+
+test csa_noise_no_instance {a deck that does not instantiate csa_amp exactly once fails} -body {
+    set folder [::csa_noise::copy no_instance]
+    ::csa_noise::edit [file join $folder run.sp] {^Xdut .*$} {}
+    ::csa_noise::failed [::csa_noise::shares $folder] {instantiates csa_amp 0 times}
+} -result {}
+
+# mapping
+
+test csa_noise_unmapped_contribution {a contribution of no device of the cell or the deck fails} -body {
+    set misses {}
+    foreach line {
+        onoise_total_r.xdut.xghost.x0.rbody
+        onoise_total_rghost
+        onoise_total.m.xelsewhere.msky130_fd_pr__nfet_01v8_lvt
+    } {
+        set folder [::csa_noise::copy unmapped]
+        set path [file join $folder noise_contributions.txt]
+        ::csa_noise::write_text $path "[::csa_noise::read_text $path]$line = 1.0e-12\n"
+        set problem [::csa_noise::failed [::csa_noise::shares $folder] {holds no noisy device|maps to no device}]
+        if {$problem ne ""} {
+            lappend misses "$line: $problem"
+        }
+    }
+    join $misses \n
+} -result {}
+
+test csa_noise_silent_device {a device of the cell without a contribution fails} -body {
+    set folder [::csa_noise::copy silent]
+    ::csa_noise::edit [file join $folder cells.spice] {^(Xstrip .*)$} \
+        "\\1\nXextra in vss vss $::csa_noise::high l=1000"
+    ::csa_noise::failed [::csa_noise::shares $folder] {no noise contribution from xextra}
+} -result {}
+
+# The strip run's two sources with the total moved just inside and just past 1 percent in power
+test csa_noise_total_limit {a total more than 1 percent off the sum of its contributions fails} -body {
+    set values [dict create]
+    foreach line [split [::csa_noise::read_text [file join [::csa_noise::base] noise_contributions.txt]] \n] {
+        if {[regexp {^onoise_total_r\.xdut\.xstrip\.x0\.(rbody|rhead) = (\S+)$} $line -> part value]} {
+            dict set values $part $value
+        }
+    }
+    set sum [expr {[dict get $values rbody] ** 2 + [dict get $values rhead] ** 2}]
+    set outcomes {}
+    foreach ratio {0.9898 0.9902 1.0098 1.0102} {
+        set folder [::csa_noise::copy total_limit]
+        ::csa_noise::edit [file join $folder noise_contributions.txt] {^onoise_total = .*$} \
+            [format "onoise_total = %.9e" [expr {sqrt($sum / $ratio)}]]
+        set result [::csa_noise::shares $folder]
+        lappend outcomes [expr {[dict get $result code] ? "fail" : "pass"}]
+    }
+    set outcomes
+} -result {fail pass pass fail}
+
+# Synthetic contributions for every device of a cell, each its own value, with the parts that
+# ngspice adds to each source. Returns the power that each group should hold.
+proc ::csa_noise::synthetic {folder cell expected} {
+    variable groups
+    set lines {}
+    set power [dict create]
+    foreach group $groups {
+        dict set power $group 0.0
+    }
+    set index 0
+    dict for {device group} $expected {
+        incr index
+        set value [expr {1e-6 * (1 + 0.37 * $index)}]
+        set model [dict get $cell $device]
+        if {[string match *res* $model]} {
+            set body [expr {0.8 * $value}]
+            set head [expr {0.6 * $value}]
+            foreach {part part_value} [list rbody $body rhead $head] {
+                set name onoise_total_r.xdut.$device.x0.$part
+                lappend lines "$name = $part_value" "${name}_1overf = 0.000000e+00" "${name}_thermal = $part_value"
+            }
+        } else {
+            set name onoise_total.m.xdut.$device.m$model
+            lappend lines "$name = $value" "$name.1overf = [expr {0.3 * $value}]" "$name.id = [expr {0.9 * $value}]"
+        }
+        dict set power $group [expr {[dict get $power $group] + $value * $value}]
+    }
+    foreach {name value} {onoise_total_rbench 2.0e-6 onoise_total.m.xreplica.msky130_fd_pr__pfet_01v8_lvt 3.0e-6} {
+        lappend lines "$name = $value"
+        dict set power other [expr {[dict get $power other] + $value * $value}]
+    }
+    set sum 0.0
+    dict for {group value} $power {
+        set sum [expr {$sum + $value}]
+    }
+    lappend lines [format "onoise_total = %.9e" [expr {sqrt($sum)}]]
+    write_text [file join $folder noise_contributions.txt] [join [lsort $lines] \n]\n
+    write_text [file join $folder run.sp] [join {
+        "* synthetic"
+        ".include cells.spice"
+        "Xdut in vcsa out ibp ibn vdd 0 csa_amp"
+        "Rbench out 0 1meg"
+        "Xreplica a b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1"
+        ".control"
+        "print all > noise_contributions.txt"
+        ".endc"
+        ".end"} \n]\n
+    write_text [file join $folder run.log] "charge_gain = 1.0e-6\n"
+    return $power
+}
+
+# Group of every device of a schematic cell by its name
+proc ::csa_noise::named_groups {path} {
+    set cell [dict create]
+    set expected [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {![regexp -nocase {^X(\w+) .* (sky130_fd_pr__\w+)} $line -> name model]} continue
+        set name [string tolower $name]
+        dict set cell x$name $model
+        switch -glob -- $name {
+            pair_* { set group input }
+            tail { set group tail }
+            sink_* { set group sinks }
+            deg_out - deg_out_* - deg_mir - deg_mir_* { set group degeneration }
+            casc_* { set group cascodes }
+            load_* { set group loads }
+            dummy* { set group other }
+            default { set group bias }
+        }
+        dict set expected x$name $group
+    }
+    list $cell $expected
+}
+
+proc ::csa_noise::compare {result power} {
+    set misses {}
+    dict for {group value} $power {
+        set printed [figure $result enc_${group}_e]
+        set reference [expr {sqrt($value) / 1.0e-6}]
+        if {abs($printed - $reference) > 1e-4 * max($reference, 1)} {
+            lappend misses [format "enc_%s_e %.6g where %.6g was expected" $group $printed $reference]
+        }
+    }
+    join $misses \n
+}
+
+foreach {name path} [list \
+    csa_noise_planned_groups [file join $::csa_noise::cases csa_noise_planned_cell.spice] \
+    csa_noise_cell_groups [file join $::csa_noise::root cells csa_amp.spice]] {
+    test $name "every device of [file tail $path] lands in the group of its name" -body {
+        lassign [::csa_noise::named_groups $path] cell expected
+        set folder [::csa_noise::fresh $name]
+        file copy $path [file join $folder cells.spice]
+        set power [::csa_noise::synthetic $folder $cell $expected]
+        ::csa_noise::compare [::csa_noise::shares $folder] $power
+    } -result {}
+}
+
+# The planned cell as Magic extracts it: one device per finger, renumbered in another order,
+# drain and source swapped on every other device, the chains' inner nets without names and
+# with parasitic capacitance to vss.
+proc ::csa_noise::extracted {folder} {
+    lassign [named_groups [file join $::csa_noise::cases csa_noise_planned_cell.spice]] cell expected
+    set lines {}
+    set devices {}
+    foreach line [split [read_text [file join $::csa_noise::cases csa_noise_planned_cell.spice]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set at [lsearch -glob $words sky130_fd_pr__*]
+        if {![string match X* $line] || $at < 0} continue
+        set model [lindex $words $at]
+        set fingers [expr {[string match *res* $model] ? 1 : 2}]
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            lappend devices [list [string tolower [lindex $words 0]] [lrange $words 1 $at-1] $model]
+        }
+    }
+    set renamed [dict create]
+    set new_cell [dict create]
+    set new_expected [dict create]
+    set inner [dict create]
+    set index 0
+    foreach device [lsort -decreasing -index 0 $devices] {
+        lassign $device name nets model
+        set nets [lmap net $nets {
+            if {[regexp {^deg_\w+_[0-9]+$} $net]} {
+                if {![dict exists $inner $net]} {
+                    dict set inner $net "a_[expr {100 * [dict size $inner] + 17}]_n340#"
+                }
+                set net [dict get $inner $net]
+            }
+            set net
+        }]
+        if {![string match *res* $model] && $index % 2} {
+            set nets [list [lindex $nets 2] [lindex $nets 1] [lindex $nets 0] [lindex $nets 3]]
+        }
+        set new x$index
+        lappend lines "X$index [join $nets] $model w=4 l=1"
+        dict set new_cell $new $model
+        dict set new_expected $new [dict get $expected $name]
+        incr index
+    }
+    set count 0
+    dict for {net name} $inner {
+        lappend lines "Cw[incr count] $name vss 1.5e-15"
+    }
+    write_text [file join $folder cells.spice] [join [concat \
+        {"* csa_amp, extracted style" ".subckt csa_amp in vcsa out ibp ibn vdd vss"} $lines {.ends}] \n]\n
+    list $new_cell $new_expected
+}
+
+test csa_noise_extracted_groups {the planned cell in extracted form gives the same groups} -body {
+    set folder [::csa_noise::fresh extracted]
+    lassign [::csa_noise::extracted $folder] cell expected
+    set power [::csa_noise::synthetic $folder $cell $expected]
+    ::csa_noise::compare [::csa_noise::shares $folder] $power
+} -result {}
+
+cleanupTests
