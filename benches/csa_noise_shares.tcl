@@ -3,30 +3,25 @@
 # group rules
 # A MOS matches its type, its gate net and its drain and source nets in either order, because
 # extraction swaps drain and source freely. A resistor matches the two end nets of the series
-# chain that it belongs to, so the units of a chain need no names of their own. A net may list
-# alternatives (vbn|ibn). A device of the cell that matches no rule (a dummy, say) is counted in
-# other, and so is every noise source of the bench itself.
+# chain that it belongs to, so the units of a chain need no names of their own. A noisy device of
+# the cell that matches no rule fails the run, because renamed inner nets would otherwise put every
+# device in other and still pass. Shorted dummies are the exception and count in other, as every
+# noise source of the bench does. They are MOS devices with drain, gate and source on one net (the
+# pair dummies of the layout, all on vdd) and resistor chains with both ends on one net.
 set rules {
-    input         pfet  in         {fold_out cs}
-    input         pfet  vcsa       {fold_mir cs}
-    tail          pfet  vbp|ibp    {cs vdd}
-    sinks         nfet  vbn|ibn    {fold_out deg_out}
-    sinks         nfet  vbn|ibn    {fold_mir deg_mir}
-    degeneration  res   -          {deg_out vss}
-    degeneration  res   -          {deg_mir vss}
-    cascodes      nfet  vbnc       {out fold_out}
-    cascodes      nfet  vbnc       {mir fold_mir}
-    loads         pfet  mir        {out vdd}
-    loads         pfet  mir        {mir vdd}
-    bias          pfet  vbp|ibp    {vbp|ibp vdd}
-    bias          nfet  vbn|ibn    {vbn|ibn deg_diode}
-    bias          res   -          {deg_diode vss}
-    bias          pfet  vbp|ibp    {vbnc vdd}
-    bias          nfet  vbnc       {vbnc vbnc_low}
-    bias          nfet  vbn|ibn    {vbnc_low deg_vbnc}
-    bias          res   -          {deg_vbnc vss}
+    input         pfet  in    {fold_out cs}
+    input         pfet  vcsa  {fold_mir cs}
+    tail          pfet  vbp   {cs vdd}
+    sinks         nfet  vbn   {fold_out deg_out}
+    sinks         nfet  vbn   {fold_mir deg_mir}
+    degeneration  res   -     {deg_out vss}
+    degeneration  res   -     {deg_mir vss}
+    cascodes      nfet  vbnc  {out fold_out}
+    cascodes      nfet  vbnc  {mir fold_mir}
+    loads         pfet  mir   {out vdd}
+    loads         pfet  mir   {mir vdd}
 }
-set groups {input tail sinks degeneration cascodes loads bias other}
+set groups {input tail sinks degeneration cascodes loads other}
 
 # kit subcircuits by name, with their pins in order
 # Kit capacitors carry no noise, so they are not expected among the contributions.
@@ -258,15 +253,10 @@ proc read_deck {path name} {
     list $elements [lindex $instances 0]
 }
 
-proc net_matches {rule net} {
-    expr {$net in [split $rule |]}
-}
-
 proc pair_matches {rule nets} {
     lassign $rule first second
     lassign $nets one two
-    expr {[llength $nets] == 2 && (([net_matches $first $one] && [net_matches $second $two])
-        || ([net_matches $first $two] && [net_matches $second $one]))}
+    expr {[llength $nets] == 2 && (($first eq $one && $second eq $two) || ($first eq $two && $second eq $one))}
 }
 
 proc root {parent name} {
@@ -276,7 +266,7 @@ proc root {parent name} {
     return $name
 }
 
-# Series chains of resistors
+# Series chains of resistors, each with the nets of its end pins, repeats kept
 # A net joins two resistor units when nothing but resistor ends touches it and it is no port.
 # Capacitors are left out, so the parasitic capacitance of an extracted chain does not cut it.
 proc chain_ends {ports elements} {
@@ -320,7 +310,7 @@ proc chain_ends {ports elements} {
         dict lappend ends $chain
         foreach pin {r0 r1} {
             set net [lookup [dict get $entry pins] $pin]
-            if {$net ne "" && ![dict exists $members $net] && $net ni [dict get $ends $chain]} {
+            if {$net ne "" && ![dict exists $members $net]} {
                 dict lappend ends $chain $net
             }
         }
@@ -331,22 +321,45 @@ proc chain_ends {ports elements} {
     }
 }
 
+proc shorted {entry terminals} {
+    set pins [dict get $entry pins]
+    if {[dict get $entry kind] eq "res"} {
+        return [expr {[llength $terminals] >= 2 && [llength [lsort -unique $terminals]] == 1}]
+    }
+    if {[dict get $entry kind] ni {nfet pfet mos}} {
+        return 0
+    }
+    set drain [lookup $pins d]
+    expr {$drain ne "" && [lookup $pins g] eq $drain && [lookup $pins s] eq $drain}
+}
+
+proc describe {entry terminals} {
+    set nets [join [lmap {pin net} [dict get $entry pins] {string cat $pin = $net}]]
+    if {[dict get $entry kind] eq "res"} {
+        append nets ", chain ends [expr {[llength $terminals] ? [join $terminals] : "none"}]"
+    }
+    return "[dict get $entry name] ($nets)"
+}
+
 # group of every element that carries noise
 proc classify {ports elements} {
-    global rules
+    global rules cell
     set ends [chain_ends $ports $elements]
     set classes [dict create]
+    set unclaimed {}
+    set dummies {}
     dict for {name entry} $elements {
         if {![dict get $entry noisy]} continue
         set kind [dict get $entry kind]
         set pins [dict get $entry pins]
+        set terminals [lookup $ends $name]
         set found {}
         foreach {group rule_kind gate nets} $rules {
             if {$rule_kind ne $kind} continue
             if {$kind eq "res"} {
-                set match [pair_matches $nets [dict get $ends $name]]
+                set match [pair_matches $nets [lsort -unique $terminals]]
             } else {
-                set match [expr {[net_matches $gate [lookup $pins g]]
+                set match [expr {$gate eq [lookup $pins g]
                     && [pair_matches $nets [list [lookup $pins d] [lookup $pins s]]]}]
             }
             if {$match && $group ni $found} {
@@ -356,7 +369,33 @@ proc classify {ports elements} {
         if {[llength $found] > 1} {
             fail "device $name of the cell matches the rules of [join $found { and }]"
         }
-        dict set classes $name [expr {[llength $found] ? [lindex $found 0] : "other"}]
+        if {[llength $found]} {
+            dict set classes $name [lindex $found 0]
+        } elseif {[shorted $entry $terminals]} {
+            dict set classes $name other
+            lappend dummies $name
+        } else {
+            lappend unclaimed [describe $entry $terminals]
+        }
+    }
+
+    if {[llength $unclaimed]} {
+        foreach device [lrange $unclaimed 0 9] {
+            puts stderr "csa_noise_shares: no group rule matches $device"
+        }
+        if {[llength $unclaimed] > 10} {
+            puts stderr "csa_noise_shares: and [expr {[llength $unclaimed] - 10}] more"
+        }
+        set count [llength $unclaimed]
+        fail [expr {$count == 1 ? "a noisy device of $cell matches no group rule and is no shorted dummy"
+            : "$count noisy devices of $cell match no group rule and are no shorted dummies"}]
+    }
+    if {[llength $dummies]} {
+        set named [join [lrange $dummies 0 9] {, }]
+        if {[llength $dummies] > 10} {
+            append named " and [expr {[llength $dummies] - 10}] more"
+        }
+        puts stderr "csa_noise_shares: shorted dummies $named counted in other"
     }
     return $classes
 }
@@ -483,18 +522,6 @@ foreach group $groups {
 if {abs($sum / ($total * $total) - 1) > $total_tolerance} {
     fail [format "the contributions add up to %.4g V^2 where onoise_total gives %.4g V^2" $sum [expr {$total * $total}]]
 }
-set unmatched [lmap device [dict keys $classes] {
-    if {[dict get $classes $device] ne "other"} continue
-    set device
-}]
-if {[llength $unmatched]} {
-    set named [join [lrange $unmatched 0 9] {, }]
-    if {[llength $unmatched] > 10} {
-        append named " and [expr {[llength $unmatched] - 10}] more"
-    }
-    puts stderr "csa_noise_shares: no group rule matches $named, counted in other"
-}
-
 # The kit's xhigh-po body is a behavioural resistor, so ngspice gives it no thermal noise.
 set quiet [lmap device [dict keys $elements] {
     if {![string match *xhigh_po* [dict get $elements $device model]]} continue

@@ -31,6 +31,23 @@ proc ::csa_amp::fail {message} {
     return -code error -errorcode {CSA_AMP} $message
 }
 
+# Every entry of the topology is there with its type, and nothing else is
+proc ::csa_amp::check_section {path entries topology what} {
+    dict for {name row} $topology {
+        if {![dict exists $entries $name]} {
+            fail "$path: $what $name is missing"
+        }
+        if {[dict get $entries $name type] ne [lindex $row 0]} {
+            fail "$path: $what $name must be [lindex $row 0], not [dict get $entries $name type]"
+        }
+    }
+    dict for {name entry} $entries {
+        if {![dict exists $topology $name]} {
+            fail "$path: $what $name is not part of csa_amp"
+        }
+    }
+}
+
 proc ::csa_amp::check_sizes {sizes path} {
     variable topology
     variable resistor_topology
@@ -38,36 +55,11 @@ proc ::csa_amp::check_sizes {sizes path} {
         fail "$path: cell is '[dict get $sizes cell]', not csa_amp"
     }
     set devices [dict get $sizes devices]
-    dict for {name row} $topology {
-        if {![dict exists $devices $name]} {
-            fail "$path: device $name is missing"
-        }
-        if {[dict get $devices $name type] ne [lindex $row 0]} {
-            fail "$path: device $name must be [lindex $row 0], not [dict get $devices $name type]"
-        }
-    }
-    dict for {name device} $devices {
-        if {![dict exists $topology $name]} {
-            fail "$path: device $name is not part of csa_amp"
-        }
-    }
+    check_section $path $devices $topology device
     if {![dict exists $sizes resistors]} {
         fail "$path: the resistors section is missing"
     }
-    set resistors [dict get $sizes resistors]
-    dict for {name row} $resistor_topology {
-        if {![dict exists $resistors $name]} {
-            fail "$path: resistor $name is missing"
-        }
-        if {[dict get $resistors $name type] ne [lindex $row 0]} {
-            fail "$path: resistor $name must be [lindex $row 0], not [dict get $resistors $name type]"
-        }
-    }
-    dict for {name resistor} $resistors {
-        if {![dict exists $resistor_topology $name]} {
-            fail "$path: resistor $name is not part of csa_amp"
-        }
-    }
+    check_section $path [dict get $sizes resistors] $resistor_topology resistor
     foreach key {w l nf} {
         if {[dict get $devices pair_a $key] != [dict get $devices pair_b $key]} {
             fail "$path: pair_a and pair_b differ in $key ([dict get $devices pair_a $key] and\

@@ -394,8 +394,6 @@ namespace eval ::readoutsizer::enc {
     variable groups {input sinks degeneration cascodes loads tail bias}
     variable resistor_roles {degeneration}
 
-    # The kit's tc1, used only while the tool has no resistor tables
-    variable resistor_tc1 {res_high_po 0.51e-3}
 
     variable term_labels {
         amplifier  {amplifier alone}
@@ -585,38 +583,20 @@ proc ::readoutsizer::enc::Device {path name device corner current width} {
 # Ohms of every resistor string at the budget's corner, and where they
 # come from. Each unit is drawn at the length that gives the spec's r at
 # the spec's corner, and the resistor tables give that unit at the
-# budget's corner. Without the resistor tables in the tool, the spec's r
-# is moved by the kit's tc1 alone, which leaves out the resistor's process
-# corner.
+# budget's corner.
 proc ::readoutsizer::enc::Resistances {path spec corner temperature} {
-    variable resistor_tc1
     if {![dict exists $spec resistors]} {
         return {}
     }
     set root $::readoutsizer::lookup::default_root
     set resistances [dict create]
-    if {[info commands ::readoutsizer::tables::resistance] ne ""
-            && [info commands ::readoutsizer::size::resistors] ne ""} {
-        dict for {name drawn} [::readoutsizer::size::resistors $spec $path] {
-            if {[catch {::readoutsizer::tables::resistance $root $corner [dict get $drawn type] \
-                    [dict get $drawn w] [dict get $drawn l]} unit]} {
-                Fail "$path: resistors.$name: $unit"
-            }
-            dict set resistances $name [dict create ohms [expr {[dict get $drawn units] * $unit}] \
-                source "table, [dict get $drawn units] x [dict get $drawn l] um"]
+    dict for {name drawn} [::readoutsizer::size::resistors $spec $path] {
+        if {[catch {::readoutsizer::tables::resistance $root $corner [dict get $drawn type] \
+                [dict get $drawn w] [dict get $drawn l]} unit]} {
+            Fail "$path: resistors.$name: $unit"
         }
-        return $resistances
-    }
-
-    set reference [dict get [::readoutsizer::corners::read] [dict get $spec corner] temp]
-    dict for {name resistor} [dict get $spec resistors] {
-        set type [dict get $resistor type]
-        if {![dict exists $resistor_tc1 $type]} {
-            Fail "$path: resistors.$name: no table for $type"
-        }
-        set ohms [expr {[::readoutsizer::sizes::Value [dict get $resistor r]] * [dict get $resistor units]
-            * (1 + [dict get $resistor_tc1 $type] * ($temperature - $reference))}]
-        dict set resistances $name [dict create ohms $ohms source "spec r and tc1 from $reference C"]
+        dict set resistances $name [dict create ohms [expr {[dict get $drawn units] * $unit}] \
+            source "table, [dict get $drawn units] x [dict get $drawn l] um"]
     }
     return $resistances
 }

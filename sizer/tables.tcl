@@ -80,6 +80,22 @@ proc ::readoutsizer::tables::Columns {path line words expected what} {
     return $words
 }
 
+# One "key value" line of a table header, added to the header dict
+proc ::readoutsizer::tables::HeaderLine {path number words keys header} {
+    set key [lindex $words 0]
+    if {$key ni $keys} {
+        Fail $path $number "unknown header line '$key'"
+    }
+    if {[dict exists $header $key]} {
+        Fail $path $number "header line '$key' is given twice"
+    }
+    if {[llength $words] != 2} {
+        Fail $path $number "header line '$key' needs exactly one value"
+    }
+    dict set header $key [lindex $words 1]
+    return $header
+}
+
 proc ::readoutsizer::tables::Count {path line words} {
     if {[llength $words] != 2 || ![regexp {^[0-9]+$} [lindex $words 1]] || [lindex $words 1] == 0} {
         Fail $path $line "'[join $words { }]' does not give a positive row count"
@@ -216,16 +232,7 @@ proc ::readoutsizer::tables::read {path {expected {}}} {
                     set state rows
                     continue
                 }
-                if {$key ni $header_keys} {
-                    Fail $path $number "unknown header line '$key'"
-                }
-                if {[dict exists $header $key]} {
-                    Fail $path $number "header line '$key' is given twice"
-                }
-                if {[llength $words] != 2} {
-                    Fail $path $number "header line '$key' needs exactly one value"
-                }
-                dict set header $key [lindex $words 1]
+                set header [HeaderLine $path $number $words $header_keys $header]
             }
             rows - noise_rows {
                 set count_key $state
@@ -1267,16 +1274,7 @@ proc ::readoutsizer::tables::read_resistor {path {expected {}}} {
                     set state count
                     continue
                 }
-                if {$key ni $resistor_header_keys} {
-                    Fail $path $number "unknown header line '$key'"
-                }
-                if {[dict exists $header $key]} {
-                    Fail $path $number "header line '$key' is given twice"
-                }
-                if {[llength $words] != 2} {
-                    Fail $path $number "header line '$key' needs exactly one value"
-                }
-                dict set header $key [lindex $words 1]
+                set header [HeaderLine $path $number $words $resistor_header_keys $header]
                 dict set where $key $number
             }
             count {

@@ -10,7 +10,7 @@ namespace eval ::csa_noise {
     variable bench [file join $root tests cases csa_noise_ideal_bench.sp]
     variable scratch [file join $root build tests csa_noise]
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    variable groups {input tail sinks degeneration cascodes loads bias other}
+    variable groups {input tail sinks degeneration cascodes loads other}
     variable boltzmann 1.380649e-23
     variable electron 1.602176634e-19
     variable kelvin 300.15
@@ -52,32 +52,37 @@ proc ::csa_noise::ngspice {folder deck} {
     }
 }
 
-# The ideal bench on a stand-in cell, laid out as signoff lays out a run folder.
-proc ::csa_noise::simulate {name cell} {
+# The ideal bench on a stand-in cell, laid out as signoff lays out a run folder, with the
+# elements of an optional case file added to the bench.
+proc ::csa_noise::simulate {name cell {added ""}} {
     variable bench
     variable pdk
     variable cases
     set folder [fresh $name]
     file copy [file join $cases $cell] [file join $folder cells.spice]
     set body [join [lrange [split [read_text $bench] \n] 1 end] \n]
-    write_text [file join $folder run.sp] [join [list \
+    set lines [list \
         "* $name" \
         ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt" \
         ".temp 27" \
         ".option seed=1 rshunt=1e15" \
         ".param vdd=1.2" \
-        ".include cells.spice" \
-        $body \
-        ".end"] \n]\n
+        ".include cells.spice"]
+    if {$added ne ""} {
+        lappend lines [string trimright [read_text [file join $cases $added]] \n]
+    }
+    lappend lines $body .end
+    write_text [file join $folder run.sp] [join $lines \n]\n
     ngspice $folder run.sp
     return $folder
 }
 
-# The strip resistor run, made once and copied by the tests that break it.
+# The strip resistor run, made once and copied by the tests that break it. The resistor is a
+# bench element on the noiseless stand-in cell.
 proc ::csa_noise::base {} {
     variable base_folder
     if {![info exists base_folder]} {
-        set base_folder [simulate strip_resistor csa_noise_strip_resistor.spice]
+        set base_folder [simulate strip_resistor csa_noise_ideal_cell.spice csa_noise_strip_resistor.sp]
     }
     return $base_folder
 }
@@ -211,10 +216,8 @@ proc ::csa_noise::resistance {name} {
         set measured [resistances [list \
             strip [list $high 1000] \
             xhigh [list $xhigh 100] \
-            degeneration [list $high 500] \
-            chain [list $high {700 700 700}] \
-            swapped_degeneration [list $high 2000] \
-            swapped_chain [list $high {200 200 200}]]]
+            single [list $high 500] \
+            chain [list $high {700 700 700}]]]
     }
     dict get $measured $name
 }
@@ -235,6 +238,14 @@ test csa_noise_strip_resistor {one high-po resistor on the strip gives the hand 
     join [lsearch -all -inline -not -exact $misses ""] \n
 } -result {}
 
+test csa_noise_printed_figures {the shares print enc_e and one figure for each group, and nothing else} -body {
+    set result [::csa_noise::shares [::csa_noise::base]]
+    ::csa_noise::figure $result enc_e
+    set printed [lsort [dict keys [dict get $result figures]]]
+    set named [lsort [concat enc_e [lmap group $::csa_noise::groups {string cat enc_ $group _e}]]]
+    expr {$printed eq $named ? "" : "the shares print $printed, not $named"}
+} -result {}
+
 test csa_noise_xhigh_body_kit_fact {the kit's xhigh-po body carries no thermal noise in ngspice} -body {
     set folder [::csa_noise::simulate strip_xhigh csa_noise_strip_xhigh.spice]
     set result [::csa_noise::shares $folder]
@@ -250,19 +261,25 @@ test csa_noise_xhigh_body_kit_fact {the kit's xhigh-po body carries no thermal n
     join $misses \n
 } -result {}
 
-foreach {name cell degeneration bias} {
-    csa_noise_two_groups csa_noise_two_groups.spice degeneration chain
-    csa_noise_two_groups_swapped csa_noise_two_groups_swapped.spice swapped_degeneration swapped_chain
+# The single resistor and the chain of three trade places between the cell's degeneration and
+# the bench's spare.
+foreach {name cell degeneration spare} {
+    csa_noise_two_groups csa_noise_two_groups.spice single chain
+    csa_noise_two_groups_swapped csa_noise_two_groups_swapped.spice chain single
 } {
-    test $name "a degeneration resistor and a bias chain land in their own groups ($cell)" -body {
-        set result [::csa_noise::shares [::csa_noise::simulate $name $cell]]
+    test $name "a degeneration resistor and a spare on the bench land in degeneration and other ($cell)" -body {
+        set added [file rootname $cell].sp
+        set result [::csa_noise::shares [::csa_noise::simulate $name $cell $added]]
         set first [::csa_noise::hand [::csa_noise::resistance $degeneration]]
-        set second [::csa_noise::hand [::csa_noise::resistance $bias]]
+        set second [::csa_noise::hand [::csa_noise::resistance $spare]]
         set misses [list \
             [::csa_noise::within enc_degeneration_e [::csa_noise::figure $result enc_degeneration_e] $first 0.05] \
-            [::csa_noise::within enc_bias_e [::csa_noise::figure $result enc_bias_e] $second 0.05] \
+            [::csa_noise::within enc_other_e [::csa_noise::figure $result enc_other_e] $second 0.05] \
             [::csa_noise::within enc_e [::csa_noise::figure $result enc_e] [expr {hypot($first, $second)}] 0.05]]
-        foreach group {input tail sinks cascodes loads other} {
+        if {[dict get $result errors] ne ""} {
+            lappend misses "stderr '[dict get $result errors]' where nothing was expected"
+        }
+        foreach group {input tail sinks cascodes loads} {
             if {[::csa_noise::figure $result enc_${group}_e] != 0} {
                 lappend misses "enc_${group}_e is not zero"
             }
@@ -297,7 +314,7 @@ test csa_noise_garbled_value {a contribution that is no number fails} -body {
     foreach value {1.85x-04 nan -nan -1.851791e-04 {}} {
         set folder [::csa_noise::copy garbled_value]
         ::csa_noise::edit [file join $folder noise_contributions.txt] \
-            {^(onoise_total_r\.xdut\.xstrip\.x0\.rbody) = .*$} "\\1 = $value"
+            {^(onoise_total_r\.xstrip\.x0\.rbody) = .*$} "\\1 = $value"
         set pattern [expr {$value eq "" ? {expected one name = value} : {not an rms noise voltage}}]
         set problem [::csa_noise::failed [::csa_noise::shares $folder] $pattern]
         if {$problem ne ""} {
@@ -318,7 +335,7 @@ test csa_noise_repeated_or_missing_total {a repeated vector or a missing onoise_
     set folder [::csa_noise::copy repeated_vector]
     set path [file join $folder noise_contributions.txt]
     set text [::csa_noise::read_text $path]
-    regexp -line {^onoise_total_r\.xdut\.xstrip\.x0\.rhead = .*$} $text line
+    regexp -line {^onoise_total_r\.xstrip\.x0\.rhead = .*$} $text line
     ::csa_noise::write_text $path "$text$line\n"
     set misses [list [::csa_noise::failed [::csa_noise::shares $folder] {appears twice}]]
     set folder [::csa_noise::copy missing_total]
@@ -388,10 +405,11 @@ test csa_noise_unmapped_contribution {a contribution of no device of the cell or
     join $misses \n
 } -result {}
 
+# The extra device sits on the tail's nets, so that a group rule claims it.
 test csa_noise_silent_device {a device of the cell without a contribution fails} -body {
     set folder [::csa_noise::copy silent]
-    ::csa_noise::edit [file join $folder cells.spice] {^(Xstrip .*)$} \
-        "\\1\nXextra in vss vss $::csa_noise::high l=1000"
+    ::csa_noise::edit [file join $folder cells.spice] {^(Eamplifier .*)$} \
+        "\\1\nXextra cs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1"
     ::csa_noise::failed [::csa_noise::shares $folder] {no noise contribution from xextra}
 } -result {}
 
@@ -399,7 +417,7 @@ test csa_noise_silent_device {a device of the cell without a contribution fails}
 test csa_noise_total_limit {a total more than 1 percent off the sum of its contributions fails} -body {
     set values [dict create]
     foreach line [split [::csa_noise::read_text [file join [::csa_noise::base] noise_contributions.txt]] \n] {
-        if {[regexp {^onoise_total_r\.xdut\.xstrip\.x0\.(rbody|rhead) = (\S+)$} $line -> part value]} {
+        if {[regexp {^onoise_total_r\.xstrip\.x0\.(rbody|rhead) = (\S+)$} $line -> part value]} {
             dict set values $part $value
         }
     }
@@ -455,7 +473,7 @@ proc ::csa_noise::synthetic {folder cell expected} {
     write_text [file join $folder run.sp] [join {
         "* synthetic"
         ".include cells.spice"
-        "Xdut in vcsa out ibp ibn vdd 0 csa_amp"
+        "Xdut in vcsa out vbp vbn vbnc vdd 0 csa_amp"
         "Rbench out 0 1meg"
         "Xreplica a b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1"
         ".control"
@@ -478,11 +496,11 @@ proc ::csa_noise::named_groups {path} {
             pair_* { set group input }
             tail { set group tail }
             sink_* { set group sinks }
-            deg_out - deg_out_* - deg_mir - deg_mir_* { set group degeneration }
+            deg_out - deg_mir { set group degeneration }
             casc_* { set group cascodes }
             load_* { set group loads }
-            dummy* { set group other }
-            default { set group bias }
+            dummy_* { set group other }
+            default { error "$path: no group for the name of x$name" }
         }
         dict set expected x$name $group
     }
@@ -502,7 +520,7 @@ proc ::csa_noise::compare {result power} {
 }
 
 foreach {name path} [list \
-    csa_noise_planned_groups [file join $::csa_noise::cases csa_noise_planned_cell.spice] \
+    csa_noise_schematic_groups [file join $::csa_noise::cases csa_noise_schematic_cell.spice] \
     csa_noise_cell_groups [file join $::csa_noise::root cells csa_amp.spice]] {
     test $name "every device of [file tail $path] lands in the group of its name" -body {
         lassign [::csa_noise::named_groups $path] cell expected
@@ -513,15 +531,98 @@ foreach {name path} [list \
     } -result {}
 }
 
-# The planned cell as Magic extracts it: one device per finger, renumbered in another order,
-# drain and source swapped on every other device, the chains' inner nets without names and
-# with parasitic capacitance to vss.
+test csa_noise_schematic_dummies {shorted dummies of a schematic cell land in other, with a note} -body {
+    set path [file join $::csa_noise::cases csa_noise_schematic_dummies.spice]
+    lassign [::csa_noise::named_groups $path] cell expected
+    set folder [::csa_noise::fresh schematic_dummies]
+    file copy $path [file join $folder cells.spice]
+    set power [::csa_noise::synthetic $folder $cell $expected]
+    set result [::csa_noise::shares $folder]
+    set misses [list [::csa_noise::compare $result $power]]
+    foreach device {xdummy_pair_left xdummy_pair_right xdummy_tail xdummy_sink xdummy_deg_0 xdummy_deg_1} {
+        if {![regexp "shorted dummies \[^\n\]*\\m$device\\M\[^\n\]* counted in other" [dict get $result errors]]} {
+            lappend misses "no note of $device on stderr"
+        }
+    }
+    join [lsearch -all -inline -not -exact $misses ""] \n
+} -result {}
+
+# The schematic case with one more device, given by its lines, in the folder of its name.
+# Returns what the shares made of it.
+proc ::csa_noise::unclaimed {name added} {
+    set path [file join $::csa_noise::cases csa_noise_schematic_cell.spice]
+    lassign [named_groups $path] cell expected
+    foreach line $added {
+        lassign [regexp -all -inline {\S+} $line] device
+        set device [string tolower $device]
+        dict set cell $device [lindex [regexp -all -inline {sky130_fd_pr__\w+} $line] 0]
+        dict set expected $device other
+    }
+    set folder [fresh $name]
+    set text [read_text $path]
+    if {[regsub -line {^\.ends.*$} $text "[join $added \n]\n&" text] != 1} {
+        error "$path: no .ends line"
+    }
+    write_text [file join $folder cells.spice] $text
+    synthetic $folder $cell $expected
+    shares $folder
+}
+
+# Each device is one terminal or one chain end away from a shorted dummy, or on live nets
+# that no rule lists.
+test csa_noise_unclaimed_device {a noisy device of the cell on live nets that matches no rule fails} -body {
+    set pfet sky130_fd_pr__pfet_01v8_lvt
+    set nfet sky130_fd_pr__nfet_01v8_lvt
+    set resistor $::csa_noise::high
+    set misses {}
+    foreach {label added pattern} [list \
+        drain [list "Xspare fold_out vdd vdd vdd $pfet W=8 L=0.5"] {xspare \(d=fold_out g=vdd s=vdd b=vdd\)} \
+        gate [list "Xspare vdd in vdd vdd $pfet W=8 L=0.5"] {xspare \(d=vdd g=in s=vdd b=vdd\)} \
+        source [list "Xspare vdd vdd cs vdd $pfet W=8 L=0.5"] {xspare \(d=vdd g=vdd s=cs b=vdd\)} \
+        sink [list "Xspare fold_out vbn vss vss $nfet W=8 L=2"] {xspare \(d=fold_out g=vbn s=vss b=vss\)} \
+        chain [list "Xspare_0 vdd spare_1 vss $resistor L=5" "Xspare_1 spare_1 vss vss $resistor L=5"] \
+            {xspare_0 \(r0=vdd r1=spare_1 sub=vss, chain ends vdd vss\).*xspare_1 } \
+        open [list "Xspare cs spare_open vss $resistor L=5"] {xspare \(r0=cs r1=spare_open sub=vss, chain ends cs\)}] {
+        set result [::csa_noise::unclaimed unclaimed_$label $added]
+        set problem [::csa_noise::failed $result "no group rule matches $pattern.*match(es)? no group rule"]
+        if {$problem ne ""} {
+            lappend misses "$label: $problem"
+        }
+    }
+    join $misses \n
+} -result {}
+
+# Magic-style names for every inner net of the schematic case
+test csa_noise_renamed_nets {a cell whose inner nets were renamed fails rather than filling other} -body {
+    set path [file join $::csa_noise::cases csa_noise_schematic_cell.spice]
+    lassign [::csa_noise::named_groups $path] cell expected
+    set text [::csa_noise::read_text $path]
+    set index 0
+    foreach net {cs fold_out fold_mir deg_out deg_mir mir} {
+        regsub -all "\\m$net\\M" $text "a_[expr {100 * [incr index] + 17}]_n340#" text
+    }
+    set folder [::csa_noise::fresh renamed_nets]
+    ::csa_noise::write_text [file join $folder cells.spice] $text
+    ::csa_noise::synthetic $folder $cell $expected
+    set result [::csa_noise::shares $folder]
+    set misses [list [::csa_noise::failed $result \
+        {xtail \(d=a_117_n340# g=vbp s=vdd b=vdd\).*and 1 more.*11 noisy devices of csa_amp match no group rule}]]
+    join [lsearch -all -inline -not -exact $misses ""] \n
+} -result {}
+
+# The schematic case as Magic extracts it: one device per finger, renumbered in another order,
+# drain and source swapped on every other device, resistor ends swapped, the pair rows' four
+# dummies with every terminal on vdd, and coupling capacitance between every two nets.
 proc ::csa_noise::extracted {folder} {
-    lassign [named_groups [file join $::csa_noise::cases csa_noise_planned_cell.spice]] cell expected
-    set lines {}
+    set path [file join $::csa_noise::cases csa_noise_schematic_cell.spice]
+    lassign [named_groups $path] cell expected
     set devices {}
-    foreach line [split [read_text [file join $::csa_noise::cases csa_noise_planned_cell.spice]] \n] {
+    set nets {}
+    foreach line [split [read_text $path] \n] {
         set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase .subckt* $line]} {
+            set ports [lrange $words 2 end]
+        }
         set at [lsearch -glob $words sky130_fd_pr__*]
         if {![string match X* $line] || $at < 0} continue
         set model [lindex $words $at]
@@ -529,42 +630,47 @@ proc ::csa_noise::extracted {folder} {
         for {set finger 0} {$finger < $fingers} {incr finger} {
             lappend devices [list [string tolower [lindex $words 0]] [lrange $words 1 $at-1] $model]
         }
+        lappend nets {*}[lrange $words 1 $at-1]
     }
-    set renamed [dict create]
+    foreach row {1 2} {
+        foreach side {left right} {
+            lappend devices [list xdummy_${row}_$side {vdd vdd vdd vdd} sky130_fd_pr__pfet_01v8_lvt]
+            dict set expected xdummy_${row}_$side other
+        }
+    }
+
+    set lines {}
     set new_cell [dict create]
     set new_expected [dict create]
-    set inner [dict create]
     set index 0
     foreach device [lsort -decreasing -index 0 $devices] {
-        lassign $device name nets model
-        set nets [lmap net $nets {
-            if {[regexp {^deg_\w+_[0-9]+$} $net]} {
-                if {![dict exists $inner $net]} {
-                    dict set inner $net "a_[expr {100 * [dict size $inner] + 17}]_n340#"
-                }
-                set net [dict get $inner $net]
-            }
-            set net
-        }]
-        if {![string match *res* $model] && $index % 2} {
-            set nets [list [lindex $nets 2] [lindex $nets 1] [lindex $nets 0] [lindex $nets 3]]
+        lassign $device name device_nets model
+        if {[string match *res* $model]} {
+            set device_nets [list [lindex $device_nets 1] [lindex $device_nets 0] [lindex $device_nets 2]]
+        } elseif {$index % 2} {
+            set device_nets [list [lindex $device_nets 2] [lindex $device_nets 1] [lindex $device_nets 0] [lindex $device_nets 3]]
         }
-        set new x$index
-        lappend lines "X$index [join $nets] $model w=4 l=1"
-        dict set new_cell $new $model
-        dict set new_expected $new [dict get $expected $name]
+        lappend lines "X$index [join $device_nets] $model ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1"
+        dict set new_cell x$index $model
+        dict set new_expected x$index [dict get $expected $name]
         incr index
     }
+
+    set nets [lsort -unique $nets]
     set count 0
-    dict for {net name} $inner {
-        lappend lines "Cw[incr count] $name vss 1.5e-15"
+    foreach first $nets {
+        foreach second $nets {
+            if {[string compare $first $second] < 0} {
+                lappend lines "Cw[incr count] $first $second 1.5e-15"
+            }
+        }
     }
     write_text [file join $folder cells.spice] [join [concat \
-        {"* csa_amp, extracted style" ".subckt csa_amp in vcsa out ibp ibn vdd vss"} $lines {.ends}] \n]\n
+        [list "* csa_amp, extracted style" ".subckt csa_amp [join $ports]"] $lines {.ends}] \n]\n
     list $new_cell $new_expected
 }
 
-test csa_noise_extracted_groups {the planned cell in extracted form gives the same groups} -body {
+test csa_noise_extracted_groups {the schematic case in extracted form gives the same groups} -body {
     set folder [::csa_noise::fresh extracted]
     lassign [::csa_noise::extracted $folder] cell expected
     set power [::csa_noise::synthetic $folder $cell $expected]

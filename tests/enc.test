@@ -530,19 +530,6 @@ test enc-budget-strip-node {the strip node adds the detector, pair_a cgg, Cf, th
         [expr {[dict get $capacitance input] > 0.5e-12 && [dict get $capacitance input] < 0.9e-12}]
 } -result {1 1}
 
-# 6.56 kohm at 27 C moved to 85 C by 0.51e-3 per kelvin is 6754.04 ohm, and
-# the two units of 20 kohm under bias_n 41183.2 ohm.
-test enc-resistance-tc1 {without the resistor tables the spec's r is moved by tc1} -setup {
-    rename ::readoutsizer::tables::resistance ::readoutsizer::tables::resistance_kept
-} -body {
-    set spec [::readoutsizer::spec::read $folded]
-    set resistances [::readoutsizer::enc::Resistances $folded $spec tt_hot 85]
-    list [format %.2f [dict get $resistances deg_out ohms]] [format %.1f [dict get $resistances deg_bias ohms]] \
-        [dict get $resistances deg_out source]
-} -cleanup {
-    rename ::readoutsizer::tables::resistance_kept ::readoutsizer::tables::resistance
-} -result {6754.04 41183.2 {spec r and tc1 from 27 C}}
-
 test enc-resistance-table {with the resistor tables every unit is read at its drawn length} -body {
     set budget [folded_budget]
     set drawn [::readoutsizer::size::resistors [::readoutsizer::spec::read $folded] $folded]
@@ -621,7 +608,7 @@ test enc-command-prints {enc prints the device lines, the groups, the budget, th
         [regexp -line {^vcsa, bias lines and vref_out after their filters +[0-9.]+ +estimate until the bias cell exists} $output] \
         [regexp -line {^total +[0-9.]+$} $output] \
         [regexp -line {^Largest terms: pair_a [0-9.]+, pair_b [0-9.]+, deg_out [0-9.]+ e- rms\.$} $output] \
-        [regexp -line {^ +24 +0\.35 +[0-9.]+ } $output] [regexp -line {^ +28 +18\.5 +[0-9.]+ } $output] \
+        [regexp -line {^ +24 +0\.35 +[0-9.]+ } $output] [regexp -line {^ +28 +4 +[0-9.]+ } $output] \
         [regexp -line {^Pick at the spec's 28 uA per side: gm/ID [0-9.]+, L = [0-9.]+ um, W = ([0-9]+) um \(([0-9]+) fingers of 4 um} $output -> width fingers] \
         [expr {$fingers % 4 == 0 && $width == 4 * $fingers}] \
         [regexp -line {^That is [0-9.]+ percent (below|above) the present design's [0-9.]+ e- at tt\.$} $output] \

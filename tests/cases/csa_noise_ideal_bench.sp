@@ -4,11 +4,12 @@ CSA noise shares through an ideal charge amplifier and CR-RC^2 shaper
 * unused pins of the stand-in cell
 Vdd vdd 0 {vdd}
 Vvcsa vcsa 0 dc 0 ac 1
-Vibp ibp 0 0
-Vibn ibn 0 0
+Vvbp vbp 0 0
+Vvbn vbn 0 0
+Vvbnc vbnc 0 0
 
 * amplifier on the strip
-Xdut in vcsa out ibp ibn vdd 0 csa_amp
+Xdut in vcsa out vbp vbn vbnc vdd 0 csa_amp
 Cstrip in 0 5p
 Cf out in 200f
 Rf out in 1e12 noisy=0

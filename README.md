@@ -13,31 +13,36 @@ in between.
 ## The flow
 
 `bin/readoutsizer tables` sweeps one finger (W = 4 um, the finger width that every layout draws) of
-`nfet_01v8_lvt` and `pfet_01v8_lvt` in ngspice at each corner of the specification and each length, and
-writes gm/ID tables under `build/tables/`. `bin/readoutsizer lookup` reads any column of them at a bias or
-at a gm/ID, for example
+`nfet_01v8_lvt` and `pfet_01v8_lvt` in ngspice at each corner of the specification and each length, and writes
+gm/ID tables under `build/tables/`. At every corner it also measures `res_high_po` of 0.35 um width at lengths
+from 1 to 200 um and writes a resistor table, which gives R against L. `bin/readoutsizer lookup` reads any
+column of them at a bias or at a gm/ID, for example
 
 ```
 bin/readoutsizer lookup --device pfet_01v8_lvt --length 0.5 --corner tt --gm-id 15 --vds 0.6 id_w
 ```
 
 A spec file (`specs/csa.tcl`) gives each device of an amplifier its role, type, length, gm/ID or current
-density, current and VDS. `bin/readoutsizer size specs/csa.tcl` looks every device up in the tables, rounds
-its width to whole 4 um fingers, prints W, fingers, VGS, VDSAT, gm, gds, cgg and ft, and writes the sizes file
-with its predictions. `bin/readoutsizer verify csa_amp` then simulates the cell's operating point and prints
-predicted against simulated gm, ID and ft with the error in percent, and VDS minus VDSAT of every device
-(`--corner all` at all seven corners). `bin/readoutsizer enc specs/csa.tcl` adds up the hand ENC of every
-noise source of the channel from the tables' noise columns and sweeps the input pair's gm/ID and length.
+density, current and VDS, and each resistor its role, the device it degenerates and the ohms of one unit.
+`bin/readoutsizer size specs/csa.tcl` looks every device up in the tables, rounds its width to whole 4 um
+fingers, prints W, fingers, VGS, VDSAT, gm, gds, cgg and ft, draws each resistor unit at the length that the
+resistor table gives for its ohms, and writes the sizes file with its predictions.
+`bin/readoutsizer verify csa_amp` then simulates the cell's operating point and prints predicted against
+simulated gm, ID and ft with the error in percent, and VDS minus VDSAT of every device (`--corner all` at all
+seven corners). `bin/readoutsizer enc specs/csa.tcl` gives every device and resistor a line of hand ENC,
+referred to the strip by its role, adds the channel's other lines of the noise budget, and sweeps the input
+pair's gm/ID, length and (with `--currents`) current per side.
 
 The sizes file (`sizes/NAME.tcl`, a Tcl dict of every device) feeds both views of a cell. `bin/readoutsizer
 netlist NAME` fills `templates/NAME.spice` into the schematic `cells/NAME.spice`, and the Magic generator
-`layout/NAME.tcl` draws the layout from the same dict with the PDK's device generators, so the two views
-can never disagree on a device. `signoff run signoff/channel.toml` then runs DRC, LVS and extraction on
-the layout and our benches (`benches/*.sp`) on the extracted netlist at every corner of the specification.
+`layout/NAME.tcl` draws the layout from the same dict with the PDK's device generators, so the two views can
+never disagree on a device. `signoff run signoff/channel.toml` then runs DRC, LVS and extraction on the layout
+and our benches (`benches/*.sp`) on the extracted netlist at every corner of the specification.
+`benches/csa_noise_shares.tcl` runs after each noise run and sorts the extracted devices' noise into groups.
 
-Generated files that are committed (`sizes/*.tcl`, `cells/*.spice`, `benches/csa_open_loop.sp`) carry a
-line that names their generator. `make sizes netlists` remakes them, and `make check` fails when a committed
-one is stale. Everything built goes to `build/`, which is not committed.
+Generated files that are committed (`sizes/*.tcl`, `cells/*.spice`, `benches/csa_open_loop.sp`,
+`benches/csa_noise.sp`) carry a line that names their generator. `make sizes netlists` remakes them, and
+`make check` fails when a committed one is stale. Everything built goes to `build/`, which is not committed.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the list of open items, `signoff/pending`, which `make check` prints. While that list
@@ -47,10 +52,10 @@ holds a row, no release is cut.
 
 | part | state |
 |---|---|
-| `csa_amp`, the CSA's folded-cascode amplifier | sized by the tool from `specs/csa.tcl`, laid out, passing signoff's DRC, LVS and extraction, open-loop bench at all seven corners |
-| gm/ID tables and lookup | built, tested on the tt tables in CI (`make tables` builds all seven corners, `make bench-tables` times them) |
+| `csa_amp`, the CSA's folded-cascode amplifier | redesigned for noise (degenerated sinks, pair n-well on `vdd`, bias lines as ports), sized by the tool from `specs/csa.tcl`, laid out, passing signoff's DRC, LVS and extraction; open-loop and noise benches at all seven corners and both ends of the `vcsa` window (csa_amp design note) |
+| gm/ID and resistor tables, lookup | built, tested on the tt tables in CI (`make tables` builds all seven corners, `make bench-tables` times them) |
 | sizing from spec files, the predicted against simulated report | built; CI checks gm and ID of every `csa_amp` device within 10 percent at tt |
-| hand ENC and the input pair sweep | built; the present CSA gives 507 e- at 85 C against the 300 e- row (ENC study of the CSA input pair) |
+| hand ENC and the input pair sweep | built; every device has its line, and the hand total is 250 e- at ff_hot against the 300 e- row (ENC study of the CSA input pair) |
 | feedback, shaper, bias, channel top, digitizer, views | not built yet |
 
 ## Tools
