@@ -20,12 +20,13 @@ bias {
     fold_ratio 1.75
 }
 devices {
-    # input pair and tail, n-well on vdd
+    # input pair and tail, n-well on vdd. The pair is the input pair sweep's pick at ff_hot, 176 fingers
+    # at 34 uA per side.
     tail     {role tail type pfet_01v8_lvt l 4.0 id_w 4.25e-8 id 68e-6 vds 0.35}
     pair_a   {role input type pfet_01v8_lvt l 0.5 id_w 4.830e-8 id 34e-6 vds 0.40 nf_multiple 8}
     pair_b   {role input type pfet_01v8_lvt l 0.5 id_w 4.830e-8 id 34e-6 vds 0.40 nf_multiple 8 match pair_a}
 
-    # sinks over 0.2 V of degeneration, and cascodes
+    # sinks over 0.235 V of degeneration, and cascodes
     sink_out {role sink type nfet_01v8_lvt l 2.0 id_w 5.781e-7 id 37e-6 vds 0.21}
     sink_mir {role sink type nfet_01v8_lvt l 2.0 id_w 5.781e-7 id 37e-6 vds 0.21 match sink_out}
     casc_out {role cascode type nfet_01v8_lvt l 2.0 id_w 1.875e-7 id 3.0e-6 vds 0.24}
