@@ -162,6 +162,16 @@ proc ::readoutsizer::tables::OctalProblem {text} {
     return [list $line "'[string range $text {*}$where]' is not a decimal number"]
 }
 
+# Text of a table file, with no octal-looking integer in it
+proc ::readoutsizer::tables::Text {path what} {
+    set text [::readoutsizer::read_text $path $what {READOUTSIZER TABLES file}]
+    set octal [OctalProblem $text]
+    if {$octal ne ""} {
+        Fail $path {*}$octal
+    }
+    return $text
+}
+
 # Reads one table file. The pfet table holds magnitudes referred to the
 # source (vgs = VSG, vds = VSD, vsb = VBS with the body above the source,
 # id flowing out of the drain, vth and vdsat positive). gm, gds, gmb and
@@ -180,11 +190,7 @@ proc ::readoutsizer::tables::read {path {expected {}}} {
     variable noise_unit
     variable number_pattern
 
-    set text [::readoutsizer::read_text $path "table file" {READOUTSIZER TABLES file}]
-    set octal [OctalProblem $text]
-    if {$octal ne ""} {
-        Fail $path {*}$octal
-    }
+    set text [Text $path "table file"]
 
     # sections
     set header [dict create]
@@ -1241,11 +1247,7 @@ proc ::readoutsizer::tables::read_resistor {path {expected {}}} {
     variable resistor_columns
     variable number_pattern
 
-    set text [::readoutsizer::read_text $path "resistor table" {READOUTSIZER TABLES file}]
-    set octal [OctalProblem $text]
-    if {$octal ne ""} {
-        Fail $path {*}$octal
-    }
+    set text [Text $path "resistor table"]
 
     # sections
     set header [dict create]
