@@ -9,9 +9,13 @@ JOBS     ?= $(shell nproc)
 # Table lengths: the tool's defaults
 TABLE_LENGTHS := 0.35,0.5,0.75,1,1.5,2,4
 
-CELLS    := csa_amp
-SIZES    := sizes/csa_amp.tcl
-BENCHES  := benches/csa_open_loop.sp benches/csa_noise.sp
+CELLS    := csa_amp csa_feedback
+SIZES    := sizes/csa_amp.tcl sizes/csa_feedback.tcl
+# benches of the amplifier alone, and of the amplifier with its feedback network
+AMP_BENCHES      := benches/csa_open_loop.sp benches/csa_noise.sp
+FEEDBACK_BENCHES := benches/csa_gain.sp benches/loopgain.sp benches/csa_startup.sp benches/csa_feedback_noise.sp \
+                    benches/csa_feedback_cap.sp
+BENCHES  := $(AMP_BENCHES) $(FEEDBACK_BENCHES)
 NETLISTS := $(CELLS:%=cells/%.spice) $(BENCHES)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
@@ -37,6 +41,9 @@ sizes: $(SIZES)
 sizes/csa_amp.tcl: specs/csa.tcl $(wildcard sizer/*.tcl) bin/readoutsizer
 	$(TCLSH) bin/readoutsizer size specs/csa.tcl
 
+sizes/csa_feedback.tcl: specs/csa_feedback.tcl $(wildcard sizer/*.tcl) bin/readoutsizer
+	$(TCLSH) bin/readoutsizer size specs/csa_feedback.tcl
+
 netlists: $(NETLISTS)
 
 cells/%.spice: templates/%.spice sizes/%.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
@@ -45,9 +52,12 @@ cells/%.spice: templates/%.spice sizes/%.tcl sizer/sizes.tcl sizer/template.tcl 
 benches/%.sp: templates/%.sp sizes/csa_amp.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
 	$(TCLSH) bin/readoutsizer fill templates/$*.sp sizes/csa_amp.tcl $@
 
+$(FEEDBACK_BENCHES): benches/%.sp: templates/%.sp sizes/csa_amp.tcl sizes/csa_feedback.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
+	$(TCLSH) bin/readoutsizer fill templates/$*.sp sizes/csa_amp.tcl sizes/csa_feedback.tcl $@
+
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl sizes/%.tcl sizer/sizes.tcl $(wildcard layout/draw.tcl)
+build/gds/%.gds: layout/%.tcl sizes/%.tcl templates/%.spice sizer/sizes.tcl $(wildcard layout/draw.tcl)
 	@mkdir -p build/gds build/layout
 	SIZES=sizes/$*.tcl GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.out 2>&1 \
 	  || { tail -n 20 build/layout/$*.out; exit 1; }

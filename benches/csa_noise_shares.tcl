@@ -1,27 +1,131 @@
-# ENC of csa_amp by device group, from the integrated noise of the csa_noise bench
+# ENC by device group from the integrated noise of a CSA noise bench
+# The arguments name the cells whose devices are grouped (csa_amp alone when none is given), and every
+# other element of the deck counts in other.
 
 # group rules
 # A MOS matches its type, its gate net and its drain and source nets in either order, because
 # extraction swaps drain and source freely. A resistor matches the two end nets of the series
 # chain that it belongs to, so the units of a chain need no names of their own. A noisy device of
-# the cell that matches no rule fails the run, because renamed inner nets would otherwise put every
+# a cell that matches no rule fails the run, because renamed inner nets would otherwise put every
 # device in other and still pass. Shorted dummies are the exception and count in other, as every
 # noise source of the bench does. They are MOS devices with drain, gate and source on one net (the
 # pair dummies of the layout, all on vdd) and resistor chains with both ends on one net.
-set rules {
-    input         pfet  in    {fold_out cs}
-    input         pfet  vcsa  {fold_mir cs}
-    tail          pfet  vbp   {cs vdd}
-    sinks         nfet  vbn   {fold_out deg_out}
-    sinks         nfet  vbn   {fold_mir deg_mir}
-    degeneration  res   -     {deg_out vss}
-    degeneration  res   -     {deg_mir vss}
-    cascodes      nfet  vbnc  {out fold_out}
-    cascodes      nfet  vbnc  {mir fold_mir}
-    loads         pfet  mir   {out vdd}
-    loads         pfet  mir   {mir vdd}
+# A cell marked filled fails when one of its groups claims no device, so a lost block can't print a
+# zero share. csa_amp is not marked, because the share tests run its bench on a noiseless stand-in.
+# In csa_feedback the reset takes every device on the reset's and the replica's nets, with the
+# precharge, bypass and lift switches, and the sense selector counts in switches.
+set cells {
+    csa_amp {
+        groups {input tail sinks degeneration cascodes loads}
+        filled 0
+        rules {
+            input         pfet  in    {fold_out cs}
+            input         pfet  vcsa  {fold_mir cs}
+            tail          pfet  vbp   {cs vdd}
+            sinks         nfet  vbn   {fold_out deg_out}
+            sinks         nfet  vbn   {fold_mir deg_mir}
+            degeneration  res   -     {deg_out vss}
+            degeneration  res   -     {deg_mir vss}
+            cascodes      nfet  vbnc  {out fold_out}
+            cascodes      nfet  vbnc  {mir fold_mir}
+            loads         pfet  mir   {out vdd}
+            loads         pfet  mir   {mir vdd}
+        }
+    }
+    csa_feedback {
+        groups {reset switches fast_switch logic}
+        filled 1
+        rules {
+            reset         pfet  vbk          {reset_source vdd}
+            reset         pfet  sense        {diode reset_source}
+            reset         pfet  vref_out     {in reset_source}
+            reset         nfet  diode        {diode vss}
+            reset         nfet  mirror_gate  {in vss}
+            reset         nfet  filter_bias  {mirror_gate diode}
+            reset         pfet  vbk          {filter_bias vdd}
+            reset         nfet  filter_bias  {filter_bias filter_mid}
+            reset         nfet  filter_mid   {filter_mid vss}
+            reset         pfet  vbk          {replica_source vdd}
+            reset         pfet  vref_out     {replica replica_source}
+            reset         nfet  replica      {replica vss}
+            reset         nfet  fast         {mirror_gate replica}
+            reset         nfet  fast         {mirror_gate diode}
+            reset         nfet  lift         {vdd replica}
+
+            switches      nfet  release      {plate1 out}
+            switches      pfet  late_b       {plate1 out}
+            switches      nfet  late_b       {plate1 vref_out}
+            switches      pfet  release      {plate1 vref_out}
+            switches      nfet  s2           {plate2 out}
+            switches      pfet  s2b          {plate2 out}
+            switches      nfet  s2b          {plate2 vref_out}
+            switches      pfet  s2           {plate2 vref_out}
+            switches      nfet  s3           {plate3 out}
+            switches      pfet  s3b          {plate3 out}
+            switches      nfet  s3b          {plate3 vref_out}
+            switches      pfet  s3           {plate3 vref_out}
+            switches      nfet  s4           {plate4 out}
+            switches      pfet  s4b          {plate4 out}
+            switches      nfet  s4b          {plate4 vref_out}
+            switches      pfet  s4           {plate4 vref_out}
+            switches      nfet  fastb        {sense out}
+            switches      pfet  fast         {sense out}
+            switches      nfet  fast         {sense vref_out}
+            switches      pfet  fastb        {sense vref_out}
+
+            fast_switch   nfet  drive        {out in}
+
+            logic         nfet  g1           {e2 nand_e2_x}
+            logic         nfet  g0           {nand_e2_x vss}
+            logic         pfet  g1           {e2 vdd}
+            logic         pfet  g0           {e2 vdd}
+            logic         nfet  g1           {e3 vss}
+            logic         pfet  g1           {e3 vdd}
+            logic         nfet  g1           {e4 vss}
+            logic         nfet  g0           {e4 vss}
+            logic         pfet  g1           {nor_e4_x vdd}
+            logic         pfet  g0           {e4 nor_e4_x}
+            logic         nfet  e4           {pz1 vss}
+            logic         pfet  e4           {pz1 vdd}
+            logic         nfet  e3           {pz2 vss}
+            logic         pfet  e3           {pz2 vdd}
+            logic         nfet  e2           {pz4 vss}
+            logic         pfet  e2           {pz4 vdd}
+            logic         nfet  fast         {fastb vss}
+            logic         pfet  fast         {fastb vdd}
+            logic         nfet  fastb        {late_b vss}
+            logic         pfet  fastb        {late_b vdd}
+            logic         nfet  late_b       {release vss}
+            logic         pfet  late_b       {release vdd}
+            logic         nfet  e2           {s2b nand_s2_x}
+            logic         nfet  release      {nand_s2_x vss}
+            logic         pfet  e2           {s2b vdd}
+            logic         pfet  release      {s2b vdd}
+            logic         nfet  s2b          {s2 vss}
+            logic         pfet  s2b          {s2 vdd}
+            logic         nfet  e3           {s3b nand_s3_x}
+            logic         nfet  release      {nand_s3_x vss}
+            logic         pfet  e3           {s3b vdd}
+            logic         pfet  release      {s3b vdd}
+            logic         nfet  s3b          {s3 vss}
+            logic         pfet  s3b          {s3 vdd}
+            logic         nfet  e4           {s4b nand_s4_x}
+            logic         nfet  release      {nand_s4_x vss}
+            logic         pfet  e4           {s4b vdd}
+            logic         pfet  release      {s4b vdd}
+            logic         nfet  s4b          {s4 vss}
+            logic         pfet  s4b          {s4 vdd}
+            logic         nfet  fast         {drive_b vss}
+            logic         pfet  fast         {drive_b vdd}
+            logic         nfet  drive_b      {drive vss}
+            logic         pfet  drive_b      {drive vdd}
+            logic         nfet  fastb        {lift vss}
+            logic         nfet  late_b       {lift vss}
+            logic         pfet  fastb        {nor_lift_x vdd}
+            logic         pfet  late_b       {lift nor_lift_x}
+        }
+    }
 }
-set groups {input tail sinks degeneration cascodes loads other}
 
 # kit subcircuits by name, with their pins in order
 # Kit capacitors carry no noise, so they are not expected among the contributions.
@@ -32,7 +136,6 @@ set kit {
     *__cap_* cap   {}
 }
 
-set cell csa_amp
 set total_tolerance 0.01
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -223,10 +326,13 @@ proc read_cell {path name} {
     list $ports $elements
 }
 
-# Top-level elements of the deck, after its title line, and the one instance of the cell
-proc read_deck {path name} {
+# Top-level elements of the deck, after its title line, and the one instance of each cell by its name
+proc read_deck {path names} {
     set elements {}
-    set instances {}
+    set instances [dict create]
+    foreach name $names {
+        dict set instances $name {}
+    }
     set depth 0
     set control 0
     set text [read_file $path]
@@ -241,16 +347,19 @@ proc read_deck {path name} {
             default {
                 if {$depth || $control || [string index $keyword 0] eq "."} continue
                 lappend elements $keyword
-                if {[string index $keyword 0] eq "x" && [lindex $tokens end] eq $name} {
-                    lappend instances $keyword
+                set model [lindex $tokens end]
+                if {[string index $keyword 0] eq "x" && [dict exists $instances $model]} {
+                    dict lappend instances $model $keyword
                 }
             }
         }
     }
-    if {[llength $instances] != 1} {
-        fail "$path instantiates $name [llength $instances] times, where the noise shares need exactly one instance"
+    dict for {name found} $instances {
+        if {[llength $found] != 1} {
+            fail "$path instantiates $name [llength $found] times, where the noise shares need exactly one instance"
+        }
     }
-    list $elements [lindex $instances 0]
+    list $elements $instances
 }
 
 proc pair_matches {rule nets} {
@@ -341,9 +450,10 @@ proc describe {entry terminals} {
     return "[dict get $entry name] ($nets)"
 }
 
-# group of every element that carries noise
-proc classify {ports elements} {
-    global rules cell
+# group of every element of a cell that carries noise
+proc classify {cell ports elements} {
+    global cells
+    set rules [dict get $cells $cell rules]
     set ends [chain_ends $ports $elements]
     set classes [dict create]
     set unclaimed {}
@@ -367,7 +477,7 @@ proc classify {ports elements} {
             }
         }
         if {[llength $found] > 1} {
-            fail "device $name of the cell matches the rules of [join $found { and }]"
+            fail "device $name of $cell matches the rules of [join $found { and }]"
         }
         if {[llength $found]} {
             dict set classes $name [lindex $found 0]
@@ -396,6 +506,15 @@ proc classify {ports elements} {
             append named " and [expr {[llength $dummies] - 10}] more"
         }
         puts stderr "csa_noise_shares: shorted dummies $named counted in other"
+    }
+
+    if {[dict get $cells $cell filled]} {
+        set claimed [dict values $classes]
+        foreach group [dict get $cells $cell groups] {
+            if {$group ni $claimed} {
+                fail "no device of $cell falls in group $group, so enc_${group}_e would stand for nothing"
+            }
+        }
     }
     return $classes
 }
@@ -465,16 +584,40 @@ proc charge_gain {path} {
     return $value
 }
 
+# cells named on the command line
+set names [expr {$argc ? $argv : {csa_amp}}]
+foreach name $names {
+    if {![dict exists $cells $name]} {
+        fail "no group rules for cell '$name' (known: [join [dict keys $cells] {, }])"
+    }
+    if {[llength [lsearch -all -exact $names $name]] > 1} {
+        fail "cell $name is named twice"
+    }
+}
+set groups {}
+foreach name $names {
+    lappend groups {*}[dict get $cells $name groups]
+}
+lappend groups other
+
 # run folder
 if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
     fail "SIGNOFF_DIR is not set"
 }
 set folder $env(SIGNOFF_DIR)
-lassign [read_cell [file join $folder cells.spice] $cell] ports elements
-lassign [read_deck [file join $folder run.sp] $cell] bench dut
+set netlists [dict create]
+foreach name $names {
+    dict set netlists $name [read_cell [file join $folder cells.spice] $name]
+}
+lassign [read_deck [file join $folder run.sp] $names] bench instances
 set gain [charge_gain [file join $folder run.log]]
 set values [read_contributions [file join $folder noise_contributions.txt]]
-set classes [classify $ports $elements]
+set classes [dict create]
+set owners [dict create]
+dict for {name netlist} $netlists {
+    dict set classes $name [classify $name {*}$netlist]
+    dict set owners [dict get $instances $name] $name
+}
 
 # contributions by group
 set power [dict create]
@@ -488,28 +631,31 @@ dict for {element value} [sources $values] {
         set path [lrange $path 1 end]
     }
     set top [lindex $path 0]
-    if {$top eq $dut && [llength $path] > 1} {
+    if {[dict exists $owners $top] && [llength $path] > 1} {
+        set cell [dict get $owners $top]
         set device [lindex $path 1]
-        if {![dict exists $classes $device]} {
+        if {![dict exists $classes $cell $device]} {
             fail "contribution of $element: $cell holds no noisy device $device"
         }
-        set group [dict get $classes $device]
-        dict set heard $device 1
-    } elseif {$top ne $dut && $top in $bench} {
+        set group [dict get $classes $cell $device]
+        dict set heard $cell $device 1
+    } elseif {![dict exists $owners $top] && $top in $bench} {
         set group other
     } else {
-        fail "contribution of $element maps to no device of $cell or of the deck"
+        fail "contribution of $element maps to no device of [join $names { or }] or of the deck"
     }
     dict set power $group [expr {[dict get $power $group] + $value * $value}]
 }
 
 # checks of the whole
-set silent [lmap device [dict keys $classes] {
-    if {[dict exists $heard $device]} continue
-    set device
-}]
-if {[llength $silent]} {
-    fail "no noise contribution from [join $silent {, }] of $cell, so the noise run does not cover the cell"
+dict for {cell devices} $classes {
+    set silent [lmap device [dict keys $devices] {
+        if {[dict exists $heard $cell $device]} continue
+        set device
+    }]
+    if {[llength $silent]} {
+        fail "no noise contribution from [join $silent {, }] of $cell, so the noise run does not cover the cell"
+    }
 }
 set total [dict get $values onoise_total]
 if {!($total > 0)} {
@@ -523,10 +669,15 @@ if {abs($sum / ($total * $total) - 1) > $total_tolerance} {
     fail [format "the contributions add up to %.4g V^2 where onoise_total gives %.4g V^2" $sum [expr {$total * $total}]]
 }
 # The kit's xhigh-po body is a behavioural resistor, so ngspice gives it no thermal noise.
-set quiet [lmap device [dict keys $elements] {
-    if {![string match *xhigh_po* [dict get $elements $device model]]} continue
-    set device
-}]
+set quiet {}
+dict for {name netlist} $netlists {
+    set elements [lindex $netlist 1]
+    foreach device [dict keys $elements] {
+        if {[string match *xhigh_po* [dict get $elements $device model]]} {
+            lappend quiet $device
+        }
+    }
+}
 if {[llength $quiet]} {
     puts stderr "csa_noise_shares: res_xhigh_po in [join $quiet {, }], whose body noise ngspice leaves out"
 }

@@ -13,6 +13,9 @@ namespace eval ::draw {
     variable columns {}
     variable tracks [dict create]
 
+    # two nets drawn at opposite ends of every slot's columns and band's tracks
+    variable apart {}
+
     # Sizes in um. Vias are Magic contact areas (cut and enclosure), and the
     # column and track pitches leave 0.3 um (met3.2, met4.2) between wires.
     variable rules [dict create \
@@ -21,7 +24,9 @@ namespace eval ::draw {
         track_width 0.34 track_pitch 0.70 \
         strap_height 0.40 bar_height 0.35 pad 0.40 pad3 0.50 \
         slot_gap 0.50 tap_height 0.50 resistor_gap 0.80 \
-        m3_min_length 0.80 m4_min_length 0.80]
+        m3_min_length 0.80 m4_min_length 0.80 \
+        unit_gap 1.50 unit_row_gap 1.60 unit_clear 0.40 \
+        array_ring 0.60 array_gap 1.50 dummy_tie 2.00 dummy_bridge 1.00]
 }
 
 proc ::draw::fail {message} {
@@ -34,9 +39,11 @@ proc ::draw::setup {cell workdir} {
     variable geometry
     variable columns
     variable tracks
+    variable apart
     set geometry [dict create]
     set columns {}
     set tracks [dict create]
+    set apart {}
 
     crashbackups stop
     units internal
@@ -47,6 +54,29 @@ proc ::draw::setup {cell workdir} {
     box 0 0 0 0
     file mkdir $workdir
     set ::draw::workdir [file normalize $workdir]
+}
+
+# The first net goes to the left of every slot and the bottom of every band,
+# the second to the right and the top, so that their columns and tracks
+# never run side by side
+proc ::draw::keep_apart {first second} {
+    variable apart
+    set apart [list $first $second]
+}
+
+proc ::draw::Apart {nets} {
+    variable apart
+    if {$apart eq ""} {
+        return $nets
+    }
+    lassign $apart first second
+    set order {}
+    if {$first in $nets} {lappend order $first}
+    foreach net $nets {
+        if {$net ni $apart} {lappend order $net}
+    }
+    if {$second in $nets} {lappend order $second}
+    return $order
 }
 
 proc ::draw::i {um} {
@@ -179,6 +209,8 @@ proc ::draw::Parse {cell} {
     set metal {}
     set gate {}
     set bodies {}
+    set plate {}
+    set metal4 {}
     set bbox {}
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
@@ -192,9 +224,18 @@ proc ::draw::Parse {cell} {
         } elseif {[string match *polyres $layer]} {
             lappend bodies [list $x1 $y1 $x2 $y2]
         }
+        if {$layer in {mimcap mimcapcontact}} {
+            set plate [Union $plate [list $x1 $y1 $x2 $y2]]
+        }
+        if {$layer in {metal4 via3 mimcapcontact}} {
+            lappend metal4 [list $x1 $y1 $x2 $y2]
+        }
     }
     if {$gate eq "" && $bodies ne ""} {
         return [Resistor $cell $bbox $bodies $metal]
+    }
+    if {$gate eq "" && $plate ne ""} {
+        return [Capacitor $cell $bbox $plate $metal4]
     }
     if {$gate eq ""} {
         return [dict create cell $cell bbox $bbox]
@@ -244,6 +285,27 @@ proc ::draw::Resistor {cell bbox bodies metal} {
         set pitch [expr {[lindex $ends 1 0 0] - [lindex $ends 0 0 0]}]
     }
     return [dict create cell $cell bbox $bbox ends $ends pitch $pitch]
+}
+
+# A MIM unit: the capm plate, the metal4 over it (top plate) and the metal4
+# of the bottom plate's contact beside it
+proc ::draw::Capacitor {cell bbox plate metal4} {
+    lassign $plate px1 py1 px2 py2
+    set top {}
+    set contact {}
+    foreach piece [Merge $metal4] {
+        lassign $piece x1 y1 x2 y2
+        if {$x1 < $px2 && $x2 > $px1 && $y1 < $py2 && $y2 > $py1} {
+            lappend top $piece
+        } else {
+            lappend contact $piece
+        }
+    }
+    if {[llength $top] != 1 || [llength $contact] != 1} {
+        fail "capacitor $cell: [llength $top] top plate and [llength $contact] bottom contact pieces\
+              of metal4, not one each"
+    }
+    return [dict create cell $cell bbox $bbox plate $plate top [lindex $top 0] contact [lindex $contact 0]]
 }
 
 proc ::draw::Union {a b} {
@@ -436,6 +498,7 @@ proc ::draw::Fit {shape nf ncols left room} {
 # source from the left, as the PDK generator draws them. Returns the taps
 # of each distinct net (net -> {{y layer} ...}) for columns.
 proc ::draw::wire_mos {shape nets x1 x2} {
+    variable apart
     lassign [dict get $shape offset] ox oy
     lassign [dict get $shape gate] - gy1 - gy2
     set gy1 [expr {$gy1 + $oy}]
@@ -450,9 +513,33 @@ proc ::draw::wire_mos {shape nets x1 x2} {
     set ydrain [expr {$gy1 + 3 * $span / 4}]
     set ysource [expr {$gy1 + $span / 4}]
 
-    # straps across the slot
-    foreach y [list $ydrain $ysource] {
-        rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y - $half + $strap}]
+    # straps across the slot, but where the apart nets are drain and source
+    # each strap only reaches from its strips to its own column
+    set spans [dict create $ydrain [list $x1 $x2] $ysource [list $x1 $x2]]
+    set drain [dict get $nets drain]
+    set source [dict get $nets source]
+    if {$apart ne "" && [lsort [list $drain $source]] eq [lsort $apart]} {
+        set order [Apart [dict keys [dict create [dict get $nets gate] - $drain - $source -]]]
+        set reach [expr {[rule pad] / 2}]
+        foreach y [list $ydrain $ysource] net [list $drain $source] parity {0 1} {
+            # the net's column, where columns will put it
+            set k [lsearch $order $net]
+            set xs [list [expr {$x1 + (2 * $k + 1) * ($x2 - $x1) / (2 * [llength $order])}]]
+            set index 0
+            foreach strip [dict get $shape strips] {
+                lassign $strip sx1 - sx2
+                if {$index % 2 == $parity} {
+                    lappend xs [expr {($sx1 + $sx2) / 2 + $ox}]
+                }
+                incr index
+            }
+            dict set spans $y [list [expr {[tcl::mathfunc::min {*}$xs] - $reach}] \
+                                    [expr {[tcl::mathfunc::max {*}$xs] + $reach}]]
+        }
+    }
+    foreach {y span} $spans {
+        lassign $span sx1 sx2
+        rect metal2 $sx1 [expr {$y - $half}] $sx2 [expr {$y - $half + $strap}]
     }
     set index 0
     foreach strip [dict get $shape strips] {
@@ -561,6 +648,7 @@ proc ::draw::band {y} {
         set net [lindex $column 0]
         if {$net ni $nets} {lappend nets $net}
     }
+    set nets [Apart $nets]
     set band [dict create]
     set k 0
     foreach net $nets {
@@ -744,7 +832,12 @@ proc ::draw::place_rows {rows x0 y} {
                 lassign [dict get $shape bbox] bx1 - bx2
                 set shape [place $shape [expr {($x + $x2) / 2 - ($bx1 + $bx2) / 2}] $origin]
                 if {[dict exists $shape gate]} {
-                    columns [wire_mos $shape [dict get $slot nets] $x $x2] $x $x2
+                    set connections [wire_mos $shape [dict get $slot nets] $x $x2]
+                    set ordered [dict create]
+                    foreach net [Apart [dict keys $connections]] {
+                        dict set ordered $net [dict get $connections $net]
+                    }
+                    columns $ordered $x $x2
                 } else {
                     wire_resistor $shape [dict get $slot nets] $x $x2
                 }
@@ -821,6 +914,223 @@ proc ::draw::ring {x1 y1 x2 y2 w} {
     tap_strip p [expr {$x2 - $w}] $y1 $x2 $y2
 }
 
+# MIM arrays
+
+# An array holds the used units in rows of a given count from the bottom
+# left, dummies in the empty places and a ring of dummies round them, all
+# inside a metal3 ring. A used unit takes its top plate down and its bottom
+# plate up into the channels between rows of units. Tops leave the array on
+# the left and bottoms on the right, on one metal4 track for each run of
+# units on the same net, and the tracks are stepped so that no stub crosses
+# another net's track. An outer dummy has its plates joined on metal4 and
+# its bottom plate tied to the ring on metal3; an inner dummy is wired like a
+# used unit with both plates on the ring's net. Where the ring lies over a
+# p+ tap, drop ties it down.
+
+# Geometry of an array of units {name top bottom}, with per_row used units
+# in a row, relative to its lower left corner: width, height, every unit
+# {name top bottom x y edge} (edge is bottom, top, left, right, or "" for a
+# used or inner unit, and x y is the cell origin), and every track {net y
+# side xs} with its stubs {x y1 y2}
+proc ::draw::capacitor_plan {units shape per_row ring} {
+    lassign [dict get $shape bbox] bx1 by1 bx2 by2
+    lassign [dict get $shape top] tx1 ty1 tx2 ty2
+    lassign [dict get $shape contact] cx1 cy1 cx2 cy2
+    if {$per_row < 1 || [llength $units] == 0} {
+        fail "a capacitor array needs at least one unit and one unit in a row"
+    }
+    set width [expr {$bx2 - $bx1}]
+    set height [expr {$by2 - $by1}]
+    set used_rows [expr {([llength $units] + $per_row - 1) / $per_row}]
+    set columns [expr {$per_row + 2}]
+    set rows [expr {$used_rows + 2}]
+    set margin [expr {[rule array_ring] + [rule array_gap]}]
+    set pitch [rule track_pitch]
+    set half [expr {[rule track_width] / 2}]
+    set clear [expr {[rule unit_clear] + $half}]
+
+    # nets of every place, and the terminals that each channel takes
+    set grid [dict create]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set k [expr {($row - 1) * $per_row + $column - 1}]
+            set inside [expr {$row > 0 && $row < $rows - 1 && $column > 0 && $column < $columns - 1}]
+            if {$inside && $k < [llength $units]} {
+                lassign [lindex $units $k] name top bottom
+                set edge ""
+            } else {
+                lassign [list dummy_${row}_$column $ring $ring] name top bottom
+                set edge [expr {$row == 0 ? "bottom" : $row == $rows - 1 ? "top" :
+                                $column == 0 ? "left" : $column == $columns - 1 ? "right" : ""}]
+            }
+            set ox [expr {$margin + $column * ($width + [rule unit_gap]) - $bx1}]
+            dict set grid $row $column [list $name $top $bottom $ox $edge]
+        }
+    }
+
+    # channel k lies between rows k - 1 and k
+    set runs [dict create]
+    for {set k 1} {$k < $rows} {incr k} {
+        set tops {}
+        set bottoms {}
+        for {set column 1} {$column < $columns - 1} {incr column} {
+            if {$k < $rows - 1} {
+                lassign [dict get $grid $k $column] - top - ox edge
+                if {$edge eq ""} {lappend tops [list $top [expr {$ox + ($tx1 + $tx2) / 2}]]}
+            }
+            if {$k > 1} {
+                lassign [dict get $grid [expr {$k - 1}] $column] - - bottom ox edge
+                if {$edge eq ""} {lappend bottoms [list $bottom [expr {$ox + ($cx1 + $cx2) / 2}]]}
+            }
+        }
+        dict set runs $k [list [Runs $bottoms] [Runs $tops]]
+    }
+
+    # rows bottom up, each channel as tall as its tracks need
+    set m4_top [expr {max($ty2, $cy2) - $by1}]
+    set m4_bottom [expr {min($ty1, $cy1) - $by1}]
+    set y $margin
+    set row_y [list $y]
+    set tracks {}
+    for {set k 1} {$k < $rows} {incr k} {
+        lassign [dict get $runs $k] bottom_runs top_runs
+        set count [expr {[llength $bottom_runs] + [llength $top_runs]}]
+        set span [expr {$count == 0 ? 0 : 2 * $clear + ($count - 1) * $pitch}]
+        set gap [expr {max([rule unit_row_gap], $span - ($height - $m4_top) - $m4_bottom)}]
+        set low [expr {$y + $m4_top}]
+        set high [expr {$y + $height + $gap + $m4_bottom}]
+        set ytrack [expr {($low + $high) / 2 - ($count - 1) * $pitch / 2}]
+        foreach {side list} [list right $bottom_runs left $top_runs] {
+            foreach run $list {
+                lassign $run net xs
+                set stubs {}
+                foreach x $xs {
+                    if {$side eq "right"} {
+                        lappend stubs [list $x [expr {$y + $cy2 - $by1 - $half}] [expr {$ytrack + $half}]]
+                    } else {
+                        lappend stubs [list $x [expr {$ytrack - $half}] [expr {$y + $height + $gap + $ty1 - $by1 + $half}]]
+                    }
+                }
+                lappend tracks [list $net $ytrack $side $xs $stubs]
+                incr ytrack $pitch
+            }
+        }
+        set y [expr {$y + $height + $gap}]
+        lappend row_y $y
+    }
+
+    set placed {}
+    dict for {row line} $grid {
+        dict for {column entry} $line {
+            lassign $entry name top bottom ox edge
+            lappend placed [list $name $top $bottom $ox [expr {[lindex $row_y $row] - $by1}] $edge]
+        }
+    }
+    set array_width [expr {2 * $margin + $columns * $width + ($columns - 1) * [rule unit_gap]}]
+    set array_height [expr {$y + $height + $margin}]
+    return [dict create width $array_width height $array_height units $placed tracks $tracks]
+}
+
+# Terminals {net x}, sorted from the right, in runs of one net: {net xs}
+proc ::draw::Runs {terminals} {
+    set runs {}
+    foreach terminal [lsort -integer -decreasing -index 1 $terminals] {
+        lassign $terminal net x
+        if {[llength $runs] && [lindex $runs end 0] eq $net} {
+            lset runs end 1 [concat [lindex $runs end 1] $x]
+        } else {
+            lappend runs [list $net [list $x]]
+        }
+    }
+    return $runs
+}
+
+# Draws a planned array at x y with units of model and params. Tracks on
+# ring end on the metal3 ring; the others become track points, which a
+# spine on the left or the right has to join. Returns {x1 y1 x2 y2} and the
+# nets that leave on the left and on the right.
+proc ::draw::capacitor_array {plan model params ring x y} {
+    variable tracks
+    set x2 [expr {$x + [dict get $plan width]}]
+    set y2 [expr {$y + [dict get $plan height]}]
+    set ring_width [rule array_ring]
+    set half [expr {[rule track_width] / 2}]
+    set width [rule track_width]
+
+    # metal3 ring
+    rect metal3 $x $y $x2 [expr {$y + $ring_width}]
+    rect metal3 $x [expr {$y2 - $ring_width}] $x2 $y2
+    rect metal3 $x $y [expr {$x + $ring_width}] $y2
+    rect metal3 [expr {$x2 - $ring_width}] $y $x2 $y2
+
+    # units
+    foreach unit [dict get $plan units] {
+        lassign $unit name top bottom ox oy edge
+        set shape [place [device $name $model $params] [expr {$x + $ox}] [expr {$y + $oy}]]
+        if {$top ne $ring || $bottom ne $ring} continue
+        lassign [dict get $shape bbox] bx1 by1 bx2 by2
+        lassign [dict get $shape plate] px1 py1 px2 py2
+        lassign [dict get $shape top] tx1 - tx2 -
+        lassign [dict get $shape contact] cx1 - cx2 -
+        set ox [expr {$x + $ox}]
+        set oy [expr {$y + $oy}]
+        set xc [expr {$ox + ($px1 + $px2) / 2}]
+        set yc [expr {$oy + ($py1 + $py2) / 2}]
+        set bridge [expr {[rule dummy_bridge] / 2}]
+        rect metal4 [expr {$ox + ($tx1 + $tx2) / 2}] [expr {$yc - $bridge}] \
+            [expr {$ox + ($cx1 + $cx2) / 2}] [expr {$yc + $bridge}]
+        set tie [expr {[rule dummy_tie] / 2}]
+        switch -- $edge {
+            bottom {rect metal3 [expr {$xc - $tie}] [expr {$y + $ring_width / 2}] [expr {$xc + $tie}] [expr {$oy + $by1 + $half}]}
+            top    {rect metal3 [expr {$xc - $tie}] [expr {$oy + $by2 - $half}] [expr {$xc + $tie}] [expr {$y2 - $ring_width / 2}]}
+            left   {rect metal3 [expr {$x + $ring_width / 2}] [expr {$yc - $tie}] [expr {$ox + $bx1 + $half}] [expr {$yc + $tie}]}
+            right  {rect metal3 [expr {$ox + $bx2 - $half}] [expr {$yc - $tie}] [expr {$x2 - $ring_width / 2}] [expr {$yc + $tie}]}
+        }
+    }
+
+    # stubs and tracks
+    set left {}
+    set right {}
+    set extend [expr {[rule via3] / 2 + [i 0.05]}]
+    foreach track [dict get $plan tracks] {
+        lassign $track net ytrack side xs stubs
+        set ytrack [expr {$y + $ytrack}]
+        foreach stub $stubs {
+            lassign $stub sx sy1 sy2
+            set sx [expr {$x + $sx}]
+            rect metal4 [expr {$sx - $half}] [expr {$y + $sy1}] [expr {$sx - $half + $width}] [expr {$y + $sy2}]
+        }
+        set xs [lmap sx $xs {expr {$x + $sx}}]
+        if {$net eq $ring} {
+            if {$side eq "left"} {
+                set xring [expr {$x + $ring_width / 2}]
+                set xnear [expr {$xring - $extend}]
+                set xfar [expr {[tcl::mathfunc::max {*}$xs] + $extend}]
+            } else {
+                set xring [expr {$x2 - $ring_width / 2}]
+                set xnear [expr {$xring + $extend}]
+                set xfar [expr {[tcl::mathfunc::min {*}$xs] - $extend}]
+            }
+            rect metal4 $xnear [expr {$ytrack - $half}] $xfar [expr {$ytrack - $half + $width}]
+            square via3 $xring $ytrack [rule via3]
+            continue
+        }
+        foreach sx $xs {
+            dict lappend tracks $net [list $ytrack $sx]
+        }
+        if {$side eq "left" && $net ni $left} {lappend left $net}
+        if {$side eq "right" && $net ni $right} {lappend right $net}
+    }
+    return [dict create bbox [list $x $y $x2 $y2] left $left right $right]
+}
+
+# Vias from metal3 down to metal1 at x y, for a metal3 ring over a tap strip
+proc ::draw::drop {x y} {
+    square metal2 $x $y [rule pad]
+    square via1 $x $y [rule via1]
+    square via2 $x $y [rule via2]
+}
+
 # Ports
 
 # Labels every net of ports on its topmost track, at the right end,
@@ -839,6 +1149,26 @@ proc ::draw::pins {ports} {
         }]
         pin $net $index [tcl::mathfunc::max {*}$xs] $top
         incr index
+    }
+}
+
+# Labels inner nets on their topmost track, at the left end, without making them ports, so that benches
+# can probe them in the netlist that a planted layout fault leaves
+proc ::draw::probes {nets} {
+    variable tracks
+    set half [expr {[rule track_width] / 2}]
+    foreach net $nets {
+        if {![dict exists $tracks $net]} {
+            fail "probed net $net has no track"
+        }
+        set top [lindex [lsort -integer -index 0 -decreasing [dict get $tracks $net]] 0 0]
+        set xs [lmap entry [dict get $tracks $net] {
+            if {[lindex $entry 0] != $top} continue
+            lindex $entry 1
+        }]
+        set x [tcl::mathfunc::min {*}$xs]
+        box values ${x}i [expr {$top - $half}]i ${x}i [expr {$top + $half}]i
+        magic::label $net c metal4
     }
 }
 

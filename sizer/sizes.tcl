@@ -1,7 +1,7 @@
 # Sizes file reader, plain Tcl so that Magic generators can source it too
 
 namespace eval ::readoutsizer::sizes {
-    variable top_keys {cell devices resistors bias predicted}
+    variable top_keys {cell devices resistors capacitors bias predicted}
     variable device_keys {type w nf l}
     variable resistor_keys {type w l units r}
     variable predicted_keys {id gm_id vgs vds vdsat gm gds cgg ft}
@@ -9,7 +9,39 @@ namespace eval ::readoutsizer::sizes {
     variable minimum_length 0.35
     variable resistor_widths {res_high_po {0.35 0.69 1.41 2.85 5.73}}
     variable resistor_minimum_length 0.50
+    variable capacitor_keys {type c w l}
+    # cap_mim_m3_1 at the typical corner: area and perimeter capacitance and the drawn-width bias of the
+    # kit's model, and the smallest side that Magic's generator draws
+    variable capacitor_models {cap_mim_m3_1 {area 2.0e-15 perimeter 0.19e-15 bias -0.025 minimum 2.0}}
+    variable capacitor_tolerance 0.01
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc ::readoutsizer::sizes::CapacitorModel {type} {
+    variable capacitor_models
+    if {![dict exists $capacitor_models $type]} {
+        return -code error -errorcode {READOUTSIZER SIZES capacitor} \
+            "unknown capacitor type '$type' (expected [join [dict keys $capacitor_models] { or }])"
+    }
+    dict get $capacitor_models $type
+}
+
+# Capacitance of a W x L um unit in the kit's typical model
+proc ::readoutsizer::sizes::capacitance {type w l} {
+    set model [CapacitorModel $type]
+    set wc [expr {[Value $w] + [dict get $model bias]}]
+    set lc [expr {[Value $l] + [dict get $model bias]}]
+    expr {[dict get $model area] * $wc * $lc + [dict get $model perimeter] * 2 * ($wc + $lc)}
+}
+
+# Side of a square unit of capacitance c, rounded up to 0.01 um
+proc ::readoutsizer::sizes::capacitor_side {type c} {
+    set model [CapacitorModel $type]
+    set a [dict get $model area]
+    set p [expr {4 * [dict get $model perimeter]}]
+    set exact [expr {(-$p + sqrt($p * $p + 4 * $a * [Value $c])) / (2 * $a) - [dict get $model bias]}]
+    set side [expr {ceil($exact * 100 - 1e-6) / 100.0}]
+    return [format %.2f [expr {max($side, [dict get $model minimum])}]]
 }
 
 # Text of an input file, or an error that names it
@@ -179,6 +211,59 @@ proc ::readoutsizer::sizes::Resistors {path sizes} {
     }
 }
 
+# Every capacitor unit must be drawn at the size that gives its c
+proc ::readoutsizer::sizes::Capacitors {path sizes} {
+    variable capacitor_keys
+    variable capacitor_models
+    variable capacitor_tolerance
+
+    set capacitors [Dict $path capacitors [dict get $sizes capacitors]]
+    if {[dict size $capacitors] == 0} {
+        Fail $path capacitors "no capacitors"
+    }
+    dict for {name capacitor} $capacitors {
+        set key capacitors.$name
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            Fail $path $key "'$name' is not a capacitor name"
+        }
+        foreach section {devices resistors} {
+            if {[dict exists $sizes $section $name]} {
+                Fail $path $key "$name is also the name of one of the $section"
+            }
+        }
+        set capacitor [Dict $path $key $capacitor]
+        dict for {field value} $capacitor {
+            if {$field ni $capacitor_keys} {
+                Fail $path $key.$field "unknown key (expected [join $capacitor_keys {, }])"
+            }
+        }
+        foreach field $capacitor_keys {
+            if {![dict exists $capacitor $field]} {
+                Fail $path $key.$field "missing"
+            }
+        }
+        set type [dict get $capacitor type]
+        if {![dict exists $capacitor_models $type]} {
+            Fail $path $key.type "unknown capacitor type '$type' (expected [join [dict keys $capacitor_models] { or }])"
+        }
+        foreach field {c w l} {
+            PositiveNumber $path $key.$field [dict get $capacitor $field]
+        }
+        set minimum [dict get $capacitor_models $type minimum]
+        foreach field {w l} {
+            if {[Value [dict get $capacitor $field]] < $minimum} {
+                Fail $path $key.$field "[dict get $capacitor $field] um is under the $minimum um minimum side of $type"
+            }
+        }
+        set c [Value [dict get $capacitor c]]
+        set drawn [capacitance $type [Value [dict get $capacitor w]] [Value [dict get $capacitor l]]]
+        if {abs($drawn - $c) > $capacitor_tolerance * $c} {
+            Fail $path $key "[dict get $capacitor w] x [dict get $capacitor l] um gives\
+                [format %.4g [expr {$drawn * 1e15}]] fF, not the [format %.4g [expr {$c * 1e15}]] fF of c"
+        }
+    }
+}
+
 proc ::readoutsizer::sizes::read {path} {
     variable top_keys
     variable device_keys
@@ -244,6 +329,11 @@ proc ::readoutsizer::sizes::read {path} {
         Resistors $path $sizes
     }
 
+    # capacitors
+    if {[dict exists $sizes capacitors]} {
+        Capacitors $path $sizes
+    }
+
     # bias
     if {[dict exists $sizes bias]} {
         set bias [Dict $path bias [dict get $sizes bias]]
@@ -255,16 +345,40 @@ proc ::readoutsizer::sizes::read {path} {
     }
 
     # predicted operating points
+    # A device drawn as given has no point and is listed under fixed instead.
     if {[dict exists $sizes predicted]} {
         set predicted [Dict $path predicted [dict get $sizes predicted]]
+        foreach name {corner fixed} {
+            if {[dict exists $devices $name]} {
+                Fail $path devices.$name "$name is a key of predicted and cannot name a device"
+            }
+        }
         if {![dict exists $predicted corner]} {
             Fail $path predicted.corner "missing"
         }
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $predicted corner]]} {
             Fail $path predicted.corner "'[dict get $predicted corner]' is not a corner name"
         }
+        set fixed {}
+        if {[dict exists $predicted fixed]} {
+            set fixed [dict get $predicted fixed]
+            if {[catch {llength $fixed} count] || $count == 0} {
+                Fail $path predicted.fixed "'$fixed' is not a list of device names"
+            }
+            if {[llength [lsort -unique $fixed]] != $count} {
+                Fail $path predicted.fixed "a device is named twice"
+            }
+            foreach name $fixed {
+                if {![dict exists $devices $name]} {
+                    Fail $path predicted.fixed "no device $name in devices"
+                }
+                if {[dict exists $predicted $name]} {
+                    Fail $path predicted.$name "$name is listed as fixed and has a point"
+                }
+            }
+        }
         dict for {name point} $predicted {
-            if {$name eq "corner"} {
+            if {$name in {corner fixed}} {
                 continue
             }
             if {![dict exists $devices $name]} {
@@ -286,9 +400,12 @@ proc ::readoutsizer::sizes::read {path} {
             }
         }
         foreach name [dict keys $devices] {
-            if {![dict exists $predicted $name]} {
+            if {![dict exists $predicted $name] && $name ni $fixed} {
                 Fail $path predicted.$name "missing"
             }
+        }
+        if {[llength $fixed] == [dict size $devices]} {
+            Fail $path predicted "every device is listed as fixed, so the section has nothing to predict"
         }
     }
 
@@ -316,6 +433,16 @@ proc ::readoutsizer::sizes::fields {sizes} {
             dict set fields $name.model [resistor_model $type [dict get $resistor w]]
             foreach key {w l units r} {
                 dict set fields $name.$key [dict get $resistor $key]
+            }
+        }
+    }
+    if {[dict exists $sizes capacitors]} {
+        dict for {name capacitor} [dict get $sizes capacitors] {
+            set type [dict get $capacitor type]
+            dict set fields $name.type $type
+            dict set fields $name.model sky130_fd_pr__$type
+            foreach key {c w l} {
+                dict set fields $name.$key [dict get $capacitor $key]
             }
         }
     }

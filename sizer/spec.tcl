@@ -5,11 +5,15 @@ if {[info commands ::readoutsizer::sizes::read] eq ""} {
 }
 
 namespace eval ::readoutsizer::spec {
-    variable top_keys {cell corner targets bias devices resistors enc}
-    variable required_keys {cell corner targets devices}
+    variable top_keys {cell corner targets bias devices resistors capacitors enc}
+    variable required_keys {cell corner devices}
     variable target_keys {gain_bandwidth load_capacitance output_swing}
     variable device_keys {role type l gm_id id_w id vds nf_multiple match}
     variable required_device_keys {role type l id vds}
+    variable sizing_keys {gm_id id_w id vds nf_multiple match}
+    variable fixed_keys {role type w nf l}
+    variable replica_keys {role type of scale}
+    variable capacitor_keys {role type c}
     variable resistor_keys {role type w r units of match}
     variable required_resistor_keys {role type w r units of}
     variable name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
@@ -51,6 +55,148 @@ proc ::readoutsizer::spec::Keys {path key value known required} {
         if {![dict exists $value $name]} {
             set prefix [expr {$key eq "" ? "" : "$key."}]
             Fail $path $prefix$name "missing"
+        }
+    }
+}
+
+# A device is drawn as given (w, nf and l), a replica of one that is (of and
+# scale), or sized from its current and density
+proc ::readoutsizer::spec::kind {device} {
+    variable sizing_keys
+    if {[dict exists $device of] || [dict exists $device scale]} {
+        return replica
+    }
+    set sizing 0
+    foreach field $sizing_keys {
+        incr sizing [dict exists $device $field]
+    }
+    set drawn [expr {[dict exists $device w] + [dict exists $device nf]}]
+    if {$drawn == 2 || ($drawn == 1 && $sizing == 0)} {
+        return fixed
+    }
+    return sized
+}
+
+proc ::readoutsizer::spec::DeviceType {path key device} {
+    Word $path $key.role [dict get $device role] "a role"
+    set type [dict get $device type]
+    if {$type ni $::readoutsizer::sizes::device_types} {
+        Fail $path $key.type "unknown device type '$type'\
+            (expected [join $::readoutsizer::sizes::device_types { or }])"
+    }
+}
+
+proc ::readoutsizer::spec::Length {path key length} {
+    PositiveNumber $path $key $length
+    if {[::readoutsizer::sizes::Value $length] < $::readoutsizer::sizes::minimum_length} {
+        Fail $path $key "$length um is under the $::readoutsizer::sizes::minimum_length um minimum length"
+    }
+}
+
+proc ::readoutsizer::spec::Fixed {path key device} {
+    variable sizing_keys
+    variable fixed_keys
+    foreach field $sizing_keys {
+        if {[dict exists $device $field]} {
+            Fail $path $key.$field "a device drawn at its w, nf and l takes no $field"
+        }
+    }
+    Keys $path $key $device $fixed_keys $fixed_keys
+    DeviceType $path $key $device
+    PositiveNumber $path $key.w [dict get $device w]
+    set fingers [dict get $device nf]
+    if {![regexp {^[1-9][0-9]*$} $fingers]} {
+        Fail $path $key.nf "'$fingers' is not a positive integer"
+    }
+    Length $path $key.l [dict get $device l]
+}
+
+proc ::readoutsizer::spec::Sized {path key device} {
+    variable device_keys
+    variable required_device_keys
+    foreach {field why} {w "its finger width is the tables'" nf "its fingers come from id and the density"} {
+        if {[dict exists $device $field]} {
+            Fail $path $key.$field "a sized device takes no $field, $why"
+        }
+    }
+    Keys $path $key $device $device_keys $required_device_keys
+    DeviceType $path $key $device
+    Length $path $key.l [dict get $device l]
+
+    if {[dict exists $device gm_id] && [dict exists $device id_w]} {
+        Fail $path $key "give exactly one of gm_id and id_w, not both"
+    }
+    if {![dict exists $device gm_id] && ![dict exists $device id_w]} {
+        Fail $path $key "give exactly one of gm_id and id_w"
+    }
+    foreach field {gm_id id_w id vds} {
+        if {[dict exists $device $field]} {
+            PositiveNumber $path $key.$field [dict get $device $field]
+        }
+    }
+
+    if {[dict exists $device nf_multiple]} {
+        set multiple [dict get $device nf_multiple]
+        if {![regexp {^[1-9][0-9]*$} $multiple]} {
+            Fail $path $key.nf_multiple "'$multiple' is not a positive integer"
+        }
+    }
+}
+
+# A replica takes the w and l of a device drawn as given, and scale times its fingers
+proc ::readoutsizer::spec::Replica {path key devices device} {
+    DeviceType $path $key $device
+    set source [dict get $device of]
+    if {![dict exists $devices $source]} {
+        Fail $path $key.of "no device $source in devices"
+    }
+    set original [dict get $devices $source]
+    switch [kind $original] {
+        replica {Fail $path $key.of "$source is itself a replica (of [dict get $original of])"}
+        sized {Fail $path $key.of "$source is sized, and a replica can only copy a device drawn as given"}
+    }
+    set type [dict get $device type]
+    set source_type [dict get $original type]
+    if {$type ne $source_type} {
+        Fail $path $key.type "$type where $source is a $source_type"
+    }
+    set scale [dict get $device scale]
+    if {![regexp {^[1-9][0-9]*$} $scale]} {
+        Fail $path $key.scale "'$scale' is not a positive integer"
+    }
+}
+
+# Each capacitor is one square unit of the kit's MIM capacitor
+proc ::readoutsizer::spec::Capacitors {path spec} {
+    variable capacitor_keys
+    set capacitors [::readoutsizer::sizes::Dict $path capacitors [dict get $spec capacitors]]
+    if {[dict size $capacitors] == 0} {
+        Fail $path capacitors "no capacitors"
+    }
+    dict for {name capacitor} $capacitors {
+        set key capacitors.$name
+        Word $path $key $name "a capacitor name"
+        foreach section {devices resistors} {
+            if {[dict exists $spec $section $name]} {
+                Fail $path $key "$name is also the name of one of the $section"
+            }
+        }
+        set capacitor [::readoutsizer::sizes::Dict $path $key $capacitor]
+        Keys $path $key $capacitor $capacitor_keys $capacitor_keys
+        Word $path $key.role [dict get $capacitor role] "a role"
+        set type [dict get $capacitor type]
+        if {[catch {::readoutsizer::sizes::CapacitorModel $type} model]} {
+            Fail $path $key.type $model
+        }
+        set c [dict get $capacitor c]
+        PositiveNumber $path $key.c $c
+
+        # The smallest square must come within the sizes reader's tolerance of c.
+        set minimum [dict get $model minimum]
+        set smallest [::readoutsizer::sizes::capacitance $type $minimum $minimum]
+        if {[::readoutsizer::sizes::Value $c] * (1 + $::readoutsizer::sizes::capacitor_tolerance) < $smallest} {
+            Fail $path $key.c "$c F is too small for $type, whose smallest unit\
+                ($minimum x $minimum um) is [format %.4g [expr {$smallest * 1e15}]] fF"
         }
     }
 }
@@ -125,8 +271,7 @@ proc ::readoutsizer::spec::read {path} {
     variable top_keys
     variable required_keys
     variable target_keys
-    variable device_keys
-    variable required_device_keys
+    variable replica_keys
 
     set spec [::readoutsizer::read_dict $path "spec file" {READOUTSIZER SPEC file}]
 
@@ -135,10 +280,12 @@ proc ::readoutsizer::spec::read {path} {
     Word $path cell [dict get $spec cell] "a cell name"
     Word $path corner [dict get $spec corner] "a corner name"
 
-    set targets [::readoutsizer::sizes::Dict $path targets [dict get $spec targets]]
-    Keys $path targets $targets $target_keys $target_keys
-    dict for {name value} $targets {
-        PositiveNumber $path targets.$name $value
+    if {[dict exists $spec targets]} {
+        set targets [::readoutsizer::sizes::Dict $path targets [dict get $spec targets]]
+        Keys $path targets $targets $target_keys $target_keys
+        dict for {name value} $targets {
+            PositiveNumber $path targets.$name $value
+        }
     }
 
     if {[dict exists $spec bias]} {
@@ -160,37 +307,17 @@ proc ::readoutsizer::spec::read {path} {
         set key devices.$name
         Word $path $key $name "a device name"
         set device [::readoutsizer::sizes::Dict $path $key $device]
-        Keys $path $key $device $device_keys $required_device_keys
+        switch [kind $device] {
+            fixed {Fixed $path $key $device}
+            replica {Keys $path $key $device $replica_keys $replica_keys}
+            sized {Sized $path $key $device}
+        }
+    }
 
-        Word $path $key.role [dict get $device role] "a role"
-        set type [dict get $device type]
-        if {$type ni $::readoutsizer::sizes::device_types} {
-            Fail $path $key.type "unknown device type '$type'\
-                (expected [join $::readoutsizer::sizes::device_types { or }])"
-        }
-        PositiveNumber $path $key.l [dict get $device l]
-        set length [dict get $device l]
-        if {[::readoutsizer::sizes::Value $length] < $::readoutsizer::sizes::minimum_length} {
-            Fail $path $key.l "$length um is under the $::readoutsizer::sizes::minimum_length um minimum length"
-        }
-
-        if {[dict exists $device gm_id] && [dict exists $device id_w]} {
-            Fail $path $key "give exactly one of gm_id and id_w, not both"
-        }
-        if {![dict exists $device gm_id] && ![dict exists $device id_w]} {
-            Fail $path $key "give exactly one of gm_id and id_w"
-        }
-        foreach field {gm_id id_w id vds} {
-            if {[dict exists $device $field]} {
-                PositiveNumber $path $key.$field [dict get $device $field]
-            }
-        }
-
-        if {[dict exists $device nf_multiple]} {
-            set multiple [dict get $device nf_multiple]
-            if {![regexp {^[1-9][0-9]*$} $multiple]} {
-                Fail $path $key.nf_multiple "'$multiple' is not a positive integer"
-            }
+    # replicas
+    dict for {name device} $devices {
+        if {[kind $device] eq "replica"} {
+            Replica $path devices.$name $devices $device
         }
     }
 
@@ -206,6 +333,9 @@ proc ::readoutsizer::spec::read {path} {
         if {![dict exists $devices $other]} {
             Fail $path devices.$name.match "no device $other in devices"
         }
+        if {[kind [dict get $devices $other]] ne "sized"} {
+            Fail $path devices.$name.match "$other is drawn as given, so there is nothing to match"
+        }
         set type [dict get $device type]
         set other_type [dict get $devices $other type]
         if {$type ne $other_type} {
@@ -220,6 +350,9 @@ proc ::readoutsizer::spec::read {path} {
 
     if {[dict exists $spec resistors]} {
         Resistors $path $spec
+    }
+    if {[dict exists $spec capacitors]} {
+        Capacitors $path $spec
     }
     if {[dict exists $spec enc]} {
         Enc $path $spec

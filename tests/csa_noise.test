@@ -11,6 +11,9 @@ namespace eval ::csa_noise {
     variable scratch [file join $root build tests csa_noise]
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable groups {input tail sinks degeneration cascodes loads other}
+    variable feedback_groups {reset switches fast_switch logic}
+    variable amplifier_line "Xdut in vcsa out vbp vbn vbnc vdd 0 csa_amp"
+    variable feedback_line "Xfeedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd 0 csa_feedback"
     variable boltzmann 1.380649e-23
     variable electron 1.602176634e-19
     variable kelvin 300.15
@@ -95,9 +98,9 @@ proc ::csa_noise::copy {name} {
     return $folder
 }
 
-# Runs the post script as signoff does, from the project root, and returns its exit code,
-# its figures and what it wrote on stderr.
-proc ::csa_noise::shares {folder} {
+# Runs the post script as signoff does, from the project root, with the cells named in args,
+# and returns its exit code, its figures and what it wrote on stderr.
+proc ::csa_noise::shares {folder args} {
     variable root
     variable script
     variable scratch
@@ -106,9 +109,9 @@ proc ::csa_noise::shares {folder} {
     set here [pwd]
     cd $root
     if {$folder eq ""} {
-        set command [list env -u SIGNOFF_DIR [info nameofexecutable] $script]
+        set command [list env -u SIGNOFF_DIR [info nameofexecutable] $script {*}$args]
     } else {
-        set command [list env SIGNOFF_DIR=$folder [info nameofexecutable] $script]
+        set command [list env SIGNOFF_DIR=$folder [info nameofexecutable] $script {*}$args]
     }
     set code [catch {exec {*}$command 2> $errors} output]
     cd $here
@@ -436,29 +439,45 @@ test csa_noise_total_limit {a total more than 1 percent off the sum of its contr
 # Synthetic contributions for every device of a cell, each its own value, with the parts that
 # ngspice adds to each source. Returns the power that each group should hold.
 proc ::csa_noise::synthetic {folder cell expected} {
+    variable amplifier_line
+    synthetic_cells $folder [list $amplifier_line $cell $expected]
+}
+
+# The same for several cells, each given by its instance line, its devices' models and their groups
+proc ::csa_noise::synthetic_cells {folder cells} {
     variable groups
+    variable feedback_groups
     set lines {}
     set power [dict create]
-    foreach group $groups {
-        dict set power $group 0.0
-    }
-    set index 0
-    dict for {device group} $expected {
-        incr index
-        set value [expr {1e-6 * (1 + 0.37 * $index)}]
-        set model [dict get $cell $device]
-        if {[string match *res* $model]} {
-            set body [expr {0.8 * $value}]
-            set head [expr {0.6 * $value}]
-            foreach {part part_value} [list rbody $body rhead $head] {
-                set name onoise_total_r.xdut.$device.x0.$part
-                lappend lines "$name = $part_value" "${name}_1overf = 0.000000e+00" "${name}_thermal = $part_value"
-            }
-        } else {
-            set name onoise_total.m.xdut.$device.m$model
-            lappend lines "$name = $value" "$name.1overf = [expr {0.3 * $value}]" "$name.id = [expr {0.9 * $value}]"
+    set instances {}
+    foreach {line cell expected} $cells {
+        lappend instances $line
+        set name [lindex $line end]
+        foreach group [dict get [list csa_amp [lrange $groups 0 end-1] csa_feedback $feedback_groups] $name] {
+            dict set power $group 0.0
         }
-        dict set power $group [expr {[dict get $power $group] + $value * $value}]
+    }
+    dict set power other 0.0
+    set index 0
+    foreach {line cell expected} $cells {
+        set instance [string tolower [lindex $line 0]]
+        dict for {device group} $expected {
+            incr index
+            set value [expr {1e-6 * (1 + 0.37 * $index)}]
+            set model [dict get $cell $device]
+            if {[string match *res* $model]} {
+                set body [expr {0.8 * $value}]
+                set head [expr {0.6 * $value}]
+                foreach {part part_value} [list rbody $body rhead $head] {
+                    set name onoise_total_r.$instance.$device.x0.$part
+                    lappend lines "$name = $part_value" "${name}_1overf = 0.000000e+00" "${name}_thermal = $part_value"
+                }
+            } else {
+                set name onoise_total.m.$instance.$device.m$model
+                lappend lines "$name = $value" "$name.1overf = [expr {0.3 * $value}]" "$name.id = [expr {0.9 * $value}]"
+            }
+            dict set power $group [expr {[dict get $power $group] + $value * $value}]
+        }
     }
     foreach {name value} {onoise_total_rbench 2.0e-6 onoise_total.m.xreplica.msky130_fd_pr__pfet_01v8_lvt 3.0e-6} {
         lappend lines "$name = $value"
@@ -470,16 +489,15 @@ proc ::csa_noise::synthetic {folder cell expected} {
     }
     lappend lines [format "onoise_total = %.9e" [expr {sqrt($sum)}]]
     write_text [file join $folder noise_contributions.txt] [join [lsort $lines] \n]\n
-    write_text [file join $folder run.sp] [join {
+    write_text [file join $folder run.sp] [join [concat {
         "* synthetic"
-        ".include cells.spice"
-        "Xdut in vcsa out vbp vbn vbnc vdd 0 csa_amp"
+        ".include cells.spice"} $instances {
         "Rbench out 0 1meg"
         "Xreplica a b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1"
         ".control"
         "print all > noise_contributions.txt"
         ".endc"
-        ".end"} \n]\n
+        ".end"}] \n]\n
     write_text [file join $folder run.log] "charge_gain = 1.0e-6\n"
     return $power
 }
@@ -611,31 +629,40 @@ test csa_noise_renamed_nets {a cell whose inner nets were renamed fails rather t
 } -result {}
 
 # The schematic case as Magic extracts it: one device per finger, renumbered in another order,
-# drain and source swapped on every other device, resistor ends swapped, the pair rows' four
-# dummies with every terminal on vdd, and coupling capacitance between every two nets.
-proc ::csa_noise::extracted {folder} {
-    set path [file join $::csa_noise::cases csa_noise_schematic_cell.spice]
-    lassign [named_groups $path] cell expected
+# drain and source swapped on every other device, resistor ends swapped, the dummies added, and
+# coupling capacitance between every two nets. A MIM capacitor stays one device, without noise.
+# The csa_amp case, the default, gets the pair rows' four dummies with every terminal on vdd.
+proc ::csa_noise::extracted {folder {path ""} {namer named_groups} {dummies ""}} {
+    if {$path eq ""} {
+        set path [file join $::csa_noise::cases csa_noise_schematic_cell.spice]
+        foreach row {1 2} {
+            foreach side {left right} {
+                lappend dummies [list xdummy_${row}_$side {vdd vdd vdd vdd} sky130_fd_pr__pfet_01v8_lvt]
+            }
+        }
+    }
+    lassign [$namer $path] cell expected
     set devices {}
     set nets {}
     foreach line [split [read_text $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string match -nocase .subckt* $line]} {
+            set name [lindex $words 1]
             set ports [lrange $words 2 end]
         }
         set at [lsearch -glob $words sky130_fd_pr__*]
         if {![string match X* $line] || $at < 0} continue
         set model [lindex $words $at]
-        set fingers [expr {[string match *res* $model] ? 1 : 2}]
+        set fingers [expr {[string match *res* $model] || [string match *cap* $model] ? 1 : 2}]
         for {set finger 0} {$finger < $fingers} {incr finger} {
             lappend devices [list [string tolower [lindex $words 0]] [lrange $words 1 $at-1] $model]
         }
         lappend nets {*}[lrange $words 1 $at-1]
     }
-    foreach row {1 2} {
-        foreach side {left right} {
-            lappend devices [list xdummy_${row}_$side {vdd vdd vdd vdd} sky130_fd_pr__pfet_01v8_lvt]
-            dict set expected xdummy_${row}_$side other
+    foreach dummy $dummies {
+        lappend devices $dummy
+        if {![string match *cap* [lindex $dummy 2]]} {
+            dict set expected [lindex $dummy 0] other
         }
     }
 
@@ -644,7 +671,12 @@ proc ::csa_noise::extracted {folder} {
     set new_expected [dict create]
     set index 0
     foreach device [lsort -decreasing -index 0 $devices] {
-        lassign $device name device_nets model
+        lassign $device device_name device_nets model
+        if {[string match *cap* $model]} {
+            lappend lines "X$index [join $device_nets] $model w=4.84 l=4.84"
+            incr index
+            continue
+        }
         if {[string match *res* $model]} {
             set device_nets [list [lindex $device_nets 1] [lindex $device_nets 0] [lindex $device_nets 2]]
         } elseif {$index % 2} {
@@ -652,7 +684,7 @@ proc ::csa_noise::extracted {folder} {
         }
         lappend lines "X$index [join $device_nets] $model ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1"
         dict set new_cell x$index $model
-        dict set new_expected x$index [dict get $expected $name]
+        dict set new_expected x$index [dict get $expected $device_name]
         incr index
     }
 
@@ -666,7 +698,7 @@ proc ::csa_noise::extracted {folder} {
         }
     }
     write_text [file join $folder cells.spice] [join [concat \
-        [list "* csa_amp, extracted style" ".subckt csa_amp [join $ports]"] $lines {.ends}] \n]\n
+        [list "* $name, extracted style" ".subckt $name [join $ports]"] $lines {.ends}] \n]\n
     list $new_cell $new_expected
 }
 
@@ -675,6 +707,254 @@ test csa_noise_extracted_groups {the schematic case in extracted form gives the 
     lassign [::csa_noise::extracted $folder] cell expected
     set power [::csa_noise::synthetic $folder $cell $expected]
     ::csa_noise::compare [::csa_noise::shares $folder] $power
+} -result {}
+
+# CSA with its feedback cell
+
+# Group of every device of a csa_feedback schematic by its name. Capacitors carry no noise and are left out.
+proc ::csa_noise::feedback_groups {path} {
+    set cell [dict create]
+    set expected [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {![regexp -nocase {^X(\w+) .* (sky130_fd_pr__\w+)} $line -> name model]} continue
+        if {[string match *cap* $model]} continue
+        set name [string tolower $name]
+        dict set cell x$name $model
+        switch -glob -- $name {
+            reset_tail - pair_* - diode - mirror - filter* - replica_* - precharge - bypass - lift {
+                set group reset
+            }
+            series* - park* - sense_* { set group switches }
+            fast_switch { set group fast_switch }
+            nand_* - nor_* - inv_* { set group logic }
+            dummy_* - spare* { set group other }
+            default { error "$path: no group for the name of x$name" }
+        }
+        dict set expected x$name $group
+    }
+    list $cell $expected
+}
+
+# Both schematic cases in one run folder, the feedback case given by its text, with synthetic
+# contributions for every device. Returns what the shares made of it and the expected power.
+proc ::csa_noise::feedback_run {name text {instances ""}} {
+    variable cases
+    variable amplifier_line
+    variable feedback_line
+    if {$instances eq ""} {
+        set instances [list $amplifier_line $feedback_line]
+    }
+    set folder [fresh $name]
+    set amplifier [file join $cases csa_noise_schematic_cell.spice]
+    set feedback [file join $folder feedback.spice]
+    write_text $feedback $text
+    write_text [file join $folder cells.spice] "[read_text $amplifier]\n$text"
+    lassign [named_groups $amplifier] amplifier_cell amplifier_expected
+    lassign [feedback_groups $feedback] feedback_cell feedback_expected
+    set power [synthetic_cells $folder [list \
+        [lindex $instances 0] $amplifier_cell $amplifier_expected \
+        [lindex $instances 1] $feedback_cell $feedback_expected]]
+    list [shares $folder csa_amp csa_feedback] $power
+}
+
+foreach {name path} [list \
+    csa_feedback_schematic_groups [file join $::csa_noise::cases csa_feedback_noise_schematic_cell.spice] \
+    csa_feedback_cell_groups [file join $::csa_noise::root cells csa_feedback.spice]] {
+    test $name "every device of [file tail $path] lands in the group of its name" -body {
+        lassign [::csa_noise::feedback_run $name [::csa_noise::read_text $path]] result power
+        ::csa_noise::compare $result $power
+    } -result {}
+}
+
+test csa_feedback_printed_figures {the shares of both cells print enc_e and one figure for each group of either} -body {
+    set path [file join $::csa_noise::cases csa_feedback_noise_schematic_cell.spice]
+    lassign [::csa_noise::feedback_run feedback_printed [::csa_noise::read_text $path]] result power
+    ::csa_noise::figure $result enc_e
+    set printed [dict keys [dict get $result figures]]
+    set named [concat enc_e [lmap group [concat [lrange $::csa_noise::groups 0 end-1] \
+        $::csa_noise::feedback_groups other] {string cat enc_ $group _e}]]
+    expr {$printed eq $named ? "" : "the shares print $printed, not $named"}
+} -result {}
+
+# Extracted style with the MIM array's shorted dummies and two shorted MOS dummies on vss
+test csa_feedback_extracted_groups {the feedback case in extracted form gives the same groups} -body {
+    set folder [::csa_noise::fresh feedback_extracted]
+    set dummies {}
+    foreach index {1 2 3 4} {
+        lappend dummies [list xdummy_mim_$index {vss vss} sky130_fd_pr__cap_mim_m3_1]
+    }
+    foreach side {left right} {
+        lappend dummies [list xdummy_switch_$side {vss vss vss vss} sky130_fd_pr__nfet_01v8_lvt]
+    }
+    lassign [::csa_noise::extracted $folder \
+        [file join $::csa_noise::cases csa_feedback_noise_schematic_cell.spice] \
+        ::csa_noise::feedback_groups $dummies] cell expected
+    set amplifier [file join $::csa_noise::cases csa_noise_schematic_cell.spice]
+    lassign [::csa_noise::named_groups $amplifier] amplifier_cell amplifier_expected
+    set path [file join $folder cells.spice]
+    ::csa_noise::write_text $path "[::csa_noise::read_text $amplifier]\n[::csa_noise::read_text $path]"
+    set power [::csa_noise::synthetic_cells $folder [list \
+        $::csa_noise::amplifier_line $amplifier_cell $amplifier_expected \
+        $::csa_noise::feedback_line $cell $expected]]
+    set result [::csa_noise::shares $folder csa_amp csa_feedback]
+    set misses [list [::csa_noise::compare $result $power]]
+    if {![regexp {shorted dummies [^\n]* counted in other} [dict get $result errors]]} {
+        lappend misses "no note of the shorted dummies on stderr"
+    }
+    join [lsearch -all -inline -not -exact $misses ""] \n
+} -result {}
+
+# The feedback case with lines added before its .ends, or with the devices of its names left out
+proc ::csa_noise::feedback_text {{added {}} {dropped {}}} {
+    set path [file join $::csa_noise::cases csa_feedback_noise_schematic_cell.spice]
+    set kept {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp -nocase {^X(\w+) } $line -> name]} {
+            set name [string tolower $name]
+            if {[lsearch -exact [lmap pattern $dropped {string match $pattern $name}] 1] >= 0} continue
+        }
+        if {[string match .ends* $line]} {
+            lappend kept {*}$added
+        }
+        lappend kept $line
+    }
+    join $kept \n
+}
+
+# Each device is one terminal away from a device that a rule claims.
+test csa_feedback_unclaimed_device {a noisy device of csa_feedback on live nets that matches no rule fails} -body {
+    set pfet sky130_fd_pr__pfet_01v8_lvt
+    set nfet sky130_fd_pr__nfet_01v8_lvt
+    set misses {}
+    foreach {label line pattern} [list \
+        strip "Xspare in fast vss vss $nfet W=1.2 L=0.35" {xspare \(d=in g=fast s=vss b=vss\)} \
+        tail "Xspare sense vbk vdd vdd $pfet W=1.2 L=8" {xspare \(d=sense g=vbk s=vdd b=vdd\)} \
+        park "Xspare plate1 release out vss $pfet W=1.2 L=0.35" {xspare \(d=plate1 g=release s=out b=vss\)} \
+        mirror "Xspare out mirror_gate vss vss $nfet W=1.2 L=4" {xspare \(d=out g=mirror_gate s=vss b=vss\)} \
+        logic "Xspare e2 g1 vss vss $nfet W=1.2 L=0.35" {xspare \(d=e2 g=g1 s=vss b=vss\)}] {
+        lassign [::csa_noise::feedback_run unclaimed_feedback_$label [::csa_noise::feedback_text [list $line]]] result
+        set problem [::csa_noise::failed $result "no group rule matches $pattern.*a noisy device of csa_feedback matches no group rule"]
+        if {$problem ne ""} {
+            lappend misses "$label: $problem"
+        }
+    }
+    join $misses \n
+} -result {}
+
+test csa_feedback_renamed_nets {a feedback cell whose inner nets were renamed fails rather than filling other} -body {
+    set text [::csa_noise::feedback_text]
+    set index 0
+    foreach net {reset_source diode mirror_gate sense plate1 plate2 plate3 plate4 release drive} {
+        regsub -all "\\m$net\\M" $text "a_[expr {100 * [incr index] + 17}]_n340#" text
+    }
+    lassign [::csa_noise::feedback_run feedback_renamed $text] result power
+    ::csa_noise::failed $result {noisy devices of csa_feedback match no group rule}
+} -result {}
+
+# Every device of one group left out, so every device left still matches a rule
+test csa_feedback_missing_group {a feedback cell with no device in one of its groups fails} -body {
+    set misses {}
+    foreach {group dropped} {
+        reset {reset_tail pair_* diode mirror filter* replica_* precharge bypass lift}
+        switches {series* park* sense_*}
+        fast_switch {fast_switch}
+        logic {nand_* nor_* inv_*}
+    } {
+        set text [::csa_noise::feedback_text {} $dropped]
+        lassign [::csa_noise::feedback_run feedback_missing_$group $text] result power
+        set problem [::csa_noise::failed $result "no device of csa_feedback falls in group $group\\M"]
+        if {$problem ne ""} {
+            lappend misses "$group: $problem"
+        }
+    }
+    join $misses \n
+} -result {}
+
+test csa_feedback_instances {a deck without the feedback instance, or with two, fails} -body {
+    set text [::csa_noise::feedback_text]
+    set misses {}
+    foreach {label instances pattern} [list \
+        none [list $::csa_noise::amplifier_line "Rstand_in out in 1meg"] {instantiates csa_feedback 0 times} \
+        two [list $::csa_noise::amplifier_line "$::csa_noise::feedback_line\nXsecond in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd 0 csa_feedback"] \
+            {instantiates csa_feedback 2 times}] {
+        set folder [::csa_noise::fresh feedback_instances_$label]
+        set amplifier [file join $::csa_noise::cases csa_noise_schematic_cell.spice]
+        ::csa_noise::write_text [file join $folder feedback.spice] $text
+        ::csa_noise::write_text [file join $folder cells.spice] "[::csa_noise::read_text $amplifier]\n$text"
+        lassign [::csa_noise::named_groups $amplifier] amplifier_cell amplifier_expected
+        ::csa_noise::synthetic_cells $folder [list [lindex $instances 0] $amplifier_cell $amplifier_expected]
+        set path [file join $folder run.sp]
+        ::csa_noise::edit $path {^Rbench .*$} "[lindex $instances 1]\n&"
+        set problem [::csa_noise::failed [::csa_noise::shares $folder csa_amp csa_feedback] $pattern]
+        if {$problem ne ""} {
+            lappend misses "$label: $problem"
+        }
+    }
+    join $misses \n
+} -result {}
+
+test csa_feedback_cell_arguments {an unknown cell or a cell named twice fails} -body {
+    set path [file join $::csa_noise::cases csa_feedback_noise_schematic_cell.spice]
+    set folder [file join $::csa_noise::scratch feedback_arguments]
+    lassign [::csa_noise::feedback_run feedback_arguments [::csa_noise::read_text $path]] result power
+    set misses [list \
+        [::csa_noise::failed [::csa_noise::shares $folder csa_amp shaper] {no group rules for cell 'shaper'}] \
+        [::csa_noise::failed [::csa_noise::shares $folder csa_amp csa_feedback csa_amp] {cell csa_amp is named twice}]]
+    join [lsearch -all -inline -not -exact $misses ""] \n
+} -result {}
+
+# ENC of full shot noise 2qI on the strip, for a CR-RC^2 scaled to a peak of one
+proc ::csa_noise::shot {current} {
+    variable electron
+    variable tau
+    expr {sqrt(2 * $electron * $current * $tau * 3 * exp(4) / 128) / $electron}
+}
+
+# The committed bench on the ideal amplifier and the shot-noise stand-in of csa_feedback, laid out
+# as signoff lays out a run folder: the bench's own model and cell lines give way to the run's.
+proc ::csa_noise::simulate_feedback {name reset_current fast_current} {
+    variable root
+    variable cases
+    variable pdk
+    set folder [fresh $name]
+    write_text [file join $folder cells.spice] [join [list \
+        [read_text [file join $cases csa_noise_ideal_cell.spice]] \
+        [read_text [file join $cases csa_feedback_noise_ideal_cell.spice]]] \n]
+    set bench [split [read_text [file join $root benches csa_feedback_noise.sp]] \n]
+    set body [lsearch -all -inline -not -regexp [lrange $bench 1 end] {(?i)^\.(lib|include)\M}]
+    set lines [list \
+        "* $name" \
+        ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".temp 27" \
+        ".option seed=1 rshunt=1e15" \
+        ".param vdd=1.2" \
+        ".param reset_current=$reset_current fast_current=$fast_current" \
+        ".include cells.spice" \
+        {*}$body]
+    write_text [file join $folder run.sp] [join $lines \n]
+    ngspice $folder run.sp
+    return $folder
+}
+
+# The reset and fast-start stand-ins carry unequal currents, in both orders, so a factor of 2 in
+# either share or a swap between them shows.
+test csa_feedback_shot_noise {2qI on the strip in the reset and fast-start groups gives the hand ENC} -body {
+    set misses {}
+    foreach {reset fast} {200e-12 50e-12 50e-12 200e-12} {
+        set result [::csa_noise::shares [::csa_noise::simulate_feedback shot_$reset $reset $fast] \
+            csa_amp csa_feedback]
+        set label "reset $reset A, fast start $fast A"
+        lappend misses \
+            [::csa_noise::within "$label: enc_reset_e" [::csa_noise::figure $result enc_reset_e] [::csa_noise::shot $reset] 0.05] \
+            [::csa_noise::within "$label: enc_fast_switch_e" [::csa_noise::figure $result enc_fast_switch_e] [::csa_noise::shot $fast] 0.05] \
+            [::csa_noise::within "$label: enc_e" [::csa_noise::figure $result enc_e] [::csa_noise::shot [expr {$reset + $fast}]] 0.05]
+        foreach group [concat [lrange $::csa_noise::groups 0 end] switches logic] {
+            if {[::csa_noise::figure $result enc_${group}_e] > 0.01} {
+                lappend misses "$label: enc_${group}_e is [::csa_noise::figure $result enc_${group}_e], not near zero"
+            }
+        }
+    }
+    join [lsearch -all -inline -not -exact $misses ""] \n
 } -result {}
 
 cleanupTests

@@ -1,4 +1,4 @@
-# csa_amp layout generator, run in Magic as the Makefile runs it
+# Layout generators of csa_amp and csa_feedback, run in Magic as the Makefile runs them
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -61,13 +61,14 @@ proc garbled_sizes {} {
     sizes_case garbled {^(\s*pair_b\s+\{.*)\}$} {\1}
 }
 
-# Runs the generator and gives its exit status and stderr.
-proc run_layout {sizes gds} {
+# Runs a generator (csa_amp unless named) and gives its exit status and
+# stderr. A template, if given, replaces the generator's own.
+proc run_layout {sizes gds {generator csa_amp} {template ""}} {
     set base $::scratch/[file rootname [file tail $gds]]
     set rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
     set status [catch {
-        exec env SIZES=$sizes GDS=$gds magic -dnull -noconsole -rcfile $rcfile layout/csa_amp.tcl \
-            < /dev/null > $base.stdout 2> $base.stderr
+        exec env SIZES=$sizes GDS=$gds TEMPLATE=$template magic -dnull -noconsole -rcfile $rcfile \
+            layout/$generator.tcl < /dev/null > $base.stdout 2> $base.stderr
     } message options]
     set code 0
     if {$status} {
@@ -80,11 +81,11 @@ proc run_layout {sizes gds} {
 }
 
 # Gives the outcome of a run that must fail, in words.
-proc layout_failure {sizes gds} {
-    lassign [run_layout $sizes $gds] code errors
-    set message [lsearch -inline -regexp [split $errors \n] {^csa_amp layout: }]
+proc layout_failure {sizes gds {generator csa_amp} {template ""}} {
+    lassign [run_layout $sizes $gds $generator $template] code errors
+    set message [lsearch -inline -regexp [split $errors \n] "^$generator layout: "]
     if {$message eq ""} {
-        set message "no csa_amp layout: line on stderr: [string trim $errors]"
+        set message "no $generator layout: line on stderr: [string trim $errors]"
     }
     list [expr {$code == 0 ? "exit 0" : "exit nonzero"}] \
         [expr {[file exists $gds] ? "GDS written" : "no GDS"}] $message
@@ -152,5 +153,49 @@ test layout-resistor-three-units {a resistor of three series units draws and exi
     lassign [run_layout $sizes $gds] code errors
     list $code [gds_header $gds]
 } -result {0 00060002}
+
+# csa_feedback, drawn from its template
+
+test layout-feedback-real-sizes {the committed sizes and template give a GDS and exit 0} -body {
+    set gds $scratch/csa_feedback.gds
+    lassign [run_layout sizes/csa_feedback.tcl $gds csa_feedback] code errors
+    list $code [gds_header $gds]
+} -result {0 00060002}
+
+test layout-feedback-garbled {a sizes file with an open brace fails naming it, and the earlier GDS is gone} -setup {
+    set channel [open $scratch/feedback_garbled.gds w]
+    puts $channel "earlier run"
+    close $channel
+} -body {
+    layout_failure tests/cases/layout_feedback_garbled.tcl $scratch/feedback_garbled.gds csa_feedback
+} -match glob -result {{exit nonzero} {no GDS} {csa_feedback layout: tests/cases/layout_feedback_garbled.tcl: not a Tcl dict*}}
+
+test layout-feedback-odd-entry {a device entry with an odd number of words fails naming the file and the entry} -body {
+    layout_failure tests/cases/layout_feedback_odd_entry.tcl $scratch/feedback_odd_entry.gds csa_feedback
+} -match glob -result {{exit nonzero} {no GDS} {csa_feedback layout: tests/cases/layout_feedback_odd_entry.tcl: devices.filter: not a Tcl dict*}}
+
+test layout-feedback-unit-small {a unit whose w and l give another c fails naming capacitors.unit} -body {
+    layout_failure tests/cases/layout_feedback_unit_small.tcl $scratch/feedback_unit_small.gds csa_feedback
+} -match glob -result {{exit nonzero} {no GDS} {csa_feedback layout: tests/cases/layout_feedback_unit_small.tcl: capacitors.unit: 4.0 x 4.0 um gives * fF, not the 50 fF of c}}
+
+test layout-feedback-spare-kind {a template instance of a kind that the sizes lack fails naming both files and the kind} -body {
+    layout_failure sizes/csa_feedback.tcl $scratch/feedback_spare_kind.gds csa_feedback \
+        tests/cases/layout_feedback_spare_kind.spice
+} -match glob -result {{exit nonzero} {no GDS} {csa_feedback layout: tests/cases/layout_feedback_spare_kind.spice:4: Xspare is a spare_n, and sizes/csa_feedback.tcl has no devices.spare_n or capacitors.spare_n}}
+
+test layout-feedback-resistor-line {a template line that is not an instance of a sized kind fails naming its line} -body {
+    layout_failure sizes/csa_feedback.tcl $scratch/feedback_resistor_line.gds csa_feedback \
+        tests/cases/layout_feedback_resistor_line.spice
+} -match glob -result {{exit nonzero} {no GDS} {csa_feedback layout: tests/cases/layout_feedback_resistor_line.spice:4: cannot read 'Rleak in vss 1G' as *}}
+
+test layout-feedback-unused-kind {a sizes entry that no template instance uses fails naming it} -body {
+    layout_failure sizes/csa_feedback.tcl $scratch/feedback_unused_kind.gds csa_feedback \
+        tests/cases/layout_feedback_one_device.spice
+} -match glob -result {{exit nonzero} {no GDS} {csa_feedback layout: sizes/csa_feedback.tcl: devices.* is not used by tests/cases/layout_feedback_one_device.spice}}
+
+test layout-feedback-nmos-body {an NMOS with its body off vss fails naming the instance} -body {
+    layout_failure sizes/csa_feedback.tcl $scratch/feedback_nmos_body.gds csa_feedback \
+        tests/cases/layout_feedback_nmos_on_vdd.spice
+} -match glob -result {{exit nonzero} {no GDS} {csa_feedback layout: tests/cases/layout_feedback_nmos_on_vdd.spice:3: Xinv_fast_n has its body on vdd, but every nfet_01v8_lvt of csa_feedback sits on vss}}
 
 cleanupTests

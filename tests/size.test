@@ -591,4 +591,240 @@ test size-resistors-command {size writes the resistors of a spec into its sizes 
     list $code $errors [lsort [dict keys [dict get $sizes resistors]]] [regexp -line {^deg_out +degeneration +sink } $output]
 } -result {0 {} {deg_mir deg_out} 1}
 
+# devices drawn as given and replicas
+# Each failing spec is tests/cases/spec_fixed.tcl with entries changed, written to the scratch folder.
+proc fixed_spec {name args} {
+    set text [read_text tests/cases/spec_fixed.tcl]
+    foreach {from to} $args {
+        if {[string first $from $text] < 0} {
+            error "'$from' is not in tests/cases/spec_fixed.tcl"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    set path $::scratch/$name.tcl
+    write_text $path $text
+    return $path
+}
+
+proc read_fixed_spec {name args} {
+    ::readoutsizer::spec::read [fixed_spec $name {*}$args]
+}
+
+proc fixed_text {path} {
+    need_tables
+    set spec [::readoutsizer::spec::read $path]
+    set sized [::readoutsizer::size::devices $spec $path]
+    ::readoutsizer::size::sizes_text $spec $sized "bin/readoutsizer size $path" {} [::readoutsizer::size::capacitors $spec]
+}
+
+test spec-fixed-reads {a spec of fixed, replica and sized devices without targets reads} -body {
+    set spec [read_case spec_fixed]
+    list [dict exists $spec targets] [dict map {name device} [dict get $spec devices] {::readoutsizer::spec::kind $device}]
+} -result {0 {switch fixed reset fixed replica replica sink sized}}
+
+test spec-fixed-with-id {a fixed device with a current fails} -body {
+    read_fixed_spec fixed_with_id "w 1.2 nf 1 l 0.35\}" "w 1.2 nf 1 l 0.35 id 1e-6\}"
+} -returnCodes error -result "$scratch/fixed_with_id.tcl: devices.switch.id: a device drawn at its w, nf and l takes no id"
+
+test spec-fixed-with-match {a fixed device with a match fails} -body {
+    read_fixed_spec fixed_with_match "w 1.2 nf 1 l 0.35\}" "w 1.2 nf 1 l 0.35 match reset\}"
+} -returnCodes error -result "$scratch/fixed_with_match.tcl: devices.switch.match: a device drawn at its w, nf and l takes no match"
+
+test spec-sized-with-nf {a sized device with fingers fails} -body {
+    read_fixed_spec sized_with_nf "vds 0.2\}" "vds 0.2 nf 4\}"
+} -returnCodes error -result "$scratch/sized_with_nf.tcl: devices.sink.nf: a sized device takes no nf, its fingers come from id and the density"
+
+test spec-sized-with-w {a sized device with a finger width fails} -body {
+    read_fixed_spec sized_with_w "vds 0.2\}" "vds 0.2 w 4.0\}"
+} -returnCodes error -result "$scratch/sized_with_w.tcl: devices.sink.w: a sized device takes no w, its finger width is the tables'"
+
+test spec-fixed-missing-nf {a fixed device without fingers fails} -body {
+    read_fixed_spec fixed_missing_nf "w 1.2 nf 1 l 0.35" "w 1.2 l 0.35"
+} -returnCodes error -result "$scratch/fixed_missing_nf.tcl: devices.switch.nf: missing"
+
+test spec-fixed-zero-fingers {a fixed device with zero fingers fails} -body {
+    read_fixed_spec fixed_zero_fingers "w 1.2 nf 1 l 0.35" "w 1.2 nf 0 l 0.35"
+} -returnCodes error -result "$scratch/fixed_zero_fingers.tcl: devices.switch.nf: '0' is not a positive integer"
+
+test spec-fixed-fractional-fingers {a fixed device with 1.5 fingers fails} -body {
+    read_fixed_spec fixed_fractional_fingers "w 1.2 nf 1 l 0.35" "w 1.2 nf 1.5 l 0.35"
+} -returnCodes error -result "$scratch/fixed_fractional_fingers.tcl: devices.switch.nf: '1.5' is not a positive integer"
+
+test spec-fixed-zero-width {a fixed device with a zero width fails} -body {
+    read_fixed_spec fixed_zero_width "w 1.2 nf 1 l 0.35" "w 0 nf 1 l 0.35"
+} -returnCodes error -result "$scratch/fixed_zero_width.tcl: devices.switch.w: '0' is not a positive number"
+
+test spec-fixed-width-unit {a fixed width with a unit fails} -body {
+    read_fixed_spec fixed_width_unit "w 1.2 nf 1 l 0.35" "w 1.2u nf 1 l 0.35"
+} -returnCodes error -result "$scratch/fixed_width_unit.tcl: devices.switch.w: '1.2u' is not a positive number"
+
+test spec-fixed-short-length {a fixed device at 0.349 um fails} -body {
+    read_fixed_spec fixed_short_length "w 1.2 nf 1 l 0.35" "w 1.2 nf 1 l 0.349"
+} -returnCodes error -result "$scratch/fixed_short_length.tcl: devices.switch.l: 0.349 um is under the 0.35 um minimum length"
+
+test spec-fixed-length-at-limit {a fixed device at 0.35 um passes} -body {
+    dict get [read_case spec_fixed] devices switch l
+} -result 0.35
+
+test spec-fixed-unknown-key {an unknown key on a fixed device fails} -body {
+    read_fixed_spec fixed_unknown_key "w 1.2 nf 1 l 0.35" "w 1.2 nf 1 l 0.35 m 2"
+} -returnCodes error -result "$scratch/fixed_unknown_key.tcl: devices.switch.m: unknown key (expected one of role, type, w, nf, l)"
+
+test spec-fixed-nokit-type {a fixed device of another kit fails} -body {
+    read_fixed_spec fixed_nokit_type "type nfet_01v8_lvt w 1.2" "type nokit_nfet w 1.2"
+} -returnCodes error -match glob -result "$scratch/fixed_nokit_type.tcl: devices.switch.type: unknown device type 'nokit_nfet'*"
+
+test spec-match-fixed {a sized device matched to a fixed one fails} -body {
+    read_fixed_spec match_fixed "vds 0.2\}" "vds 0.2 match switch\}"
+} -returnCodes error -result "$scratch/match_fixed.tcl: devices.sink.match: switch is drawn as given, so there is nothing to match"
+
+test spec-replica-missing {a replica of a missing device fails} -body {
+    read_fixed_spec replica_missing "of reset" "of resets"
+} -returnCodes error -result "$scratch/replica_missing.tcl: devices.replica.of: no device resets in devices"
+
+test spec-replica-of-sized {a replica of a sized device fails} -body {
+    read_fixed_spec replica_of_sized "of reset" "of sink"
+} -returnCodes error -result "$scratch/replica_of_sized.tcl: devices.replica.of: sink is sized, and a replica can only copy a device drawn as given"
+
+test spec-replica-of-replica {a replica of a replica fails} -body {
+    read_fixed_spec replica_of_replica "of reset scale 4\}" "of reset scale 4\}\n    twice \{role replica type pfet_01v8_lvt of replica scale 2\}"
+} -returnCodes error -result "$scratch/replica_of_replica.tcl: devices.twice.of: replica is itself a replica (of reset)"
+
+test spec-replica-other-type {a replica of another type fails} -body {
+    read_fixed_spec replica_other_type "type pfet_01v8_lvt of reset" "type nfet_01v8_lvt of reset"
+} -returnCodes error -result "$scratch/replica_other_type.tcl: devices.replica.type: nfet_01v8_lvt where reset is a pfet_01v8_lvt"
+
+test spec-replica-scale-zero {a replica at scale 0 fails} -body {
+    read_fixed_spec replica_scale_zero "scale 4" "scale 0"
+} -returnCodes error -result "$scratch/replica_scale_zero.tcl: devices.replica.scale: '0' is not a positive integer"
+
+test spec-replica-scale-fractional {a replica at scale 2.5 fails} -body {
+    read_fixed_spec replica_scale_fractional "scale 4" "scale 2.5"
+} -returnCodes error -result "$scratch/replica_scale_fractional.tcl: devices.replica.scale: '2.5' is not a positive integer"
+
+test spec-replica-scale-one {a replica at scale 1 passes} -body {
+    dict get [read_fixed_spec replica_scale_one "scale 4" "scale 1"] devices replica scale
+} -result 1
+
+test spec-replica-missing-scale {a replica without a scale fails} -body {
+    read_fixed_spec replica_missing_scale "of reset scale 4" "of reset"
+} -returnCodes error -result "$scratch/replica_missing_scale.tcl: devices.replica.scale: missing"
+
+test spec-replica-extra-key {a replica with its own length fails} -body {
+    read_fixed_spec replica_extra_key "of reset scale 4" "of reset scale 4 l 4.0"
+} -returnCodes error -result "$scratch/replica_extra_key.tcl: devices.replica.l: unknown key (expected one of role, type, of, scale)"
+
+# capacitors in the spec
+test spec-capacitors-read {a capacitors section reads} -body {
+    dict get [read_case spec_fixed] capacitors unit
+} -result {role feedback type cap_mim_m3_1 c 50e-15}
+
+test spec-capacitor-nokit-type {a capacitor type of another kit fails} -body {
+    read_fixed_spec capacitor_nokit_type "type cap_mim_m3_1" "type nokit_mim"
+} -returnCodes error -result "$scratch/capacitor_nokit_type.tcl: capacitors.unit.type: unknown capacitor type 'nokit_mim' (expected cap_mim_m3_1)"
+
+test spec-capacitor-bad-number {a capacitance with a unit fails} -body {
+    read_fixed_spec capacitor_bad_number "c 50e-15" "c 50f"
+} -returnCodes error -result "$scratch/capacitor_bad_number.tcl: capacitors.unit.c: '50f' is not a positive number"
+
+test spec-capacitor-too-small {a unit just too small for the 2 um square fails} -body {
+    read_fixed_spec capacitor_too_small "c 50e-15" "c 9.210e-15"
+} -returnCodes error -result "$scratch/capacitor_too_small.tcl: capacitors.unit.c: 9.210e-15 F is too small for cap_mim_m3_1, whose smallest unit (2.0 x 2.0 um) is 9.302 fF"
+
+test spec-capacitor-smallest {a unit just large enough for the 2 um square is drawn there and reads back} -body {
+    set path [fixed_spec capacitor_smallest "c 50e-15" "c 9.211e-15"]
+    ::readoutsizer::size::write $scratch/sizes_smallest.tcl [fixed_text $path]
+    dict get [::readoutsizer::sizes::read $scratch/sizes_smallest.tcl] capacitors unit
+} -result {type cap_mim_m3_1 c 9.211e-15 w 2.00 l 2.00}
+
+test spec-capacitor-garbled {a garbled capacitors section fails} -body {
+    read_fixed_spec capacitor_garbled "\n    unit \{role feedback type cap_mim_m3_1 c 50e-15\}\n" "\n    unit\n"
+} -returnCodes error -result "$scratch/capacitor_garbled.tcl: capacitors: not a Tcl dict (odd number of words)"
+
+test spec-capacitor-garbled-entry {a garbled capacitor entry fails} -body {
+    read_fixed_spec capacitor_garbled_entry "c 50e-15" "c"
+} -returnCodes error -result "$scratch/capacitor_garbled_entry.tcl: capacitors.unit: not a Tcl dict (odd number of words)"
+
+test spec-capacitor-empty {an empty capacitors section fails} -body {
+    read_fixed_spec capacitor_empty "\n    unit \{role feedback type cap_mim_m3_1 c 50e-15\}\n" ""
+} -returnCodes error -result "$scratch/capacitor_empty.tcl: capacitors: no capacitors"
+
+test spec-capacitor-missing-c {a capacitor without c fails} -body {
+    read_fixed_spec capacitor_missing_c " c 50e-15" ""
+} -returnCodes error -result "$scratch/capacitor_missing_c.tcl: capacitors.unit.c: missing"
+
+test spec-capacitor-side-given {a capacitor with its own side fails} -body {
+    read_fixed_spec capacitor_side_given "c 50e-15" "c 50e-15 w 4.84"
+} -returnCodes error -result "$scratch/capacitor_side_given.tcl: capacitors.unit.w: unknown key (expected one of role, type, c)"
+
+test spec-capacitor-device-name {a capacitor named like a device fails} -body {
+    read_fixed_spec capacitor_device_name "\n    unit \{" "\n    switch \{"
+} -returnCodes error -result "$scratch/capacitor_device_name.tcl: capacitors.switch: switch is also the name of one of the devices"
+
+# sizing with devices drawn as given
+test size-fixed-geometry {fixed devices keep their geometry and a replica scales its device's fingers} -body {
+    set sized [size_case spec_fixed]
+    dict map {name device} $sized {
+        list [dict get $device kind] [dict get $device w] [dict get $device nf] [dict get $device l]
+    }
+} -match glob -result {switch {fixed 1.2 1 0.35} reset {fixed 1.2 2 4.0} replica {fixed 1.2 8 4.0} sink {sized 4.0 * 0.5}}
+
+test size-fixed-text {predicted holds the sized devices and lists the fixed ones, and the text reads back} -body {
+    set text [fixed_text tests/cases/spec_fixed.tcl]
+    ::readoutsizer::size::write $scratch/sizes_fixed.tcl $text
+    set sizes [::readoutsizer::sizes::read $scratch/sizes_fixed.tcl]
+    set lines [split $text \n]
+    list [join [lrange $lines 1 10] \n] [lrange $lines 11 13] \
+        [regexp {^    sink    \{id 2\.500e-05 gm_id [0-9.]+ vgs } [lindex $lines 14]] \
+        [lrange $lines 15 end] [lsort [dict keys [dict get $sizes predicted]]]
+} -result [list {cell fixed_case
+devices {
+    switch  {type nfet_01v8_lvt w 1.2 nf 1 l 0.35}
+    reset   {type pfet_01v8_lvt w 1.2 nf 2 l 4.0}
+    replica {type pfet_01v8_lvt w 1.2 nf 8 l 4.0}
+    sink    {type nfet_01v8_lvt w 4.0 nf 3 l 0.5}
+}
+capacitors {
+    unit {type cap_mim_m3_1 c 5.0e-14 w 4.84 l 4.84}
+}} [list "predicted \{" "    corner  tt" "    fixed   {switch reset replica}"] 1 [list "\}" ""] {corner fixed sink}]
+
+test size-all-fixed-text {a cell with no sized device gets no predicted section} -body {
+    set path [fixed_spec all_fixed "\n    sink    \{role sink type nfet_01v8_lvt l 0.5 id_w 2e-6 id 25e-6 vds 0.2\}" ""]
+    set text [fixed_text $path]
+    ::readoutsizer::size::write $scratch/sizes_all_fixed.tcl $text
+    list [dict keys [::readoutsizer::sizes::read $scratch/sizes_all_fixed.tcl]] [string match *predicted* $text]
+} -result {{cell devices capacitors} 0}
+
+test size-capacitor-c-form {c is written in the shortest exponent form that gives the spec's value} -body {
+    lmap value {50e-15 47.5e-15 100e-15 0.1234567e-12} {
+        set path [fixed_spec c_form "c 50e-15" "c $value"]
+        dict get [::readoutsizer::size::capacitors [::readoutsizer::spec::read $path]] unit c
+    }
+} -result {5.0e-14 4.75e-14 1.0e-13 1.234567e-13}
+
+test size-fixed-report {fixed devices print their geometry only, with the replica's device, and no targets note} -body {
+    set spec [::readoutsizer::spec::read tests/cases/spec_fixed.tcl]
+    set sized [::readoutsizer::size::devices $spec tests/cases/spec_fixed.tcl]
+    set report [::readoutsizer::size::report $spec $sized {} [::readoutsizer::size::capacitors $spec]]
+    list [regexp -line {^fixed_case sized at tt with 4.0 um fingers, VGS and VDSAT as magnitudes$} $report] \
+        [regexp -line {^sink +sink +nfet_01v8_lvt +0.5 } $report] [regexp -line {^Drawn as given$} $report] \
+        [regexp -line {^device +role +type +L \(um\) +W \(um\) +nf +finger \(um\) +replica of$} $report] \
+        [regexp -line {^switch +switch +nfet_01v8_lvt +0.35 +1.2 +1 +1.2$} $report] \
+        [regexp -line {^replica +replica +pfet_01v8_lvt +4 +9.6 +8 +1.2 +reset x 4$} $report] \
+        [regexp -line {^unit +feedback +cap_mim_m3_1 +50.0f +4.84 +4.84 +50.03$} $report] \
+        [string match *Targets* $report]
+} -setup need_tables -result {1 1 1 1 1 1 1 0}
+
+# csa_feedback
+test size-csa-feedback-round-trip {the csa_feedback spec sizes in a project copy to exactly the committed sizes file} -setup {
+    set project [make_project]
+    file copy specs/csa_feedback.tcl $project/specs/csa_feedback.tcl
+} -body {
+    lassign [run_tool $project size $project/specs/csa_feedback.tcl] code output errors
+    list $code $errors [expr {[read_text $project/sizes/csa_feedback.tcl] eq [read_text sizes/csa_feedback.tcl]}] \
+        [regexp -line {^csa_feedback has no device to size, every one is drawn as given$} $output] \
+        [regexp -line {^replica_tail +replica +pfet_01v8_lvt +8 +19.2 +16 +1.2 +reset_tail x 16$} $output] \
+        [string match *Targets* $output] [lindex [split $output \n] end]
+} -result {0 {} 1 1 1 0 {wrote sizes/csa_feedback.tcl}}
+
 cleanupTests

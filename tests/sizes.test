@@ -13,6 +13,13 @@ proc read_case {name} {
     ::readoutsizer::sizes::read tests/cases/$name.tcl
 }
 
+proc read_text_case {name} {
+    set channel [open tests/cases/$name.tcl r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc case_fields {name} {
     ::readoutsizer::sizes::fields [read_case $name]
 }
@@ -264,5 +271,160 @@ test sizes-resistor-garbled {a garbled resistor entry fails} -body {
 test sizes-resistor-empty {an empty resistors section fails} -body {
     resistor_case resistor_empty "\n    deg_out {type res_high_po w 0.35 l 6.75 units 1 r 6.561e+03}\n    deg_mir {type res_high_po w 0.69 l 0.50 units 3 r 1.249e+03}\n" {}
 } -returnCodes error -result "$scratch/resistor_empty.tcl: resistors: no resistors"
+
+# predicted section with devices drawn as given
+proc fixed_case {name args} {
+    set text [read_text_case sizes_predicted_fixed]
+    foreach {from to} $args {
+        if {[string first $from $text] < 0} {
+            error "'$from' is not in tests/cases/sizes_predicted_fixed.tcl"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    set path $::scratch/$name.tcl
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    ::readoutsizer::sizes::read $path
+}
+
+test sizes-predicted-fixed {a device listed as fixed needs no point} -body {
+    set predicted [dict get [read_case sizes_predicted_fixed] predicted]
+    list [dict get $predicted fixed] [dict exists $predicted switch] [dict get $predicted sink gm]
+} -result {switch 0 3.063e-04}
+
+test sizes-predicted-fixed-empty {an empty fixed list fails} -body {
+    fixed_case fixed_empty "fixed  {switch}" "fixed  {}"
+} -returnCodes error -result "$scratch/fixed_empty.tcl: predicted.fixed: '' is not a list of device names"
+
+test sizes-predicted-fixed-missing {a device left out of the fixed list fails} -body {
+    fixed_case fixed_missing "    fixed  {switch}\n" ""
+} -returnCodes error -result "$scratch/fixed_missing.tcl: predicted.switch: missing"
+
+test sizes-predicted-fixed-unknown {a fixed device that is not in devices fails} -body {
+    fixed_case fixed_unknown "fixed  {switch}" "fixed  {switch reset}"
+} -returnCodes error -result "$scratch/fixed_unknown.tcl: predicted.fixed: no device reset in devices"
+
+test sizes-predicted-fixed-twice {a fixed device named twice fails} -body {
+    fixed_case fixed_twice "fixed  {switch}" "fixed  {switch switch}"
+} -returnCodes error -result "$scratch/fixed_twice.tcl: predicted.fixed: a device is named twice"
+
+test sizes-predicted-fixed-with-point {a fixed device with a point fails} -body {
+    fixed_case fixed_with_point "fixed  {switch}" "fixed  {switch sink}"
+} -returnCodes error -result "$scratch/fixed_with_point.tcl: predicted.sink: sink is listed as fixed and has a point"
+
+test sizes-predicted-fixed-garbled {a garbled fixed list fails} -body {
+    fixed_case fixed_garbled "fixed  {switch}" "fixed  {{switch}x}"
+} -returnCodes error -result "$scratch/fixed_garbled.tcl: predicted.fixed: '{switch}x' is not a list of device names"
+
+test sizes-predicted-all-fixed {a predicted section with every device fixed fails} -body {
+    fixed_case all_fixed "fixed  {switch}" "fixed  {switch sink}" "\n    sink   \{id" "\n    # \{id"
+} -returnCodes error -result "$scratch/all_fixed.tcl: predicted: every device is listed as fixed, so the section has nothing to predict"
+
+test sizes-predicted-device-named-fixed {a device named fixed fails beside a predicted section} -body {
+    fixed_case device_fixed "\n    switch \{type" "\n    fixed \{type"
+} -returnCodes error -result "$scratch/device_fixed.tcl: devices.fixed: fixed is a key of predicted and cannot name a device"
+
+# capacitors
+proc capacitor_case {name from to} {
+    set channel [open tests/cases/sizes_capacitors.tcl r]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "'$from' is not in tests/cases/sizes_capacitors.tcl"
+    }
+    set path $::scratch/$name.tcl
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    ::readoutsizer::sizes::read $path
+}
+
+# The kit's typical model: 2.0 fF/um^2 and 0.19 fF/um over a plate 0.025 um
+# narrower than drawn on each axis
+proc hand_capacitance {side} {
+    set plate [expr {$side - 0.025}]
+    expr {2.0e-15 * $plate * $plate + 0.19e-15 * 4 * $plate}
+}
+
+test sizes-capacitors-read {a capacitors section reads} -body {
+    dict get [read_case sizes_capacitors] capacitors unit
+} -result {type cap_mim_m3_1 c 5.0e-14 w 4.84 l 4.84}
+
+test sizes-capacitors-fields {every capacitor field is given, with the kit model} -body {
+    set fields [case_fields sizes_capacitors]
+    lmap key {type model c w l} {dict get $fields unit.$key}
+} -result {cap_mim_m3_1 sky130_fd_pr__cap_mim_m3_1 5.0e-14 4.84 4.84}
+
+test sizes-capacitor-side-50f {a 50 fF unit is the smallest 0.01 um square of the hand model that reaches 50 fF} -body {
+    set side [::readoutsizer::sizes::capacitor_side cap_mim_m3_1 50e-15]
+    list $side [expr {[hand_capacitance $side] >= 50e-15}] [expr {[hand_capacitance [expr {$side - 0.01}]] < 50e-15}] \
+        [expr {abs([::readoutsizer::sizes::capacitance cap_mim_m3_1 $side $side] - [hand_capacitance $side]) < 1e-21}]
+} -result {4.84 1 1 1}
+
+test sizes-capacitor-side-100f {a 100 fF unit is 6.91 um square} -body {
+    set side [::readoutsizer::sizes::capacitor_side cap_mim_m3_1 100e-15]
+    list $side [expr {[hand_capacitance $side] >= 100e-15}] [expr {[hand_capacitance [expr {$side - 0.01}]] < 100e-15}]
+} -result {6.91 1 1}
+
+test sizes-capacitor-side-nokit {the side of a capacitor type we do not draw fails} -body {
+    ::readoutsizer::sizes::capacitor_side nokit_mim 50e-15
+} -returnCodes error -result {unknown capacitor type 'nokit_mim' (expected cap_mim_m3_1)}
+
+test sizes-capacitor-wide {a width 1.017 percent above c fails} -body {
+    capacitor_case capacitor_wide {w 4.84} {w 4.888}
+} -returnCodes error -result "$scratch/capacitor_wide.tcl: capacitors.unit: 4.888 x 4.84 um gives 50.51 fF, not the 50 fF of c"
+
+test sizes-capacitor-wide-inside {a width 0.997 percent above c passes} -body {
+    dict get [capacitor_case capacitor_wide_inside {w 4.84} {w 4.887}] capacitors unit w
+} -result 4.887
+
+test sizes-capacitor-narrow {a width 1.005 percent below c fails} -body {
+    capacitor_case capacitor_narrow {w 4.84} {w 4.787}
+} -returnCodes error -result "$scratch/capacitor_narrow.tcl: capacitors.unit: 4.787 x 4.84 um gives 49.5 fF, not the 50 fF of c"
+
+test sizes-capacitor-narrow-inside {a width 0.985 percent below c passes} -body {
+    dict get [capacitor_case capacitor_narrow_inside {w 4.84} {w 4.788}] capacitors unit w
+} -result 4.788
+
+test sizes-capacitor-short-side {a side of 1.99 um fails} -body {
+    capacitor_case capacitor_short_side {c 5.0e-14 w 4.84 l 4.84} {c 9.259e-15 w 1.99 l 2.00}
+} -returnCodes error -result "$scratch/capacitor_short_side.tcl: capacitors.unit.w: 1.99 um is under the 2.0 um minimum side of cap_mim_m3_1"
+
+test sizes-capacitor-side-at-limit {a 2.00 um square passes} -body {
+    dict get [capacitor_case capacitor_side_at_limit {c 5.0e-14 w 4.84 l 4.84} {c 9.302e-15 w 2.00 l 2.00}] capacitors unit l
+} -result 2.00
+
+test sizes-capacitor-nokit-type {a capacitor type of another kit fails} -body {
+    capacitor_case capacitor_nokit_type {type cap_mim_m3_1} {type nokit_mim}
+} -returnCodes error -result "$scratch/capacitor_nokit_type.tcl: capacitors.unit.type: unknown capacitor type 'nokit_mim' (expected cap_mim_m3_1)"
+
+test sizes-capacitor-garbled {a garbled capacitors section fails} -body {
+    capacitor_case capacitor_garbled "\n    unit {type cap_mim_m3_1 c 5.0e-14 w 4.84 l 4.84}\n" "\n    unit\n"
+} -returnCodes error -result "$scratch/capacitor_garbled.tcl: capacitors: not a Tcl dict (odd number of words)"
+
+test sizes-capacitor-garbled-entry {a garbled capacitor entry fails} -body {
+    capacitor_case capacitor_garbled_entry {w 4.84 l 4.84} {w 4.84 l}
+} -returnCodes error -result "$scratch/capacitor_garbled_entry.tcl: capacitors.unit: not a Tcl dict (odd number of words)"
+
+test sizes-capacitor-empty {an empty capacitors section fails} -body {
+    capacitor_case capacitor_empty "\n    unit {type cap_mim_m3_1 c 5.0e-14 w 4.84 l 4.84}\n" {}
+} -returnCodes error -result "$scratch/capacitor_empty.tcl: capacitors: no capacitors"
+
+test sizes-capacitor-missing-c {a capacitor without c fails} -body {
+    capacitor_case capacitor_missing_c {c 5.0e-14 } {}
+} -returnCodes error -result "$scratch/capacitor_missing_c.tcl: capacitors.unit.c: missing"
+
+test sizes-capacitor-unknown-key {an unknown capacitor key fails} -body {
+    capacitor_case capacitor_unknown_key {l 4.84} {l 4.84 nf 2}
+} -returnCodes error -result "$scratch/capacitor_unknown_key.tcl: capacitors.unit.nf: unknown key (expected type, c, w, l)"
+
+test sizes-capacitor-bad-number {a capacitance with a unit fails} -body {
+    capacitor_case capacitor_bad_number {c 5.0e-14} {c 50f}
+} -returnCodes error -result "$scratch/capacitor_bad_number.tcl: capacitors.unit.c: '50f' is not a positive number"
+
+test sizes-capacitor-device-name {a capacitor named like a device fails} -body {
+    capacitor_case capacitor_device_name "unit \{" "switch \{"
+} -returnCodes error -result "$scratch/capacitor_device_name.tcl: capacitors.switch: switch is also the name of one of the devices"
 
 cleanupTests

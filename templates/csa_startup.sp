@@ -1,0 +1,81 @@
+CSA start-up from power-down with the strip at 0 V, fast held high for 4 us
+* By hand from the project root at tt: ngspice -b benches/csa_startup.sp, with "set ngbehavior=hsa" in the
+* .spiceinit as signoff has it. The operating point that the output is judged against is the powered one of
+* this same deck (every source at its dc value), never the end of the transient.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/csa_amp.spice
+.include cells/csa_feedback.spice
+.param vdd=1.2 vcsa_end=${bias.vcsa_low}
+
+* supply, and references that come up at t = 0
+Vdd vdd 0 {vdd}
+Vvcsa vcsa 0 dc {vcsa_end} pwl(0 0 10n {vcsa_end})
+Vvref_out vref_out 0 dc ${bias.vref_out} pwl(0 0 10n ${bias.vref_out})
+
+* bias replicas of the gain bench, and ideal bias lines that switch from their power-down rails to the
+* replicas' levels at t = 0, because a 200 pA replica alone would take microseconds to charge its own gate
+Vpower power 0 dc 1 pwl(0 0 10n 1)
+Xbias_tail bias_vbp bias_vbp vdd vdd ${tail.model} W=${tail.w} L=${tail.l} nf=1
+Ibias_tail bias_vbp 0 {${bias.itail}/${tail.nf}}
+Xbias_sink bias_vbn bias_vbn bias_deg 0 ${sink_out.model} W=${sink_out.wtotal} L=${sink_out.l} nf=${sink_out.nf}
+Xbias_deg bias_deg 0 0 ${deg_out.model} L=${deg_out.l}
+Ibias_sink vdd bias_vbn ${bias.isink}
+Xbias_casc bias_vbnc bias_vbnc bias_fold 0 ${casc_out.model} W=${casc_out.wtotal} L=${casc_out.l} nf=${casc_out.nf}
+Ebias_fold bias_fold 0 bias_deg 0 ${bias.fold_ratio}
+Ibias_casc vdd bias_vbnc ${bias.ibranch}
+* The reset tail's bias comes from a copy of reset_tail held at the tail's own VSD of 0.3 V, whose current an
+* ideal integrator of about 1 Hz sets to bias.reset_tail, because a diode-connected copy sits under 4 kT/q of VSD at ff and
+* 85 C and sets the tail high.
+Xbias_reset bias_reset_drain bias_vbk vdd vdd ${reset_tail.model} W=${reset_tail.wtotal} L=${reset_tail.l} nf=${reset_tail.nf}
+Vbias_reset_drain bias_reset_drain bias_reset_level 0
+Vbias_reset_level vdd bias_reset_level 0.3
+Hbias_reset bias_reset_sensed 0 Vbias_reset_drain 1e9
+Vbias_reset_target bias_reset_target 0 {1e9*${bias.reset_tail}}
+Gbias_reset 0 bias_vbk bias_reset_sensed bias_reset_target 1e-9
+Cbias_reset bias_vbk 0 1n
+Rbias_reset bias_vbk 0 1e15
+Evbp vbp 0 value={v(vdd) - v(power)*(v(vdd) - v(bias_vbp))}
+Evbn vbn 0 value={v(power)*v(bias_vbn)}
+Evbnc vbnc 0 value={v(power)*v(bias_vbnc)}
+Evbk vbk 0 value={v(vdd) - v(power)*(v(vdd) - v(bias_vbk))}
+
+* 18.4 mV/fC, fast high from 0 to 4 us as the sequencer gives it
+Vg1 g1 0 0
+Vg0 g0 0 {vdd}
+Vfast fast 0 dc 0 pwl(0 0 1n {vdd} 4u {vdd} 4.01u 0)
+
+* CSA on the strip
+Xamp in vcsa out vbp vbn vbnc vdd 0 csa_amp
+Xfeedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd 0 csa_feedback
+Cstrip in 0 5p
+.ic v(in)=0
+
+* The real reset is the strip's only DC path, and the operating point can also settle with the strip and
+* the output near the top rail, so Newton starts from the rest levels.
+.nodeset v(out)=${bias.vref_out}
+
+.control
+set num_threads=1
+
+* powered operating point
+op
+let vcsa_v = v(vcsa)
+let out_op = v(out)
+let mirror_op = v(xfeedback.mirror_gate)
+print vcsa_v out_op mirror_op
+set vcsa_level = "$&vcsa_v"
+set out_level = "$&out_op"
+set mirror_level = "$&mirror_op"
+
+* start-up, from the operating point with every source at its value at t = 0
+tran 5n 6u
+meas tran strip_edge find v(in) at=4u
+meas tran out_after find v(out) at=6u
+meas tran mirror_edge find v(xfeedback.mirror_gate) at=4u
+let strip_edge_mv = 1e3*abs(strip_edge - $vcsa_level)
+let residual_2us_mv = 1e3*abs(out_after - $out_level)
+let mirror_edge_mv = 1e3*(mirror_edge - $mirror_level)
+let mirror_error_mv = abs(mirror_edge_mv)
+print strip_edge_mv residual_2us_mv mirror_edge_mv mirror_error_mv
+.endc
+.end

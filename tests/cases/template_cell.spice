@@ -1,0 +1,3 @@
+* the cell name of a sizes file
+.subckt ${cell} d vss
+.ends ${cell}

@@ -33,15 +33,24 @@ seven corners). `bin/readoutsizer enc specs/csa.tcl` gives every device and resi
 referred to the strip by its role, adds the channel's other lines of the noise budget, and sweeps the input
 pair's gm/ID, length and (with `--currents`) current per side.
 
+A spec file can also draw a device at a fixed width, finger count and length (the logic, switches and the
+reset's narrow subthreshold devices of `specs/csa_feedback.tcl`, which the 4 um tables cannot size), make a
+replica as a whole multiple of another device's fingers, and give each MIM capacitor unit its capacitance, for
+which the tool writes the square side that the kit's `cap_mim_m3_1` model gives at tt.
+
 The sizes file (`sizes/NAME.tcl`, a Tcl dict of every device) feeds both views of a cell. `bin/readoutsizer
 netlist NAME` fills `templates/NAME.spice` into the schematic `cells/NAME.spice`, and the Magic generator
 `layout/NAME.tcl` draws the layout from the same dict with the PDK's device generators, so the two views can
 never disagree on a device. `signoff run signoff/channel.toml` then runs DRC, LVS and extraction on the layout
 and our benches (`benches/*.sp`) on the extracted netlist at every corner of the specification.
 `benches/csa_noise_shares.tcl` runs after each noise run and sorts the extracted devices' noise into groups.
+Benches of the CSA with its feedback network take fields from both cells' sizes files
+(`bin/readoutsizer fill TEMPLATE sizes/csa_amp.tcl sizes/csa_feedback.tcl OUT`). The planted faults of
+`signoff/channel.toml` are patches in `tests/faults/`, each marked as a deliberate test bug, which signoff
+applies to a copy of the project.
 
-Generated files that are committed (`sizes/*.tcl`, `cells/*.spice`, `benches/csa_open_loop.sp`,
-`benches/csa_noise.sp`) carry a line that names their generator. `make sizes netlists` remakes them, and
+Generated files that are committed (`sizes/*.tcl`, `cells/*.spice`, `benches/*.sp` apart from the share
+script) carry a line that names their generator. `make sizes netlists` remakes them, and
 `make check` fails when a committed one is stale. Everything built goes to `build/`, which is not committed.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
@@ -56,7 +65,8 @@ holds a row, no release is cut.
 | gm/ID and resistor tables, lookup | built, tested on the tt tables in CI (`make tables` builds all seven corners, `make bench-tables` times them) |
 | sizing from spec files, the predicted against simulated report | built; CI checks gm and ID of every `csa_amp` device within 10 percent at tt |
 | hand ENC and the input pair sweep | built; every device has its line, and the hand total is 250 e- at ff_hot against the 300 e- row (ENC study of the CSA input pair) |
-| feedback, shaper, bias, channel top, digitizer, views | not built yet |
+| `csa_feedback`, the CSA's switched feedback capacitors, reset, fast start and gain decoder | drawn from `specs/csa_feedback.tcl`, laid out, passing signoff's DRC, LVS and extraction; gain, loop-gain, start-up and noise benches of the CSA with both cells extracted (csa_feedback design note) |
+| shaper, bias, channel top, digitizer, views | not built yet |
 
 ## Tools
 
