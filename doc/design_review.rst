@@ -36,8 +36,11 @@ does not exist yet, the last column says so, and the open item stays in ``signof
      - The final value comes from the powered operating point, the transient starts with the strip at 0 V,
        ``settle_us`` prints the run length when the output never settles, the CSA output is labelled in the
        top cell, and ``fast`` lasts 4 us.
-     - Not written yet: the start-up bench and the ``fast_start_gate_cut`` fault need the feedback cell and
-       the channel top cell.
+     - The CSA start-up bench ``csa_startup`` takes its reference from the powered operating point of the
+       same deck, starts with the strip at 0 V and holds ``fast`` for 4 us. The ``fast_start_gate_cut``
+       fault (a patch of the layout generator that leaves the switch's gate unconnected) is caught by our
+       ``csa_startup_strip_high`` row in ``signoff run``, and the clean row holds 1.2 mV or less at every
+       corner. The channel's ``settle_us`` bench and the 40 samples need the shaper and the channel.
    * - DR-4
      - serious
      - The noise budget left out the CSA reference, whose generator is noisier than the input pair, and
@@ -67,7 +70,10 @@ does not exist yet, the last column says so, and the open item stays in ``signof
        phase margin and VDS minus VDSAT of every device at rest and with the output 0.35 V above rest, and
        our own ``csa_*`` rows in ``signoff/channel.toml`` bound them. ``readoutsizer verify csa_amp
        --corner all`` prints VDS minus VDSAT of every device at all seven corners, tt_hot and ss_hot among
-       them. The loop-gain bench and the gain bench at ss_hot are not written yet.
+       them. The loop-gain bench (``loopgain``) gives 50.8 to 66.2 degrees of phase margin at 9.2 and the
+       CSA gain bench (``csa_gain``) runs at ss_hot with every other corner; both run on the extracted
+       ``csa_amp`` and ``csa_feedback``. The 70 dB row is still missed (54 to 60 dB), and with it our own
+       step rows at 18.4 and, at ff_hot, 9.2 (csa_feedback design note, section Gain).
    * - DR-7
      - serious
      - The CI budget of 30 minutes on 8 cores becomes about 93 minutes on 2 cores, over the 60-minute limit.
@@ -81,8 +87,11 @@ does not exist yet, the last column says so, and the open item stays in ``signof
        railed the CSA, and at 18.4 the open units doubled the reset noise.
      - A branch's reset gates follow the replica only while the branch is closed and go to ``vss`` while it
        is open.
-     - Not written yet: the gain bench at 73.6 with 40 samples and the tcltest over the decoder table need
-       the feedback cell.
+     - One reset unit serves every setting (DR-9), so no open unit runs against a closed one. The open
+       capacitors' switches are off with their gates at the rails and their plates on ``vref_out``, which
+       ``tests/decoder.test`` checks on the schematic in every setting with ``fast`` low and high, with the
+       pole-zero replica's unit count at 8C over Cf. The gain bench at 73.6 with 40 mismatch samples is not
+       run yet (``bench:monte_carlo_40``).
 
 Measurements and second review
 ------------------------------
@@ -142,8 +151,11 @@ five more cases (Design review of the architecture, section Measurements and sec
        5 to 15 mV at the CSA output.
      - The budget carries 62 and 24 e-, the filter is precharged from a replica of the actual tail and
        mirror voltage, and the CSA's own start-up row is the residual at the fast edge.
-     - Not written yet: the feedback cell is not built. The hand ENC carries 2q times the reset's tail
-       (53 e-) and the switches' 24 e- as an estimate.
+     - ``csa_feedback_noise`` runs the CSA with the real feedback cell at every corner: the reset's share is
+       59.8 to 66.6 e- and the switches' 10.3 to 26.0 e-, printed against the budget's 62 and 24 e- by two
+       stretch rows that stay open (csa_feedback design note, section Noise). The replica precharges the
+       mirror's gate to within 1.9 to 21.6 mV at the fast edge (stretch row ``csa_mirror_precharge``), and
+       the start-up residual is in the Fast start section of that note.
    * - DR-9
      - serious
      - A reset tail switched with the setting reached 800 pA at 18.4 (106 e-), and the pole-zero replica
@@ -151,15 +163,21 @@ five more cases (Design review of the architecture, section Measurements and sec
      - One reset unit of about 200 pA in every setting, the replica's tail switched as Cz/Cf, and its own
        line.
      - ``readoutsizer enc`` gives the reset 2q times 200 pA (53.4 e-) and the replica 2q times the tail
-       times Cf/Cz (11.9 e- at Cz = 4 pF), with ``tests/enc.test`` against 2qI by hand. The channel's
+       times Cf/Cz (11.9 e- at Cz = 4 pF), with ``tests/enc.test`` against 2qI by hand. ``csa_feedback``
+       has one 200 pA unit for every setting, and the bench ``csa_feedback_noise`` gives its share as 59.8
+       to 66.6 e-, above the hand line because the kit's NMOS mirror shows about twice its shot noise;
+       ``tests/csa_noise.test`` holds the share script to a 2qI stand-in within 5 percent. The channel's
        noise bench is not written yet.
    * - DR-10
      - serious
      - ``vcsa`` at 0.8 V left the NMOS fast-start switch barely conducting at ff_hot, and a wider switch put
        a pole into the follower loop.
      - ``vcsa`` stays within 0.40 to 0.50 V.
-     - Both CSA benches run at both ends of that window. The fast-mode loop-gain case and the start-up bench
-       at ff_hot need the feedback cell and are not written yet.
+     - Every CSA bench runs at both ends of that window. The 4 um fast-start switch (2 fingers of 2 um at
+       L = 0.35 um) leaves the fast-mode loop 51.9 to 71.3 degrees of phase margin (``loopgain``, row
+       ``loop_fast_phase_margin``), and the start-up bench runs at ff_hot with the rest. At 0.40 V the
+       follower's output sits under the folded cascode's range, so the start-up rows at that end stay open
+       (csa_feedback design note, section Fast start).
    * - DR-11
      - serious
      - At the fast edge the output's move entered Cz like a 50 fC charge, and the replica held a power-down
@@ -171,8 +189,11 @@ five more cases (Design review of the architecture, section Measurements and sec
      - Bias-line filters of 10 pF could not charge from a 2 uA branch inside the fast window, which left the
        CSA at a rail.
      - Each bypassed filter is sized for the window.
-     - Not written yet: the bias cell is not built. ``csa_amp`` takes ``vbp``, ``vbn`` and ``vbnc`` as
-       ports so that the bias cell can filter them.
+     - The bias cell is not built. ``csa_amp`` takes ``vbp``, ``vbn`` and ``vbnc`` as ports so that the
+       bias cell can filter them. For the reset's leakage mirror in ``csa_feedback``, whose 100 pA nodes
+       take several microseconds to charge, a replica lifted at the rising edge of ``fast`` leaves the
+       mirror's gate 1.9 to 21.6 mV from its operating point at the fast edge (``csa_startup``, stretch row
+       ``csa_mirror_precharge``, open).
    * - DR-13
      - major
      - Every open feedback capacitor ties its plate to ``vref_out``, so ``vref_out`` noise reaches the strip.
@@ -200,6 +221,38 @@ Found while building
        250.1 e- at ff_hot, with 197.9 and 233.8 e- for the amplifier alone, and the extracted amplifier
        gives 206 and 261 e- on ``csa_noise`` (ENC study of the CSA input pair).
      - Open until the channel exists, ``channel:spec:enc_5pf`` carries the figures.
+   * - B-2
+     - Magic counts metal4 over a MIM unit's capm plate as coupling to the metal3 bottom plate, so the
+       kit generator's full top-plate contact put about 3.7 fF beside every 50 fF feedback unit, and the
+       extracted step fell 7 percent.
+     - The feedback units are drawn with a tenth of the plate under contact (``ccov 10``), which leaves
+       1.0 to 1.2 fF per unit, and ``csa_feedback_cap`` measures 204.3 to 204.5 fF at 18.4.
+     - Closed by the row ``csa_feedback_cap_18p4``. Whether the coupling is physical or an artefact of
+       the extraction rules was not settled.
+   * - B-3
+     - In fast mode the CSA's output sits at ``vcsa``. At 0.40 V that is under the folded cascode's output
+       range, the follower's loop gain falls to 22 to 33 dB, the strip lands up to 7.2 mV off, and 5 pF
+       times that error moves onto Cf at the fast edge (up to 166 mV at the output).
+     - Three designs were simulated (csa_feedback design note, section Fast start). The mend is a ``vcsa``
+       held near the top of its window by the bias cell, or an amplifier with more output range.
+     - Open: ``channel:spec:csa_startup_strip_low``, ``csa_startup_residual_low`` and
+       ``csa_startup_residual_high`` (21.8 mV at ff_hot with 0.50 V).
+   * - B-4
+     - A node that a 100 pA diode must charge takes several microseconds even at the smallest drawable
+       device, and a replica built of the same units for the same gate voltage is no faster, so a
+       precharge from such a replica cannot settle in the fast window.
+     - The replica is lifted at the rising edge of ``fast`` and settles from above, which leaves 1.9 to
+       21.6 mV. The first replica (8 units at L = 4 um, no lift) left 53 to 158 mV in a design run of the
+       same bench on the schematic.
+     - Open as the stretch row ``csa_mirror_precharge``; the channel's start-up bench will show what the
+       shaper makes of it.
+   * - B-5
+     - With the real reset as the strip's only DC path, an operating point of the extracted CSA at ff_hot
+       settled with the strip and the output near the top rail after a ``.noise`` analysis, and a diode
+       copy of the reset tail at ff_hot sat under 4 kT/q and set the tail to 283 pA.
+     - The benches start Newton from the rest levels (``.nodeset``), reset the circuit between analyses,
+       and hold the tail's copy at the tail's own VSD with an ideal slow loop.
+     - Closed in the benches; the bias cell must give the reset's tail a copy at its own VSD.
 
 Second review
 -------------
@@ -225,7 +278,11 @@ is what the block must keep when it is built, and the case becomes a row of our 
      - The reset must carry the detector leakage of the noise bench's comparison figure (100 pA) in every
        setting without the CSA leaving its range, for example with PMOS reset and pole-zero units whose
        sources sit at the CSA output. Own rows for gain and ENC at 100 pA in every setting.
-     - Not built yet, listed as ``review:reset_leakage``.
+     - Built: the Krummenacher reset of ``csa_feedback`` has PMOS pair sources at its own tail, and the
+       gain bench draws 100 pA from the strip in every setting. Our rows hold the step within 0.7 percent
+       of the step without leakage and leave at least 180 mV of room under ``vref_out + 0.35 V`` at every
+       corner (``csa_leak_step_*``, ``csa_leak_range_*``). The ENC at 100 pA waits for the channel's
+       noise bench.
    * - R2-2
      - A pole-zero unit has the reset's gate voltage but its source at ``vsh`` (0.35 V) rather than
        ``vcsa`` (0.45 V). In subthreshold that 0.1 V raises its current by one to two decades, so twenty

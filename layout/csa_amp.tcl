@@ -279,13 +279,7 @@ proc ::csa_amp::main {} {
     lassign [draw $sizes] width height
     puts "csa_amp: [format %.2f [draw::um $width]] x [format %.2f [draw::um $height]] um"
 
-    select top cell
-    gds write $temporary
-    if {![file exists $temporary]} {
-        fail "Magic wrote no GDS"
-    }
-    file rename -force $temporary $gds
-    file delete -force $workdir
+    draw::write_gds $gds $temporary $workdir
 }
 
 if {[catch {::csa_amp::main} message options]} {

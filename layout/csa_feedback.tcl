@@ -387,13 +387,7 @@ proc ::csa_feedback::main {} {
     lassign [draw $template $instances $sizes] width height
     puts "$cell: [format %.2f [draw::um $width]] x [format %.2f [draw::um $height]] um"
 
-    select top cell
-    gds write $temporary
-    if {![file exists $temporary]} {
-        fail "Magic wrote no GDS"
-    }
-    file rename -force $temporary $gds
-    file delete -force $workdir
+    draw::write_gds $gds $temporary $workdir
 }
 
 if {[catch {::csa_feedback::main} message options]} {

@@ -1136,40 +1136,49 @@ proc ::draw::drop {x y} {
 # Labels every net of ports on its topmost track, at the right end,
 # numbered in order
 proc ::draw::pins {ports} {
-    variable tracks
     set index 1
     foreach net $ports {
-        if {![dict exists $tracks $net]} {
-            fail "port $net has no track"
-        }
-        set top [lindex [lsort -integer -index 0 -decreasing [dict get $tracks $net]] 0 0]
-        set xs [lmap entry [dict get $tracks $net] {
-            if {[lindex $entry 0] != $top} continue
-            lindex $entry 1
-        }]
-        pin $net $index [tcl::mathfunc::max {*}$xs] $top
+        lassign [TopTrack $net port] y xs
+        pin $net $index [tcl::mathfunc::max {*}$xs] $y
         incr index
     }
+}
+
+# The topmost track of net: {y {x ...}}
+proc ::draw::TopTrack {net what} {
+    variable tracks
+    if {![dict exists $tracks $net]} {
+        fail "$what $net has no track"
+    }
+    set top [lindex [lsort -integer -index 0 -decreasing [dict get $tracks $net]] 0 0]
+    set xs [lmap entry [dict get $tracks $net] {
+        if {[lindex $entry 0] != $top} continue
+        lindex $entry 1
+    }]
+    return [list $top $xs]
 }
 
 # Labels inner nets on their topmost track, at the left end, without making them ports, so that benches
 # can probe them in the netlist that a planted layout fault leaves
 proc ::draw::probes {nets} {
-    variable tracks
     set half [expr {[rule track_width] / 2}]
     foreach net $nets {
-        if {![dict exists $tracks $net]} {
-            fail "probed net $net has no track"
-        }
-        set top [lindex [lsort -integer -index 0 -decreasing [dict get $tracks $net]] 0 0]
-        set xs [lmap entry [dict get $tracks $net] {
-            if {[lindex $entry 0] != $top} continue
-            lindex $entry 1
-        }]
+        lassign [TopTrack $net "probed net"] y xs
         set x [tcl::mathfunc::min {*}$xs]
-        box values ${x}i [expr {$top - $half}]i ${x}i [expr {$top + $half}]i
+        box values ${x}i [expr {$y - $half}]i ${x}i [expr {$y + $half}]i
         magic::label $net c metal4
     }
+}
+
+# Writes the top cell to a GDS beside gds and renames it into place, so a failed run leaves no GDS
+proc ::draw::write_gds {gds temporary workdir} {
+    select top cell
+    gds write $temporary
+    if {![file exists $temporary]} {
+        fail "Magic wrote no GDS"
+    }
+    file rename -force $temporary $gds
+    file delete -force $workdir
 }
 
 # Labels net on metal4 at x y as port number index
