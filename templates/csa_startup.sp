@@ -72,10 +72,20 @@ tran 5n 6u
 meas tran strip_edge find v(in) at=4u
 meas tran out_after find v(out) at=6u
 meas tran mirror_edge find v(xfeedback.mirror_gate) at=4u
+meas tran vcsa_edge find v(vcsa) at=4u
+
+* An operating point that failed to converge falls back to the sources' values at t = 0, so its vcsa
+* differs from the transient's, and the run is then voided by a reference to a vector that does not exist.
+let operating_point_error = abs(vcsa_edge - $vcsa_level)
+if operating_point_error > 1e-3
+  echo "csa_startup: the powered operating point did not converge"
+  let void = powered_operating_point_not_converged
+end
+let strip_offset_mv = 1e3*(strip_edge - $vcsa_level)
 let strip_edge_mv = 1e3*abs(strip_edge - $vcsa_level)
 let residual_2us_mv = 1e3*abs(out_after - $out_level)
 let mirror_edge_mv = 1e3*(mirror_edge - $mirror_level)
 let mirror_error_mv = abs(mirror_edge_mv)
-print strip_edge_mv residual_2us_mv mirror_edge_mv mirror_error_mv
+print strip_offset_mv strip_edge_mv residual_2us_mv mirror_edge_mv mirror_error_mv
 .endc
 .end

@@ -1,5 +1,5 @@
 CSA loop gain at 9.2 mV/fC and in fast mode, with the probe between csa_amp and csa_feedback
-* By hand from the project root at tt: ngspice -b benches/csa_gain.sp, with "set ngbehavior=hsa" in the
+* By hand from the project root at tt: ngspice -b benches/loopgain.sp, with "set ngbehavior=hsa" in the
 * .spiceinit as signoff has it. Every figure is printed once with vcsa at each end of its window. At 9.2 the
 * feedback factor, and so the loop bandwidth, is the largest of the four settings.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -3,140 +3,31 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
+source [file join [file dirname [info script]] spice_bench.tcl]
+
 namespace eval ::bench {
+    namespace import ::spice_bench::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable deck [file join $root benches csa_open_loop.sp]
     variable cases [file join $root tests cases]
     variable scratch [file join $root build tests bench]
-    variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable headroom {tail pair_a pair_b sink_out sink_mir casc_out casc_mir load_out load_mir}
 }
 
-proc ::bench::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# The bench without its title, model library, cell include and .end, as signoff runs it.
 proc ::bench::body {} {
     variable deck
-    set lines [lrange [split [read_text $deck] \n] 1 end]
-    set kept {}
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.(lib|include|inc|end)\M} $line]
-                && ![regexp -nocase {^\s*\.endc\M} $line]} {
-            continue
-        }
-        lappend kept $line
-    }
-    if {![regexp -nocase {(?n)^\.control\M} [join $kept \n]]} {
-        error "$deck: no .control block"
-    }
-    return [join $kept \n]
+    ::spice_bench::body $deck
 }
 
 proc ::bench::netlist_only {} {
-    set kept {}
-    set inside 0
-    foreach line [split [body] \n] {
-        if {[regexp -nocase {^\s*\.control\M} $line]} {
-            set inside 1
-        } elseif {[regexp -nocase {^\s*\.endc\M} $line]} {
-            set inside 0
-        } elseif {!$inside} {
-            lappend kept $line
-        }
-    }
-    return [join $kept \n]
+    ::spice_bench::netlist_only [body]
 }
 
 # One ngspice run in its own folder, with the corner header that signoff puts in front.
-# Returns a dict of figures, failed measures, error lines and the log's path.
 proc ::bench::run {name cell body {corner tt} {temperature 27}} {
     variable scratch
-    variable pdk
-    set folder [file join $scratch $name]
-    file delete -force $folder
-    file mkdir $folder
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $init
-
-    set text [join [list \
-        "* $name" \
-        ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
-        ".temp $temperature" \
-        ".option seed=1 rshunt=1e15" \
-        ".param vdd=1.2" \
-        ".include $cell" \
-        $body \
-        ".end"] \n]
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $text
-    close $channel
-
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b deck.sp >& run.log} message]
-    cd $here
-    if {![file exists $log]} {
-        error "$name: ngspice left no log ($message)"
-    }
-    set output [read_text $log]
-
-    set figures [dict create]
-    set failed {}
-    set errors {}
-    if {$code} {
-        lappend errors "ngspice exited with an error: [lindex [split $message \n] 0]"
-    }
-    foreach line [split $output \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> figure value]} {
-            dict lappend figures [string tolower $figure] $value
-        } elseif {[regexp -nocase {^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed} $line -> figure]} {
-            lappend failed [string tolower $figure]
-        } elseif {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small} $line]} {
-            lappend errors [string trim $line]
-        }
-    }
-    return [dict create figures $figures failed $failed errors $errors log $log]
+    ::spice_bench::run [file join $scratch $name] [list $cell] $body $corner $temperature
 }
-
-# Every value printed under a name, in order (the bench prints one per end of the vcsa window)
-proc ::bench::figures {result name} {
-    set figures [dict get $result figures]
-    if {![dict exists $figures $name]} {
-        error "no figure $name in [dict get $result log]"
-    }
-    if {[llength [dict get $result failed]] || [llength [dict get $result errors]]} {
-        error "the run failed ([join [concat [dict get $result failed] [dict get $result errors]] {; }]), see [dict get $result log]"
-    }
-    return [dict get $figures $name]
-}
-
-proc ::bench::figure {result name} {
-    lindex [figures $result $name] 0
-}
-
-# complex numbers as {re im}
-proc ::bench::cadd {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
-proc ::bench::csub {a b} {list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]}
-proc ::bench::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
-}
-proc ::bench::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br*$br + $bi*$bi}]
-    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
-}
-proc ::bench::cabs {a} {expr {hypot([lindex $a 0], [lindex $a 1])}}
-proc ::bench::carg {a} {expr {atan2([lindex $a 1], [lindex $a 0])*180/acos(-1)}}
 
 # Hand model of the ideal amplifier in tests/cases/open_loop_ideal_amp.spice with the bench's load.
 namespace eval ::bench::ideal {
