@@ -49,10 +49,11 @@ netlists: $(NETLISTS)
 cells/%.spice: templates/%.spice sizes/%.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
 	$(TCLSH) bin/readoutsizer netlist $*
 
-benches/%.sp: templates/%.sp sizes/csa_amp.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
+benches/%.sp: templates/%.sp $(wildcard templates/fragments/*.sp) sizes/csa_amp.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
 	$(TCLSH) bin/readoutsizer fill templates/$*.sp sizes/csa_amp.tcl $@
 
-$(FEEDBACK_BENCHES): benches/%.sp: templates/%.sp sizes/csa_amp.tcl sizes/csa_feedback.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
+$(FEEDBACK_BENCHES): benches/%.sp: templates/%.sp $(wildcard templates/fragments/*.sp) sizes/csa_amp.tcl sizes/csa_feedback.tcl \
+                    sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
 	$(TCLSH) bin/readoutsizer fill templates/$*.sp sizes/csa_amp.tcl sizes/csa_feedback.tcl $@
 
 layout: $(LAYOUTS)

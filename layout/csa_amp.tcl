@@ -227,68 +227,33 @@ proc ::csa_amp::Pack {sizes order target} {
             }
         }
     }
+    set fingers [dict map {name device} $devices {dict get $device nf}]
     set rows {}
-    set removed {}
-    foreach packed [draw::pack $items $target] {
-        set slots {}
-        foreach piece $packed {
-            lassign $piece name first count width
-            set shape [dict get $shapes $name]
-            if {[dict exists $devices $name] && $count != [dict get $devices $name nf]} {
-                set device [dict get $devices $name]
-                if {$name ni $removed} {
-                    draw::remove $name
-                    lappend removed $name
-                }
-                set model sky130_fd_pr__[dict get $device type]
-                set shape [draw::device ${name}_$first $model [params $device $count]]
-            }
-            lappend slots [dict create shape $shape nets [nets $name] width $width]
-        }
-        lappend rows $slots
+    foreach pieces [draw::pack_drawn $items $target $shapes $fingers [list ::csa_amp::Redraw $devices]] {
+        lappend rows [lmap piece $pieces {
+            lassign $piece name - - width shape
+            dict create shape $shape nets [nets $name] width $width
+        }]
     }
     return $rows
 }
 
-proc ::csa_amp::main {} {
-    variable root
-    global env
-
-    # a stale GDS goes first, whatever fails later
-    if {![info exists env(GDS)] || $env(GDS) eq ""} {
-        fail "environment variable GDS is not set"
-    }
-    set gds $env(GDS)
-    if {[file extension $gds] ne ".gds"} {
-        fail "GDS path $gds does not end in .gds"
-    }
-    set temporary [file rootname $gds].partial.gds
-    set workdir [file rootname $gds].cells
-    file delete -force $gds $temporary $workdir
-    if {![info exists env(SIZES)] || $env(SIZES) eq ""} {
-        fail "environment variable SIZES is not set"
-    }
-    file mkdir [file dirname $gds]
-
-    source [file join $root sizer sizes.tcl]
-    source [file join $root layout draw.tcl]
-    set sizes [::readoutsizer::sizes::read $env(SIZES)]
-    check_sizes $sizes $env(SIZES)
-
-    draw::setup csa_amp $workdir
-    lassign [draw $sizes] width height
-    puts "csa_amp: [format %.2f [draw::um $width]] x [format %.2f [draw::um $height]] um"
-
-    draw::write_gds $gds $temporary $workdir
+# One piece of a split device
+proc ::csa_amp::Redraw {devices name first count} {
+    set device [dict get $devices $name]
+    return [draw::device ${name}_$first sky130_fd_pr__[dict get $device type] [params $device $count]]
 }
 
-if {[catch {::csa_amp::main} message options]} {
+proc ::csa_amp::build {sizes} {
+    global env
+    check_sizes $sizes $env(SIZES)
+    return [draw $sizes]
+}
+
+# A generator that cannot load the shared procedures still removes a stale GDS and fails.
+if {[catch {source [file join $::csa_amp::root layout draw.tcl]} message]} {
     puts stderr "csa_amp layout: $message"
-    puts [dict get $options -errorinfo]
-    if {[info exists ::env(GDS)] && [file extension $::env(GDS)] eq ".gds"} {
-        set stem [file rootname $::env(GDS)]
-        catch {file delete -force $::env(GDS) $stem.partial.gds $stem.cells}
-    }
+    catch {file delete -force $::env(GDS)}
     exit 1
 }
-exit 0
+draw::generate csa_amp $::csa_amp::root ::csa_amp::build

@@ -173,6 +173,7 @@ proc ::csa_feedback::Pack {instances sizes names target} {
     set devices [dict get $sizes devices]
     set items {}
     set shapes [dict create]
+    set fingers [dict create]
     foreach name $names {
         set device [dict get $devices [dict get $instances $name kind]]
         set model sky130_fd_pr__[dict get $device type]
@@ -186,29 +187,26 @@ proc ::csa_feedback::Pack {instances sizes names target} {
             set columns [expr {2 * $columns}]
         }
         lappend items [list $name [dict get $device nf] $columns [dict get $shapes $name]]
+        dict set fingers $name [dict get $device nf]
     }
     set rows {}
-    set removed {}
-    foreach packed [draw::pack $items $target] {
+    set redraw [list ::csa_feedback::Redraw $devices $instances]
+    foreach pieces [draw::pack_drawn $items $target $shapes $fingers $redraw] {
         set slots {}
-        foreach piece $packed {
-            lassign $piece name first count width
-            set device [dict get $devices [dict get $instances $name kind]]
-            set shape [dict get $shapes $name]
-            if {$count != [dict get $device nf]} {
-                if {$name ni $removed} {
-                    draw::remove $name
-                    lappend removed $name
-                }
-                set model sky130_fd_pr__[dict get $device type]
-                set shape [draw::device ${name}_$first $model [params $device $count]]
-            }
+        foreach piece $pieces {
+            lassign $piece name - - width shape
             set nets [dict get $instances $name nets]
             lappend slots [list [side $nets] [dict create shape $shape nets $nets width $width]]
         }
         lappend rows [lmap slot [lsort -integer -index 0 $slots] {lindex $slot 1}]
     }
     return $rows
+}
+
+# One piece of a split device
+proc ::csa_feedback::Redraw {devices instances name first count} {
+    set device [dict get $devices [dict get $instances $name kind]]
+    return [draw::device ${name}_$first sky130_fd_pr__[dict get $device type] [params $device $count]]
 }
 
 proc ::csa_feedback::draw {template instances sizes} {
@@ -351,52 +349,25 @@ proc ::csa_feedback::draw {template instances sizes} {
     return [list $ring_x2 $ring_y2]
 }
 
-proc ::csa_feedback::main {} {
+proc ::csa_feedback::build {sizes} {
     variable root
     variable cell
     global env
 
-    # a stale GDS goes first, whatever fails later
-    if {![info exists env(GDS)] || $env(GDS) eq ""} {
-        fail "environment variable GDS is not set"
-    }
-    set gds $env(GDS)
-    if {[file extension $gds] ne ".gds"} {
-        fail "GDS path $gds does not end in .gds"
-    }
-    set temporary [file rootname $gds].partial.gds
-    set workdir [file rootname $gds].cells
-    file delete -force $gds $temporary $workdir
-    if {![info exists env(SIZES)] || $env(SIZES) eq ""} {
-        fail "environment variable SIZES is not set"
-    }
     # TEMPLATE, where the tests set it, replaces the cell's own template
     set template_path [file join $root templates $cell.spice]
     if {[info exists env(TEMPLATE)] && $env(TEMPLATE) ne ""} {
         set template_path $env(TEMPLATE)
     }
-    file mkdir [file dirname $gds]
-
-    source [file join $root sizer sizes.tcl]
-    source [file join $root layout draw.tcl]
-    set sizes [::readoutsizer::sizes::read $env(SIZES)]
     set template [read_template $template_path]
     set instances [check $template $sizes $template_path $env(SIZES)]
-
-    draw::setup $cell $workdir
-    lassign [draw $template $instances $sizes] width height
-    puts "$cell: [format %.2f [draw::um $width]] x [format %.2f [draw::um $height]] um"
-
-    draw::write_gds $gds $temporary $workdir
+    return [draw $template $instances $sizes]
 }
 
-if {[catch {::csa_feedback::main} message options]} {
+# A generator that cannot load the shared procedures still removes a stale GDS and fails.
+if {[catch {source [file join $::csa_feedback::root layout draw.tcl]} message]} {
     puts stderr "csa_feedback layout: $message"
-    puts [dict get $options -errorinfo]
-    if {[info exists ::env(GDS)] && [file extension $::env(GDS)] eq ".gds"} {
-        set stem [file rootname $::env(GDS)]
-        catch {file delete -force $::env(GDS) $stem.partial.gds $stem.cells}
-    }
+    catch {file delete -force $::env(GDS)}
     exit 1
 }
-exit 0
+draw::generate csa_feedback $::csa_feedback::root ::csa_feedback::build

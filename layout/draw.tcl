@@ -481,6 +481,31 @@ proc ::draw::pack {items target} {
     return $rows
 }
 
+# Packs items as pack does and redraws every device that was split, through the command prefix redraw
+# with NAME FIRST COUNT, after removing its whole drawn instance once. fingers holds the finger count of
+# each device that may be split. Returns rows of pieces {name first count width shape}.
+proc ::draw::pack_drawn {items target shapes fingers redraw} {
+    set rows {}
+    set removed {}
+    foreach packed [pack $items $target] {
+        set pieces {}
+        foreach piece $packed {
+            lassign $piece name first count width
+            set shape [dict get $shapes $name]
+            if {[dict exists $fingers $name] && $count != [dict get $fingers $name]} {
+                if {$name ni $removed} {
+                    remove $name
+                    lappend removed $name
+                }
+                set shape [{*}$redraw $name $first $count]
+            }
+            lappend pieces [list $name $first $count $width $shape]
+        }
+        lappend rows $pieces
+    }
+    return $rows
+}
+
 # Fingers of the left ones that fit in room, leaving no piece of one finger
 proc ::draw::Fit {shape nf ncols left room} {
     set k $left
@@ -1170,8 +1195,44 @@ proc ::draw::probes {nets} {
     }
 }
 
-# Writes the top cell to a GDS beside gds and renames it into place, so a failed run leaves no GDS
-proc ::draw::write_gds {gds temporary workdir} {
+# Runs a layout generator from the environment (GDS, SIZES) and exits. build takes the sizes dict,
+# draws the cell and returns its width and height. Whatever fails, no GDS is left at the path.
+proc ::draw::generate {cell root build} {
+    if {[catch {Generate $cell $root $build} message options]} {
+        puts stderr "$cell layout: $message"
+        puts [dict get $options -errorinfo]
+        remove_outputs
+        exit 1
+    }
+    exit 0
+}
+
+proc ::draw::Generate {cell root build} {
+    global env
+
+    # a stale GDS goes first, whatever fails later
+    if {![info exists env(GDS)] || $env(GDS) eq ""} {
+        fail "environment variable GDS is not set"
+    }
+    set gds $env(GDS)
+    if {[file extension $gds] ne ".gds"} {
+        fail "GDS path $gds does not end in .gds"
+    }
+    remove_outputs
+    if {![info exists env(SIZES)] || $env(SIZES) eq ""} {
+        fail "environment variable SIZES is not set"
+    }
+    file mkdir [file dirname $gds]
+
+    source [file join $root sizer sizes.tcl]
+    set sizes [::readoutsizer::sizes::read $env(SIZES)]
+    set workdir [file rootname $gds].cells
+    setup $cell $workdir
+    lassign [{*}$build $sizes] width height
+    puts "$cell: [format %.2f [um $width]] x [format %.2f [um $height]] um"
+
+    # written beside the target and renamed into place
+    set temporary [file rootname $gds].partial.gds
     select top cell
     gds write $temporary
     if {![file exists $temporary]} {
@@ -1179,6 +1240,14 @@ proc ::draw::write_gds {gds temporary workdir} {
     }
     file rename -force $temporary $gds
     file delete -force $workdir
+}
+
+# The GDS that env(GDS) names, its partial copy and the generated device cells
+proc ::draw::remove_outputs {} {
+    if {[info exists ::env(GDS)] && [file extension $::env(GDS)] eq ".gds"} {
+        set stem [file rootname $::env(GDS)]
+        catch {file delete -force $::env(GDS) $stem.partial.gds $stem.cells}
+    }
 }
 
 # Labels net on metal4 at x y as port number index

@@ -168,29 +168,9 @@ proc ::readoutsizer::sizes::Resistors {path sizes} {
     variable resistor_widths
     variable resistor_minimum_length
 
-    set resistors [Dict $path resistors [dict get $sizes resistors]]
-    if {[dict size $resistors] == 0} {
-        Fail $path resistors "no resistors"
-    }
+    set resistors [Section $path $sizes resistors resistor $resistor_keys {devices "a device"}]
     dict for {name resistor} $resistors {
         set key resistors.$name
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-            Fail $path $key "'$name' is not a resistor name"
-        }
-        if {[dict exists $sizes devices $name]} {
-            Fail $path $key "$name is also the name of a device"
-        }
-        set resistor [Dict $path $key $resistor]
-        dict for {field value} $resistor {
-            if {$field ni $resistor_keys} {
-                Fail $path $key.$field "unknown key (expected [join $resistor_keys {, }])"
-            }
-        }
-        foreach field $resistor_keys {
-            if {![dict exists $resistor $field]} {
-                Fail $path $key.$field "missing"
-            }
-        }
         set type [dict get $resistor type]
         if {![dict exists $resistor_widths $type]} {
             Fail $path $key.type "unknown resistor type '$type' (expected [join [dict keys $resistor_widths] { or }])"
@@ -211,37 +191,50 @@ proc ::readoutsizer::sizes::Resistors {path sizes} {
     }
 }
 
+# The entries of a section, each a dict with exactly the given keys and a name of its own. others maps
+# the sections whose names an entry may not take to the words for them in the message.
+proc ::readoutsizer::sizes::Section {path sizes section what keys {others {}}} {
+    set entries [Dict $path $section [dict get $sizes $section]]
+    if {[dict size $entries] == 0} {
+        Fail $path $section "no $section"
+    }
+    set checked [dict create]
+    dict for {name entry} $entries {
+        set key $section.$name
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            Fail $path $key "'$name' is not a $what name"
+        }
+        dict for {other words} $others {
+            if {[dict exists $sizes $other $name]} {
+                Fail $path $key "$name is also the name of $words"
+            }
+        }
+        set entry [Dict $path $key $entry]
+        dict for {field value} $entry {
+            if {$field ni $keys} {
+                Fail $path $key.$field "unknown key (expected [join $keys {, }])"
+            }
+        }
+        foreach field $keys {
+            if {![dict exists $entry $field]} {
+                Fail $path $key.$field "missing"
+            }
+        }
+        dict set checked $name $entry
+    }
+    return $checked
+}
+
 # Every capacitor unit must be drawn at the size that gives its c
 proc ::readoutsizer::sizes::Capacitors {path sizes} {
     variable capacitor_keys
     variable capacitor_models
     variable capacitor_tolerance
 
-    set capacitors [Dict $path capacitors [dict get $sizes capacitors]]
-    if {[dict size $capacitors] == 0} {
-        Fail $path capacitors "no capacitors"
-    }
+    set capacitors [Section $path $sizes capacitors capacitor $capacitor_keys \
+        {devices "one of the devices" resistors "one of the resistors"}]
     dict for {name capacitor} $capacitors {
         set key capacitors.$name
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-            Fail $path $key "'$name' is not a capacitor name"
-        }
-        foreach section {devices resistors} {
-            if {[dict exists $sizes $section $name]} {
-                Fail $path $key "$name is also the name of one of the $section"
-            }
-        }
-        set capacitor [Dict $path $key $capacitor]
-        dict for {field value} $capacitor {
-            if {$field ni $capacitor_keys} {
-                Fail $path $key.$field "unknown key (expected [join $capacitor_keys {, }])"
-            }
-        }
-        foreach field $capacitor_keys {
-            if {![dict exists $capacitor $field]} {
-                Fail $path $key.$field "missing"
-            }
-        }
         set type [dict get $capacitor type]
         if {![dict exists $capacitor_models $type]} {
             Fail $path $key.type "unknown capacitor type '$type' (expected [join [dict keys $capacitor_models] { or }])"
@@ -289,25 +282,8 @@ proc ::readoutsizer::sizes::read {path} {
     }
 
     # devices
-    set devices [Dict $path devices [dict get $sizes devices]]
-    if {[dict size $devices] == 0} {
-        Fail $path devices "no devices"
-    }
+    set devices [Section $path $sizes devices device $device_keys]
     dict for {name device} $devices {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-            Fail $path devices.$name "'$name' is not a device name"
-        }
-        set device [Dict $path devices.$name $device]
-        dict for {key value} $device {
-            if {$key ni $device_keys} {
-                Fail $path devices.$name.$key "unknown key (expected [join $device_keys {, }])"
-            }
-        }
-        foreach key $device_keys {
-            if {![dict exists $device $key]} {
-                Fail $path devices.$name.$key "missing"
-            }
-        }
         set type [dict get $device type]
         if {$type ni $device_types} {
             Fail $path devices.$name.type "unknown device type '$type' (expected [join $device_types { or }])"

@@ -166,22 +166,34 @@ proc ::readoutsizer::spec::Replica {path key devices device} {
     }
 }
 
+# The entries of a section, each a dict under a name of its own. others maps the sections whose names
+# an entry may not take to the words for them in the message.
+proc ::readoutsizer::spec::Section {path spec section what {others {}}} {
+    set entries [::readoutsizer::sizes::Dict $path $section [dict get $spec $section]]
+    if {[dict size $entries] == 0} {
+        Fail $path $section "no $section"
+    }
+    set checked [dict create]
+    dict for {name entry} $entries {
+        set key $section.$name
+        Word $path $key $name "a $what name"
+        dict for {other words} $others {
+            if {[dict exists $spec $other $name]} {
+                Fail $path $key "$name is also the name of $words"
+            }
+        }
+        dict set checked $name [::readoutsizer::sizes::Dict $path $key $entry]
+    }
+    return $checked
+}
+
 # Each capacitor is one square unit of the kit's MIM capacitor
 proc ::readoutsizer::spec::Capacitors {path spec} {
     variable capacitor_keys
-    set capacitors [::readoutsizer::sizes::Dict $path capacitors [dict get $spec capacitors]]
-    if {[dict size $capacitors] == 0} {
-        Fail $path capacitors "no capacitors"
-    }
+    set capacitors [Section $path $spec capacitors capacitor \
+        {devices "one of the devices" resistors "one of the resistors"}]
     dict for {name capacitor} $capacitors {
         set key capacitors.$name
-        Word $path $key $name "a capacitor name"
-        foreach section {devices resistors} {
-            if {[dict exists $spec $section $name]} {
-                Fail $path $key "$name is also the name of one of the $section"
-            }
-        }
-        set capacitor [::readoutsizer::sizes::Dict $path $key $capacitor]
         Keys $path $key $capacitor $capacitor_keys $capacitor_keys
         Word $path $key.role [dict get $capacitor role] "a role"
         set type [dict get $capacitor type]
@@ -207,18 +219,10 @@ proc ::readoutsizer::spec::Resistors {path spec} {
     variable required_resistor_keys
     set kit $::readoutsizer::sizes::resistor_widths
 
-    set resistors [::readoutsizer::sizes::Dict $path resistors [dict get $spec resistors]]
-    if {[dict size $resistors] == 0} {
-        Fail $path resistors "no resistors"
-    }
+    set resistors [Section $path $spec resistors resistor {devices "a device"}]
     set devices [dict get $spec devices]
     dict for {name resistor} $resistors {
         set key resistors.$name
-        Word $path $key $name "a resistor name"
-        if {[dict exists $devices $name]} {
-            Fail $path $key "$name is also the name of a device"
-        }
-        set resistor [::readoutsizer::sizes::Dict $path $key $resistor]
         Keys $path $key $resistor $resistor_keys $required_resistor_keys
 
         Word $path $key.role [dict get $resistor role] "a role"
@@ -299,14 +303,9 @@ proc ::readoutsizer::spec::read {path} {
     }
 
     # devices
-    set devices [::readoutsizer::sizes::Dict $path devices [dict get $spec devices]]
-    if {[dict size $devices] == 0} {
-        Fail $path devices "no devices"
-    }
+    set devices [Section $path $spec devices device]
     dict for {name device} $devices {
         set key devices.$name
-        Word $path $key $name "a device name"
-        set device [::readoutsizer::sizes::Dict $path $key $device]
         switch [kind $device] {
             fixed {Fixed $path $key $device}
             replica {Keys $path $key $device $replica_keys $replica_keys}

@@ -66,9 +66,31 @@ proc ::readoutsizer::template::Sentence {names} {
     return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
 }
 
+# A line ${fragment PATH} stands for the text of PATH, relative to the
+# template's folder, so that benches share their bias blocks. A fragment holds
+# no fragment of its own.
+proc ::readoutsizer::template::fragments {template text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {![regexp {^\$\{fragment ([^\}\s]+)\}$} $line -> name]} {
+            lappend lines $line
+            continue
+        }
+        set path [file join [file dirname $template] $name]
+        set fragment [::readoutsizer::read_text $path "fragment of $template" {READOUTSIZER TEMPLATE fragment}]
+        if {[regexp -line {^\$\{fragment } $fragment]} {
+            return -code error -errorcode {READOUTSIZER TEMPLATE fragment} \
+                "$path: a fragment of $template holds a fragment of its own"
+        }
+        lappend lines [string trimright $fragment \n]
+    }
+    return [join $lines \n]
+}
+
 proc ::readoutsizer::template::fill_files {template paths out} {
     # read and fill
     set text [::readoutsizer::read_text $template template {READOUTSIZER TEMPLATE file}]
+    set text [fragments $template $text]
 
     if {[llength $paths] == 0} {
         return -code error -errorcode {READOUTSIZER TEMPLATE merge} "$template: no sizes file to fill from"

@@ -118,6 +118,11 @@ proc ::readoutsizer::verify::Deck {name sizes corner limits} {
     set template templates/verify_$name.sp
     set text [::readoutsizer::read_text $template template {READOUTSIZER VERIFY template}]
     try {
+        set text [::readoutsizer::template::fragments $template $text]
+    } trap {READOUTSIZER TEMPLATE} {message} {
+        Fail $message template
+    }
+    try {
         set filled [::readoutsizer::template::fill $text [::readoutsizer::sizes::fields $sizes]]
     } trap {READOUTSIZER TEMPLATE} {message} {
         Fail "$template: $message in sizes/$name.tcl" template

@@ -12,25 +12,8 @@ Vvcsa vcsa 0 ${bias.vcsa_low}
 Vvref_out vref_out 0 ${bias.vref_out}
 
 * bias lines from replicas of the cells' own devices, as in the open-loop bench
-Xbias_tail bias_vbp bias_vbp vdd vdd ${tail.model} W=${tail.w} L=${tail.l} nf=1
-Ibias_tail bias_vbp 0 {${bias.itail}/${tail.nf}}
-Xbias_sink bias_vbn bias_vbn bias_deg 0 ${sink_out.model} W=${sink_out.wtotal} L=${sink_out.l} nf=${sink_out.nf}
-Xbias_deg bias_deg 0 0 ${deg_out.model} L=${deg_out.l}
-Ibias_sink vdd bias_vbn ${bias.isink}
-Xbias_casc bias_vbnc bias_vbnc bias_fold 0 ${casc_out.model} W=${casc_out.wtotal} L=${casc_out.l} nf=${casc_out.nf}
-Ebias_fold bias_fold 0 bias_deg 0 ${bias.fold_ratio}
-Ibias_casc vdd bias_vbnc ${bias.ibranch}
-* The reset tail's bias comes from a copy of reset_tail held at the tail's own VSD of 0.3 V, whose current an
-* ideal integrator of about 1 Hz sets to bias.reset_tail, because a diode-connected copy sits under 4 kT/q of VSD at ff and
-* 85 C and sets the tail high.
-Xbias_reset bias_reset_drain bias_vbk vdd vdd ${reset_tail.model} W=${reset_tail.wtotal} L=${reset_tail.l} nf=${reset_tail.nf}
-Vbias_reset_drain bias_reset_drain bias_reset_level 0
-Vbias_reset_level vdd bias_reset_level 0.3
-Hbias_reset bias_reset_sensed 0 Vbias_reset_drain 1e9
-Vbias_reset_target bias_reset_target 0 {1e9*${bias.reset_tail}}
-Gbias_reset 0 bias_vbk bias_reset_sensed bias_reset_target 1e-9
-Cbias_reset bias_vbk 0 1n
-Rbias_reset bias_vbk 0 1e15
+${fragment fragments/amp_bias.sp}
+${fragment fragments/reset_bias.sp}
 Evbp vbp 0 bias_vbp 0 1
 Evbn vbn 0 bias_vbn 0 1
 Evbnc vbnc 0 bias_vbnc 0 1

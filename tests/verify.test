@@ -192,7 +192,7 @@ proc project {name sizes} {
     file delete -force -- $folder
     file mkdir [file join $folder sizes] [file join $folder templates] [file join $folder signoff]
     file copy [file join $::root $sizes] [file join $folder sizes csa_amp.tcl]
-    foreach file {templates/csa_amp.spice templates/verify_csa_amp.sp signoff/channel.limits.toml} {
+    foreach file {templates/csa_amp.spice templates/verify_csa_amp.sp templates/fragments signoff/channel.limits.toml} {
         file copy [file join $::root $file] [file join $folder $file]
     }
     return $folder

@@ -1,0 +1,2 @@
+demo bench with a fragment inside a line
+Xa ${fragment template_fragments/load.sp}

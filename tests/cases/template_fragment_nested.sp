@@ -1,0 +1,2 @@
+demo bench whose fragment holds another
+${fragment template_fragments/nested.sp}

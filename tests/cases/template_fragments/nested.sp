@@ -1,0 +1,2 @@
+* a fragment that names another
+${fragment load.sp}

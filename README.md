@@ -45,7 +45,9 @@ never disagree on a device. `signoff run signoff/channel.toml` then runs DRC, LV
 and our benches (`benches/*.sp`) on the extracted netlist at every corner of the specification.
 `benches/csa_noise_shares.tcl` runs after each noise run and sorts the extracted devices' noise into groups.
 Benches of the CSA with its feedback network take fields from both cells' sizes files
-(`bin/readoutsizer fill TEMPLATE sizes/csa_amp.tcl sizes/csa_feedback.tcl OUT`). The planted faults of
+(`bin/readoutsizer fill TEMPLATE sizes/csa_amp.tcl sizes/csa_feedback.tcl OUT`). Bench templates share their bias blocks
+through lines of the form `${fragment fragments/amp_bias.sp}`, which the filler replaces by that file of
+`templates/fragments/`. The planted faults of
 `signoff/channel.toml` are patches in `tests/faults/`, each marked as a deliberate test bug, which signoff
 applies to a copy of the project.
 
