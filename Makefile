@@ -9,14 +9,15 @@ JOBS     ?= $(shell nproc)
 # Table lengths: the tool's defaults
 TABLE_LENGTHS := 0.35,0.5,0.75,1,1.5,2,4
 
-CELLS    := csa_amp csa_feedback
-SIZES    := sizes/csa_amp.tcl sizes/csa_feedback.tcl
+CELLS    := csa_amp csa_feedback shaper
+SIZES    := sizes/csa_amp.tcl sizes/csa_feedback.tcl sizes/shaper_ota.tcl sizes/shaper.tcl
 # benches of the amplifier alone, and of the amplifier with its feedback network
 AMP_BENCHES      := benches/csa_open_loop.sp benches/csa_noise.sp
-FEEDBACK_BENCHES := benches/csa_gain.sp benches/loopgain.sp benches/csa_startup.sp benches/csa_feedback_noise.sp \
-                    benches/csa_feedback_cap.sp
-BENCHES  := $(AMP_BENCHES) $(FEEDBACK_BENCHES)
-NETLISTS := $(CELLS:%=cells/%.spice) $(BENCHES)
+FEEDBACK_BENCHES := benches/csa_gain.sp benches/csa_startup.sp benches/csa_feedback_noise.sp benches/csa_feedback_cap.sp
+# benches of the CSA with the shaper, or with its load
+CHAIN_BENCHES    := benches/chain.sp benches/chain_pulse.sp benches/chain_startup.sp benches/loopgain.sp
+BENCHES  := $(AMP_BENCHES) $(FEEDBACK_BENCHES) $(CHAIN_BENCHES)
+NETLISTS := templates/shaper.spice $(CELLS:%=cells/%.spice) $(BENCHES)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all tables tables-tt bench-tables sizes netlists layout signoff test check pending clean
@@ -44,10 +45,23 @@ sizes/csa_amp.tcl: specs/csa.tcl $(wildcard sizer/*.tcl) bin/readoutsizer
 sizes/csa_feedback.tcl: specs/csa_feedback.tcl $(wildcard sizer/*.tcl) bin/readoutsizer
 	$(TCLSH) bin/readoutsizer size specs/csa_feedback.tcl
 
+sizes/shaper_ota.tcl: specs/shaper_ota.tcl $(wildcard sizer/*.tcl) bin/readoutsizer
+	$(TCLSH) bin/readoutsizer size specs/shaper_ota.tcl
+
+sizes/shaper.tcl: specs/shaper.tcl $(wildcard sizer/*.tcl) bin/readoutsizer
+	$(TCLSH) bin/readoutsizer size specs/shaper.tcl
+
+# The shaper's template follows the resistor and capacitor counts of its sizes file
+templates/shaper.spice: templates/shaper_template.tcl templates/fragments/shaper_ota.sp sizes/shaper.tcl sizer/sizes.tcl
+	$(TCLSH) templates/shaper_template.tcl
+
 netlists: $(NETLISTS)
 
 cells/%.spice: templates/%.spice sizes/%.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
 	$(TCLSH) bin/readoutsizer netlist $*
+
+cells/shaper.spice: templates/shaper.spice sizes/shaper.tcl sizes/shaper_ota.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
+	$(TCLSH) bin/readoutsizer fill templates/shaper.spice sizes/shaper.tcl sizes/shaper_ota.tcl $@
 
 benches/%.sp: templates/%.sp $(wildcard templates/fragments/*.sp) sizes/csa_amp.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
 	$(TCLSH) bin/readoutsizer fill templates/$*.sp sizes/csa_amp.tcl $@
@@ -56,7 +70,14 @@ $(FEEDBACK_BENCHES): benches/%.sp: templates/%.sp $(wildcard templates/fragments
                     sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
 	$(TCLSH) bin/readoutsizer fill templates/$*.sp sizes/csa_amp.tcl sizes/csa_feedback.tcl $@
 
+$(CHAIN_BENCHES): benches/%.sp: templates/%.sp $(wildcard templates/fragments/*.sp) sizes/csa_amp.tcl sizes/csa_feedback.tcl \
+                 sizes/shaper.tcl sizes/shaper_ota.tcl sizer/sizes.tcl sizer/template.tcl bin/readoutsizer
+	$(TCLSH) bin/readoutsizer fill templates/$*.sp sizes/csa_amp.tcl sizes/csa_feedback.tcl sizes/shaper.tcl \
+	  sizes/shaper_ota.tcl $@
+
 layout: $(LAYOUTS)
+
+build/gds/shaper.gds: sizes/shaper_ota.tcl
 
 build/gds/%.gds: layout/%.tcl sizes/%.tcl templates/%.spice sizer/sizes.tcl $(wildcard layout/draw.tcl)
 	@mkdir -p build/gds build/layout

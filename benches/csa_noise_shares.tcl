@@ -5,15 +5,22 @@
 # group rules
 # A MOS matches its type, its gate net and its drain and source nets in either order, because
 # extraction swaps drain and source freely. A resistor matches the two end nets of the series
-# chain that it belongs to, so the units of a chain need no names of their own. A noisy device of
-# a cell that matches no rule fails the run, because renamed inner nets would otherwise put every
-# device in other and still pass. Shorted dummies are the exception and count in other, as every
-# noise source of the bench does. They are MOS devices with drain, gate and source on one net (the
-# pair dummies of the layout, all on vdd) and resistor chains with both ends on one net.
+# chain that it belongs to, so the units of a chain need no names of their own. A chain whose
+# other end meets capacitors only, as a compensation resistor's does, matches its one end net.
+# A noisy device of a cell that matches no rule fails the run, because renamed inner nets would
+# otherwise put every device in other and still pass. Shorted dummies are the exception and count
+# in other, as every noise source of the bench does. They are MOS devices with drain, gate and
+# source on one net (the pair dummies of the layout, all on vdd) and resistor chains with both
+# ends on one net.
 # A cell marked filled fails when one of its groups claims no device, so a lost block can't print a
 # zero share. csa_amp is not marked, because the share tests run its bench on a noiseless stand-in.
 # In csa_feedback the reset takes every device on the reset's and the replica's nets, with the
-# precharge, bypass and lift switches, and the sense selector counts in switches.
+# precharge, bypass and lift switches, and the sense selector counts in switches. In shaper each
+# trim switch counts with the resistor string that it shorts, and the sense selector with the
+# pole-zero replica.
+# A cell's sums are printed after the groups as the root sum of the groups they name, such as the
+# budget's shaper line. Group and sum names are unique over every cell, because each names one
+# printed figure.
 set cells {
     csa_amp {
         groups {input tail sinks degeneration cascodes loads}
@@ -123,6 +130,122 @@ set cells {
             logic         nfet  late_b       {lift vss}
             logic         pfet  fastb        {nor_lift_x vdd}
             logic         pfet  late_b       {lift nor_lift_x}
+        }
+    }
+    shaper {
+        groups {ota1 ota2 r1 stage2 compensation pole_zero shaper_switches shaper_logic}
+        filled 1
+        sums {shaper {r1 stage2 ota1 ota2 compensation}}
+        rules {
+            ota1             nfet  sum1         {ota1_mirror ota1_tail}
+            ota1             nfet  vs1          {comp1 ota1_tail}
+            ota1             pfet  ota1_mirror  {ota1_mirror vdd}
+            ota1             pfet  ota1_mirror  {comp1 vdd}
+            ota1             nfet  vbo          {ota1_tail vss}
+            ota1             pfet  comp1        {stage1 vdd}
+            ota1             nfet  vbo          {stage1 vss}
+
+            ota2             nfet  sum2         {ota2_mirror ota2_tail}
+            ota2             nfet  vs2          {comp2 ota2_tail}
+            ota2             pfet  ota2_mirror  {ota2_mirror vdd}
+            ota2             pfet  ota2_mirror  {comp2 vdd}
+            ota2             nfet  vbo          {ota2_tail vss}
+            ota2             pfet  comp2        {stage2 vdd}
+            ota2             nfet  vbo          {stage2 vss}
+
+            r1               res   -            {stage1 r1_trim1}
+            r1               res   -            {r1_trim1 r1_trim0}
+            r1               res   -            {r1_trim0 sum1}
+            r1               nfet  trim1b       {stage1 r1_trim1}
+            r1               pfet  trim1        {stage1 r1_trim1}
+            r1               nfet  trim0b       {r1_trim1 r1_trim0}
+            r1               pfet  trim0        {r1_trim1 r1_trim0}
+
+            stage2           res   -            {stage1 ra_trim1}
+            stage2           res   -            {ra_trim1 ra_trim0}
+            stage2           res   -            {ra_trim0 sum2}
+            stage2           nfet  trim1b       {stage1 ra_trim1}
+            stage2           pfet  trim1        {stage1 ra_trim1}
+            stage2           nfet  trim0b       {ra_trim1 ra_trim0}
+            stage2           pfet  trim0        {ra_trim1 ra_trim0}
+            stage2           res   -            {stage2 rc_trim1}
+            stage2           res   -            {rc_trim1 rc_trim0}
+            stage2           res   -            {rc_trim0 sum2}
+            stage2           nfet  trim1b       {stage2 rc_trim1}
+            stage2           pfet  trim1        {stage2 rc_trim1}
+            stage2           nfet  trim0b       {rc_trim1 rc_trim0}
+            stage2           pfet  trim0        {rc_trim1 rc_trim0}
+            stage2           res   -            {stage2 rp_trim1}
+            stage2           res   -            {rp_trim1 rp_trim0}
+            stage2           res   -            {rp_trim0 out}
+            stage2           nfet  trim1b       {stage2 rp_trim1}
+            stage2           pfet  trim1        {stage2 rp_trim1}
+            stage2           nfet  trim0b       {rp_trim1 rp_trim0}
+            stage2           pfet  trim0        {rp_trim1 rp_trim0}
+
+            compensation     res   -            {stage1}
+            compensation     res   -            {stage2}
+
+            pole_zero        pfet  vbk          {pz_source vdd}
+            pole_zero        pfet  vbk          {pz_group_1 vdd}
+            pole_zero        pfet  vbk          {pz_group_2 vdd}
+            pole_zero        pfet  vbk          {pz_group_4 vdd}
+            pole_zero        pfet  pz1_off      {pz_source pz_group_1}
+            pole_zero        pfet  pz2_off      {pz_source pz_group_2}
+            pole_zero        pfet  pz4_off      {pz_source pz_group_4}
+            pole_zero        pfet  pz1_on       {vss pz_group_1}
+            pole_zero        pfet  pz2_on       {vss pz_group_2}
+            pole_zero        pfet  pz4_on       {vss pz_group_4}
+            pole_zero        pfet  sense        {pz_diode pz_source}
+            pole_zero        pfet  vref_out     {return pz_source}
+            pole_zero        nfet  pz_diode     {pz_diode vss}
+            pole_zero        nfet  return       {return vss}
+            pole_zero        nfet  return       {return_low vss}
+            pole_zero        nfet  vref_out     {return_top return_low}
+            pole_zero        pfet  return_top   {return_top vdd}
+            pole_zero        pfet  return_top   {sum1 vdd}
+            pole_zero        nfet  kgate        {pz_low vss}
+            pole_zero        nfet  kgate        {pz_low pz_sink_1}
+            pole_zero        nfet  kgate        {pz_low pz_sink_2}
+            pole_zero        nfet  kgate        {pz_low pz_sink_4}
+            pole_zero        nfet  pz1_on       {pz_sink_1 vss}
+            pole_zero        nfet  pz2_on       {pz_sink_2 vss}
+            pole_zero        nfet  pz4_on       {pz_sink_4 vss}
+            pole_zero        nfet  vref_out     {sum1 pz_low}
+            pole_zero        nfet  fastb        {sense in}
+            pole_zero        pfet  fast         {sense in}
+            pole_zero        nfet  fast         {sense vref_out}
+            pole_zero        pfet  fastb        {sense vref_out}
+
+            shaper_switches  nfet  fastb        {plate in}
+            shaper_switches  pfet  fast         {plate in}
+            shaper_switches  nfet  fast         {plate vref_out}
+            shaper_switches  pfet  fastb        {plate vref_out}
+
+            shaper_logic     nfet  fast         {fastb vss}
+            shaper_logic     pfet  fast         {fastb vdd}
+            shaper_logic     nfet  trim0        {trim0b vss}
+            shaper_logic     pfet  trim0        {trim0b vdd}
+            shaper_logic     nfet  trim1        {trim1b vss}
+            shaper_logic     pfet  trim1        {trim1b vdd}
+            shaper_logic     nfet  pz1          {pz1_off vss}
+            shaper_logic     nfet  fast         {pz1_off vss}
+            shaper_logic     pfet  pz1          {nor_pz1_x vdd}
+            shaper_logic     pfet  fast         {pz1_off nor_pz1_x}
+            shaper_logic     nfet  pz1_off      {pz1_on vss}
+            shaper_logic     pfet  pz1_off      {pz1_on vdd}
+            shaper_logic     nfet  pz2          {pz2_off vss}
+            shaper_logic     nfet  fast         {pz2_off vss}
+            shaper_logic     pfet  pz2          {nor_pz2_x vdd}
+            shaper_logic     pfet  fast         {pz2_off nor_pz2_x}
+            shaper_logic     nfet  pz2_off      {pz2_on vss}
+            shaper_logic     pfet  pz2_off      {pz2_on vdd}
+            shaper_logic     nfet  pz4          {pz4_off vss}
+            shaper_logic     nfet  fast         {pz4_off vss}
+            shaper_logic     pfet  pz4          {nor_pz4_x vdd}
+            shaper_logic     pfet  fast         {pz4_off nor_pz4_x}
+            shaper_logic     nfet  pz4_off      {pz4_on vss}
+            shaper_logic     pfet  pz4_off      {pz4_on vdd}
         }
     }
 }
@@ -467,7 +590,8 @@ proc classify {cell ports elements} {
         foreach {group rule_kind gate nets} $rules {
             if {$rule_kind ne $kind} continue
             if {$kind eq "res"} {
-                set match [pair_matches $nets [lsort -unique $terminals]]
+                set match [expr {[llength $nets] == 1 ? [lsort -unique $terminals] eq $nets
+                    : [pair_matches $nets [lsort -unique $terminals]]}]
             } else {
                 set match [expr {$gate eq [lookup $pins g]
                     && [pair_matches $nets [list [lookup $pins d] [lookup $pins s]]]}]
@@ -584,6 +708,37 @@ proc charge_gain {path} {
     return $value
 }
 
+# Every group and sum of every cell names one figure, and every rule and sum names groups of its
+# own cell.
+proc check_names {cells} {
+    set owners [dict create other "the bench"]
+    dict for {cell entry} $cells {
+        foreach {group kind gate nets} [dict get $entry rules] {
+            if {$group ni [dict get $entry groups]} {
+                fail "a rule of $cell names $group, which is no group of $cell"
+            }
+        }
+        set sums [expr {[dict exists $entry sums] ? [dict get $entry sums] : {}}]
+        foreach name [concat [dict get $entry groups] [dict keys $sums]] {
+            if {[dict exists $owners $name]} {
+                fail "$name of $cell is also a group or sum of [dict get $owners $name]"
+            }
+            dict set owners $name $cell
+        }
+        dict for {sum parts} $sums {
+            if {[llength $parts] == 0} {
+                fail "sum $sum of $cell names no group"
+            }
+            foreach part $parts {
+                if {$part ni [dict get $entry groups]} {
+                    fail "sum $sum of $cell names $part, which is no group of $cell"
+                }
+            }
+        }
+    }
+}
+check_names $cells
+
 # cells named on the command line
 set names [expr {$argc ? $argv : {csa_amp}}]
 foreach name $names {
@@ -595,8 +750,12 @@ foreach name $names {
     }
 }
 set groups {}
+set sums [dict create]
 foreach name $names {
     lappend groups {*}[dict get $cells $name groups]
+    if {[dict exists $cells $name sums]} {
+        set sums [dict merge $sums [dict get $cells $name sums]]
+    }
 }
 lappend groups other
 
@@ -685,4 +844,11 @@ if {[llength $quiet]} {
 puts [format "enc_e = %.6g" [expr {$total / $gain}]]
 foreach group $groups {
     puts [format "enc_%s_e = %.6g" $group [expr {sqrt([dict get $power $group]) / $gain}]]
+}
+dict for {sum parts} $sums {
+    set sum_power 0.0
+    foreach part $parts {
+        set sum_power [expr {$sum_power + [dict get $power $part]}]
+    }
+    puts [format "enc_%s_e = %.6g" $sum [expr {sqrt($sum_power) / $gain}]]
 }

@@ -21,14 +21,20 @@ does not exist yet, the last column says so, and the open item stays in ``signof
        not be caught.
      - Stage 2 is a two-pole multiple-feedback low-pass with equal real poles, tau is 0.88 us, and every
        shaping resistor is drawn from one unit.
-     - Not written yet: the shaper is not built. Planned are a tcltest that derives peak time and peak
-       factor from the shaper's sizes file, the peaking and gain benches and the
-       ``shaper_resistor_doubled`` fault run.
+     - Built with the multiple-feedback stage replaced by an inverting pole and a passive pole of the same
+       tau, which also filters OTA2's noise (shaper design note, section Signal path). ``tests/shaper_peak.test``
+       derives 1.934 us and a peak factor of 0.260 from ``sizes/shaper.tcl`` with the extracted CSA's rise
+       of 0.42 us, within 5 and 3 percent of the targets, and agrees with an ngspice run of the ideal
+       transfer to 0.01 percent. The chain benches peak at 1.95 to 2.37 us at 18.4 mV/fC over the corners
+       (row ``chain_peaking``), and the ``shaper_resistor_doubled`` fault, a patch of the sizes file that
+       doubles the resistor unit, fails that row in ``signoff run``.
    * - DR-2
      - serious
      - Stage 1 inverted with a gain of 4 from 0.35 V and had to reach -0.05 V at 20 fC, so it clipped.
      - Stage 1 gain is 2 and stage 2 gain is 6.8. Our own row holds ``stage1_min_v`` at 0.15 V or more.
-     - Not written yet: the gain and linearity benches, which print ``stage1_min_v``, need the shaper.
+     - Superseded by the plan's later split: stage 1 rests at 0.9 V and swings down with G1 = 5, stage 2
+       has a gain of 3. ``chain_pulse`` gives ``stage1_min_v`` of 0.52 to 0.60 V with 30 fC at 18.4 mV/fC
+       at every corner (row ``chain_stage1_min``). The linearity bench is not written yet.
    * - DR-3
      - serious
      - With the fast-start gate cut, the shaper settled to a shifted baseline, and a final value taken from
@@ -57,7 +63,11 @@ does not exist yet, the last column says so, and the open item stays in ``signof
      - With the CSA rise counted, tau = 1 us peaked at 2.6 us at -40 C, and across the res and cap crossings
        the RC product spans 2.5 to 1.
      - Tau is centred at 0.88 us, and a 2-bit tau trim is the planned mend for the crossings.
-     - Not written yet: the peaking bench and the crossing runs need the shaper.
+     - The CSA's own rise with Cz on its output is 0.42 us at tt and 0.62 us at ff_hot, so the poles are
+       0.77 and 0.72 us instead (shaper design note, section Signal path). The chain benches run at
+       tt_cold, ss_cold and ff_hot with the rest and peak at 1.95 to 2.37 us. Every shaping resistor has the
+       2-bit trim of switched segments (0.875 to 1.25 of tau). The crossing runs are not done yet
+       (``bench:crossings``).
    * - DR-6
      - serious
      - The NMOS sink and cascode needed 0.35 to 0.40 V under a 0.35 V rest level, so the cascode entered
@@ -143,8 +153,11 @@ five more cases (Design review of the architecture, section Measurements and sec
      - serious
      - A 60 e- shaper line cannot be met with 45 nV/rtHz OTAs.
      - The shaper line is 80 e-, with the study's split.
-     - Not written yet: the shaper is not built. The hand ENC carries the split as an estimate (63 e- at
-       85 C).
+     - ``readoutsizer enc`` now takes the shaper's lines from its sizes files: 65.2 e- at tt and 72.3 e- at
+       ff_hot (R1 46.8, OTA1 45.4, stage 2 24.1, OTA2 20.1). The chain bench's share script gives 56.0 to
+       78.1 e- over the corners (row ``chain_shaper_enc``, at most 80), and ``tests/shaper_noise.test``
+       holds the bench's groups at tt to the hand lines within 25 percent. Each OTA draws 9 uA for this,
+       against 5 uA in the plan.
    * - M-6
      - serious
      - The transistor-level reset gives 59 to 62 e-, the feedback switches 24 e-, and the fast edge leaves
@@ -162,8 +175,10 @@ five more cases (Design review of the architecture, section Measurements and sec
        had no budget line.
      - One reset unit of about 200 pA in every setting, the replica's tail switched as Cz/Cf, and its own
        line.
-     - ``readoutsizer enc`` gives the reset 2q times 200 pA (53.4 e-) and the replica 2q times the tail
-       times Cf/Cz (11.9 e- at Cz = 4 pF), with ``tests/enc.test`` against 2qI by hand. ``csa_feedback``
+     - ``readoutsizer enc`` gives the reset 2q times 200 pA (53.4 e-) with ``tests/enc.test`` against 2qI by
+       hand. The replica's line is now 6q times its tail into stage 1 (20.4 e- at tt), because its pair and
+       its own mirror units and return mirrors all reach stage 1; the chain bench's ``pole_zero`` group gives
+       15.7 to 22.6 e- over the corners, and ``tests/shaper_noise.test`` holds the two within 25 percent. ``csa_feedback``
        has one 200 pA unit for every setting, and the bench ``csa_feedback_noise`` gives its share as 59.8
        to 66.6 e-, above the hand line because the kit's NMOS mirror shows about twice its shot noise;
        ``tests/csa_noise.test`` holds the share script to a 2qI stand-in within 5 percent. The channel's
@@ -183,7 +198,12 @@ five more cases (Design review of the architecture, section Measurements and sec
      - At the fast edge the output's move entered Cz like a 50 fC charge, and the replica held a power-down
        state.
      - During ``fast`` Cz's input plate and the replica see ``vref_out``.
-     - Not written yet: the shaper is not built.
+     - Built: Cz's plate is parked on ``vref_out``, the replica's sense input sees ``vref_out``, and the
+       replica shares the reset's filter, which ``csa_feedback`` bypasses. ``chain_startup`` (bias on at
+       t = 0, ``fast`` high for 4 us, strip at 0 V) gives 11.5 to 16.4 us with ``vcsa`` at 0.50 V and 14.0
+       to 18.1 us at 0.40 V, where ff_hot does not settle within 30 us because the CSA itself is 150 mV
+       from its operating point after the fast edge (rows ``chain_startup_high``, met, and
+       ``chain_startup_low``, open). The channel's start-up bench needs the channel.
    * - DR-12
      - serious
      - Bias-line filters of 10 pF could not charge from a 2 uA branch inside the fast window, which left the
@@ -291,7 +311,12 @@ is what the block must keep when it is built, and the case becomes a row of our 
        rail.
      - Pole-zero and reset units must see the same rest voltages, for example with stage 1 referred to the
        filtered ``vcsa`` and a level shift between the stages so that the output still rests at ``vsh``.
-     - Not built yet, listed as ``review:pole_zero_level``.
+     - The replica's pair sources sit on its own tail, as the reset's do, its mirror units share the
+       reset's filtered gate, and cascodes hold the drains that copy the reset near the strip's level.
+       Stage 1 rests at 0.9 V, above the replica pair's sources at ff_hot, so the pair's reference side
+       returns through two mirrors. ``chain`` reads the baseline 20 us after the charge in every setting:
+       at most 1.08 mV at 9.2 to 36.8 mV/fC at every corner, but 2.49 and 3.32 mV at 73.6 mV/fC at tt_hot
+       and ff_hot, so ``review:pole_zero_level`` and the row ``chain_baseline_73p6`` stay open.
    * - R2-3
      - The modulator samples the 1 pF hold capacitor directly with its 0.5 pF sampling capacitor. When that
        capacitor returns to the 0.6 V common mode every cycle, a held 0.9 V falls to 0.8 V after one sample

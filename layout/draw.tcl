@@ -953,7 +953,8 @@ proc ::draw::ring {x1 y1 x2 y2 w} {
 # p+ tap, drop ties it down.
 
 # Geometry of an array of units {name top bottom}, with per_row used units
-# in a row, relative to its lower left corner: width, height, every unit
+# in a row (an empty unit keeps its place for an inner dummy), relative to
+# its lower left corner: width, height, every unit
 # {name top bottom x y edge} (edge is bottom, top, left, right, or "" for a
 # used or inner unit, and x y is the cell origin), and every track {net y
 # side xs} with its stubs {x y1 y2}
@@ -980,7 +981,7 @@ proc ::draw::capacitor_plan {units shape per_row ring} {
         for {set column 0} {$column < $columns} {incr column} {
             set k [expr {($row - 1) * $per_row + $column - 1}]
             set inside [expr {$row > 0 && $row < $rows - 1 && $column > 0 && $column < $columns - 1}]
-            if {$inside && $k < [llength $units]} {
+            if {$inside && $k < [llength $units] && [llength [lindex $units $k]]} {
                 lassign [lindex $units $k] name top bottom
                 set edge ""
             } else {
@@ -1154,6 +1155,326 @@ proc ::draw::drop {x y} {
     square metal2 $x $y [rule pad]
     square via1 $x $y [rule via1]
     square via2 $x $y [rule via2]
+}
+
+# Templates
+
+# Ports and instances of the .subckt cell in a template. Every instance line
+# is X<name> <nets> ${<kind>.model} <parameters of that kind>, continuation
+# lines joined. Returns {ports PORTS instances {NAME {kind KIND line N nets
+# {NET ...}}}}.
+proc ::draw::read_template {path cell} {
+    set text [::readoutsizer::read_text $path "template" {DRAW}]
+
+    # continuation lines joined to their first line
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                fail "$path:$number: a continuation line with nothing to continue"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+
+    set ports {}
+    set instances [dict create]
+    set ended 0
+    foreach entry $lines {
+        lassign $entry number line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name names]} {
+            if {$name ne $cell || $ports ne ""} {
+                fail "$path:$number: expected one .subckt $cell, found .subckt $name"
+            }
+            set ports $names
+            if {![llength $ports]} {
+                fail "$path:$number: .subckt $cell has no ports"
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends(\s+(\S+))?$} $line]} {
+            set ended 1
+            continue
+        }
+        if {$ports eq "" || $ended} {
+            fail "$path:$number: '[lindex $line 0]' stands outside .subckt $cell"
+        }
+        if {![regexp {^X(\S+)\s+(.+?)\s+\$\{([A-Za-z_][A-Za-z0-9_]*)\.model\}(.*)$} $line -> name nets kind rest]} {
+            fail "$path:$number: cannot read '[string range $line 0 59]' as X<name> <nets>\
+                  \${<kind>.model} <parameters>"
+        }
+        foreach {- other} [regexp -all -inline {\$\{([^.\}]*)\.[^\}]*\}} $rest] {
+            if {$other ne $kind} {
+                fail "$path:$number: X$name is a $kind but takes a parameter of $other"
+            }
+        }
+        if {[dict exists $instances $name]} {
+            fail "$path:$number: X$name is given twice"
+        }
+        dict set instances $name [dict create kind $kind line $number nets $nets]
+    }
+    if {$ports eq ""} {
+        fail "$path: no .subckt $cell"
+    }
+    if {!$ended} {
+        fail "$path: .subckt $cell has no .ends"
+    }
+    if {![dict size $instances]} {
+        fail "$path: .subckt $cell holds no instances"
+    }
+    return [dict create ports $ports instances $instances]
+}
+
+# Gives every instance of a template its type and its nets by name: a MOS
+# {gate drain source}, a resistor {r0 r1} and a MIM {top bottom}. Every kind
+# must be an entry of one of the sizes sections that the cell draws (devices,
+# resistors, capacitors), and every entry must be used. bodies maps each MOS
+# and resistor type to the net its body sits on. owners may name the file of
+# an entry (section.kind) where the sizes were merged from several.
+proc ::draw::instances {template sizes template_path sizes_path cell bodies sections {owners {}}} {
+    if {[dict get $sizes cell] ne $cell} {
+        fail "$sizes_path: cell is '[dict get $sizes cell]', not $cell"
+    }
+    foreach supply [dict values $bodies] {
+        if {$supply ni [dict get $template ports]} {
+            fail "$template_path: $supply is not a port of $cell"
+        }
+    }
+    foreach section {devices resistors capacitors} {
+        if {$section ni $sections && [dict exists $sizes $section]} {
+            fail "$sizes_path: $section: $cell draws no $section"
+        }
+    }
+    set entries [dict create]
+    foreach section $sections {
+        dict set entries $section [expr {[dict exists $sizes $section] ? [dict get $sizes $section] : {}}]
+    }
+
+    set instances [dict create]
+    set used {}
+    dict for {name instance} [dict get $template instances] {
+        set kind [dict get $instance kind]
+        set nets [dict get $instance nets]
+        set line [dict get $instance line]
+        set where "$template_path:$line: X$name"
+        set section ""
+        foreach candidate $sections {
+            if {[dict exists $entries $candidate $kind]} {
+                set section $candidate
+                break
+            }
+        }
+        if {$section eq ""} {
+            set names [lmap candidate $sections {string cat $candidate . $kind}]
+            if {[llength $names] > 1} {
+                set names [list [join [lrange $names 0 end-1] ", "] [lindex $names end]]
+            }
+            fail "$where is a $kind, and $sizes_path has no [join $names { or }]"
+        }
+        set type [dict get $entries $section $kind type]
+        switch -- $section {
+            devices {
+                if {[llength $nets] != 4} {
+                    fail "$where has [llength $nets] nets, not drain gate source body"
+                }
+                lassign $nets drain gate source body
+                set named [dict create gate $gate drain $drain source $source]
+            }
+            resistors {
+                if {[llength $nets] != 3} {
+                    fail "$where has [llength $nets] nets, not two ends and a body"
+                }
+                lassign $nets r0 r1 body
+                set named [dict create r0 $r0 r1 $r1]
+            }
+            capacitors {
+                if {[llength $nets] != 2} {
+                    fail "$where has [llength $nets] nets, not top bottom"
+                }
+                lassign $nets top bottom
+                set named [dict create top $top bottom $bottom]
+            }
+        }
+        if {$section ne "capacitors" && $body ne [dict get $bodies $type]} {
+            fail "$where has its body on $body, but every $type of $cell sits on [dict get $bodies $type]"
+        }
+        dict set instances $name [dict create kind $kind type $type nets $named line $line]
+        if {$kind ni $used} {lappend used $kind}
+    }
+    foreach section $sections {
+        foreach kind [dict keys [dict get $entries $section]] {
+            if {$kind ni $used} {
+                set owner [expr {[dict exists $owners $section.$kind] ? [dict get $owners $section.$kind] : $sizes_path}]
+                fail "$owner: $section.$kind is not used by $template_path"
+            }
+        }
+    }
+    return $instances
+}
+
+proc ::draw::mos_params {device nf} {
+    return [list w [dict get $device w] l [dict get $device l] nf $nf guard 0 topc 1 botc 0]
+}
+
+# Packing instances
+
+# 0 for a slot on the first apart net alone, 1 on neither, 2 on both and 3
+# on the second alone, so that sorting on it puts the first on the left of a
+# row and the second on the right
+proc ::draw::Side {nets} {
+    variable apart
+    lassign $apart left right
+    set values [dict values $nets]
+    expr {$right in $values ? ($left in $values ? 2 : 3) : ($left in $values ? 0 : 1)}
+}
+
+# Draws every instance of names once at full size, a resistor as a string of
+# its units (nx, from units in the instance, or one), packs them into rows
+# of target width and redraws the devices that were split. Returns rows of
+# slots {shape SHAPE nets NETS width W}.
+proc ::draw::pack_instances {instances sizes names target} {
+    set devices [dict get $sizes devices]
+    set items {}
+    set shapes [dict create]
+    set fingers [dict create]
+    foreach name $names {
+        set instance [dict get $instances $name]
+        set nets [dict get $instance nets]
+        set columns [llength [net_list $nets]]
+        if {[dict exists $nets r0]} {
+            set resistor [dict get $sizes resistors [dict get $instance kind]]
+            set model [::readoutsizer::sizes::resistor_model [dict get $resistor type] [dict get $resistor w]]
+            set units [expr {[dict exists $instance units] ? [dict get $instance units] : 1}]
+            dict set shapes $name [device $name $model \
+                [list w [dict get $resistor w] l [dict get $resistor l] nx $units guard 0]]
+            lappend items [list $name 1 $columns [dict get $shapes $name]]
+            continue
+        }
+        set device [dict get $devices [dict get $instance kind]]
+        set model sky130_fd_pr__[dict get $device type]
+        dict set shapes $name [device $name $model [mos_params $device [dict get $device nf]]]
+        # A device between the apart nets takes a slot twice as wide as its
+        # columns need, so that its outer columns clear its diffusion strips
+        # and neither net's column runs over a strip of the other.
+        if {[Side $nets] == 2} {
+            set columns [expr {2 * $columns}]
+        }
+        lappend items [list $name [dict get $device nf] $columns [dict get $shapes $name]]
+        dict set fingers $name [dict get $device nf]
+    }
+    set rows {}
+    set redraw [list ::draw::Redraw $devices $instances]
+    foreach pieces [pack_drawn $items $target $shapes $fingers $redraw] {
+        set slots {}
+        foreach piece $pieces {
+            lassign $piece name - - width shape
+            set nets [dict get $instances $name nets]
+            lappend slots [list [Side $nets] [dict create shape $shape nets $nets width $width]]
+        }
+        lappend rows [lmap slot [lsort -integer -index 0 $slots] {lindex $slot 1}]
+    }
+    return $rows
+}
+
+# One piece of a split device
+proc ::draw::Redraw {devices instances name first count} {
+    set device [dict get $devices [dict get $instances $name kind]]
+    return [device ${name}_$first sky130_fd_pr__[dict get $device type] [mos_params $device $count]]
+}
+
+# A MIM array under rows
+
+# Draws a planned MIM array at the origin with rows of devices above it, all
+# inside a p+ tap ring on ground. Nets that leave the array on the left or
+# sit in more than one band get a spine left of the rows, with the near nets
+# nearest the rows (the last one closest). Nets that leave the array on the
+# right get a riser beyond the rows. Labels ports and returns the width and
+# height.
+proc ::draw::array_cell {plan model unit_params ground rows near ports} {
+    set pitch [rule column_pitch]
+
+    # spines and risers
+    set sides [dict create left {} right {}]
+    foreach track [dict get $plan tracks] {
+        lassign $track net - side
+        if {$net ne $ground && $net ni [dict get $sides $side]} {
+            dict lappend sides $side $net
+        }
+    }
+    set rising {}
+    foreach net [dict get $sides right] {
+        if {$net in [dict get $sides left]} {
+            fail "net $net is on top and bottom plates, so it would leave the array on both sides"
+        }
+        lappend rising $net
+    }
+    set counts [row_nets $rows]
+    set spines {}
+    foreach net [concat [dict get $sides left] [dict keys $counts]] {
+        if {$net in $spines || $net in $rising || $net eq $ground} continue
+        if {$net in [dict get $sides left] || [dict get $counts $net] > 1} {
+            lappend spines $net
+        }
+    }
+    foreach net $near {
+        if {$net in $spines} {
+            set spines [concat [lsearch -all -inline -exact -not $spines $net] [list $net]]
+        }
+    }
+
+    # horizontal plan: ring, spines, rows over the array, risers
+    set ring_width [i 0.60]
+    set spine_x0 [expr {$ring_width + [i 0.50]}]
+    set x0 [expr {$spine_x0 + [llength $spines] * $pitch + [i 1.00]}]
+
+    set array [capacitor_array $plan $model $unit_params $ground $x0 0]
+    lassign [dict get $array bbox] - - array_x2 array_y2
+    set placed [place_rows $rows $x0 [expr {$array_y2 + [i 0.50]}]]
+    set well_x1 [expr {$x0 - [i 0.50]}]
+    set well_x2 [expr {[dict get $placed xmax] + [i 0.50]}]
+    set riser_x0 [expr {max($well_x2, $array_x2) + [i 1.50]}]
+    set ring_x2 [expr {$riser_x0 + [llength $rising] * $pitch + [i 1.00] + $ring_width}]
+    set ring_y2 [expr {[dict get $placed top] + [i 0.40] + $ring_width}]
+
+    # wells, taps, the ring and the array's ring tied down onto it
+    wells $placed $well_x1 $well_x2 0 $ring_x2
+    ring 0 0 $ring_x2 $ring_y2 $ring_width
+    set drop1 [expr {$x0 + $ring_width / 2}]
+    set drop2 [expr {$array_x2 - $ring_width / 2}]
+    set count [expr {($drop2 - $drop1) / [i 5.00] + 1}]
+    for {set k 0} {$k <= $count} {incr k} {
+        drop [expr {$drop1 + $k * ($drop2 - $drop1) / $count}] [expr {$ring_width / 2}]
+    }
+
+    # spines, risers, ground into the ring, tracks, ports
+    set k 0
+    foreach net $spines {
+        spine $net [expr {$spine_x0 + $pitch / 2 + $k * $pitch}]
+        incr k
+    }
+    set k 0
+    foreach net $rising {
+        spine $net [expr {$riser_x0 + $pitch / 2 + $k * $pitch}]
+        incr k
+    }
+    set drawn [tracks]
+    if {![dict exists $drawn $ground]} {
+        fail "no $ground track was drawn"
+    }
+    foreach y [lsort -unique -integer [lmap entry [dict get $drawn $ground] {lindex $entry 0}]] {
+        stack $ground [expr {$ring_width / 2}] $y
+    }
+    finish_tracks
+    pins $ports
+
+    check_inside 0 0 $ring_x2 $ring_y2
+    return [list $ring_x2 $ring_y2]
 }
 
 # Ports

@@ -87,52 +87,68 @@ proc ::readoutsizer::enc::Number {caller what value {lowest positive}} {
 # CR-RC with equal time constants and no rise, F_v = F_i = e^2/8,
 # F_f = e^2/2, and the peak is 1/e of the step at t = tau. The rise is the
 # time constant of a single pole in front of the shaper (a 10 to 90 percent
-# rise of 2.2 times that).
+# rise of 2.2 times that). With -times the CR and each RC stage take their
+# own time constants, the CR's first, in place of tau and -order, and tau
+# only scales the factors.
 proc ::readoutsizer::enc::shaping {args} {
     variable shaping_cache
-    set settings [Options shaping {-order order -rise rise -tau tau -slope slope} {tau} $args]
-    set settings [dict merge {order 2 rise 0 slope 1} $settings]
-    set order [dict get $settings order]
-    if {![regexp {^[1-9][0-9]*$} $order] || $order > 8} {
-        Fail "shaping: order '$order' is not a whole number from 1 to 8"
-    }
+    set settings [Options shaping {-order order -rise rise -tau tau -slope slope -times times} {tau} $args]
+    set settings [dict merge {rise 0 slope 1} $settings]
     set tau [Number shaping tau [dict get $settings tau]]
     set rise [Number shaping rise [dict get $settings rise] zero]
     set slope [Number shaping slope [dict get $settings slope] zero]
     if {$slope >= 2} {
         Fail "shaping: slope $slope gives no finite 1/f factor (it must be under 2)"
     }
+    if {[dict exists $settings times]} {
+        if {[dict exists $settings order]} {
+            Fail "shaping: -order and -times both give the number of stages, so only one may be given"
+        }
+        set times [dict get $settings times]
+        if {[catch {llength $times} count] || $count < 2 || $count > 9} {
+            Fail "shaping: times '$times' is not a list of 2 to 9 time constants (the CR's, then one per RC stage)"
+        }
+        set ratios [lmap time $times {expr {[Number shaping "time constant" $time] / $tau}}]
+    } else {
+        set order [expr {[dict exists $settings order] ? [dict get $settings order] : 2}]
+        if {![regexp {^[1-9][0-9]*$} $order] || $order > 8} {
+            Fail "shaping: order '$order' is not a whole number from 1 to 8"
+        }
+        set ratios [lrepeat [expr {$order + 1}] 1.0]
+    }
 
     set ratio [expr {$rise / $tau}]
-    set key [list $order $ratio $slope]
+    set key [list $ratios $ratio $slope]
     if {![dict exists $shaping_cache $key]} {
-        dict set shaping_cache $key [Factors $order $ratio $slope]
+        dict set shaping_cache $key [Factors $ratios $ratio $slope]
     }
     set factors [dict get $shaping_cache $key]
     dict set factors peak_time [expr {[dict get $factors peak_time] * $tau}]
     return $factors
 }
 
-# Factors in time normalised to tau, for a rise pole of ratio times tau
-proc ::readoutsizer::enc::Factors {order ratio slope} {
+# Factors in time normalised to tau, for the CR and RC time constants over
+# tau (ratios) and a rise pole of ratio times tau
+proc ::readoutsizer::enc::Factors {ratios ratio slope} {
     variable time_steps
     variable frequency_steps
+    set order [expr {[llength $ratios] - 1}]
 
     # The step response is stepped with the exact transition matrix of the
     # chain, so a fast rise pole needs no finer step.
-    lassign [Chain $order $ratio] matrix input
-    set step [expr {1.0 / $time_steps}]
+    lassign [Chain $ratios $ratio] matrix input
+    set step [expr {min(1.0, [::tcl::mathfunc::min {*}$ratios]) / $time_steps}]
     lassign [Discrete $matrix $input $step] transition forcing
     set count [llength $input]
     set state [lrepeat $count 0.0]
     if {$ratio == 0} {
         lset state 0 1.0
     }
-    set end [expr {int(ceil(60 * (1 + $ratio) * $time_steps))}]
+    set end [expr {int(ceil(60 * ([::tcl::mathfunc::max {*}$ratios] + $ratio) / $step))}]
     set outputs {}
     set slopes {}
     for {set index 0} {$index <= $end} {incr index} {
-        lassign [Output $state $order $ratio] value derivative
+        lassign [Output $state $ratios] value derivative
         lappend outputs $value
         lappend slopes $derivative
         set state [lmap row $transition offset $forcing {
@@ -172,13 +188,17 @@ proc ::readoutsizer::enc::Factors {order ratio slope} {
     set slope_squares [expr {$slope_squares * $step / ($peak * $peak)}]
 
     # 1/f factor over ln x, from 1e-9 to 1e9
+    set cr_ratio [lindex $ratios 0]
     set span [expr {18 * log(10)}]
     set points [expr {18 * $frequency_steps}]
     set sum 0.0
     for {set index 0} {$index <= $points} {incr index} {
         set x [expr {1e-9 * exp($span * $index / $points)}]
         set x2 [expr {$x * $x}]
-        set spectrum [expr {1.0 / ((1 + $x2 * $ratio * $ratio) * pow(1 + $x2, $order + 1))}]
+        set spectrum [expr {$cr_ratio ** 2 / (1 + $x2 * $ratio * $ratio)}]
+        foreach stage $ratios {
+            set spectrum [expr {$spectrum / (1 + $x2 * $stage * $stage)}]
+        }
         set term [expr {pow($x, 3 - $slope) * $spectrum}]
         if {$index == 0 || $index == $points} {
             set term [expr {$term / 2}]
@@ -192,10 +212,11 @@ proc ::readoutsizer::enc::Factors {order ratio slope} {
 }
 
 # State equations of the rise pole, the CR and the RC stages, in time over
-# tau. States: rise output, the CR's low-pass part, then one per RC stage.
-# With no rise pole the first state is held at the step.
-proc ::readoutsizer::enc::Chain {order ratio} {
-    set count [expr {$order + 2}]
+# tau, with the CR's and each RC's time constant over tau in ratios. States:
+# rise output, the CR's low-pass part, then one per RC stage. With no rise
+# pole the first state is held at the step.
+proc ::readoutsizer::enc::Chain {ratios ratio} {
+    set count [expr {[llength $ratios] + 1}]
     set matrix {}
     for {set row 0} {$row < $count} {incr row} {
         lappend matrix [lrepeat $count 0.0]
@@ -206,28 +227,31 @@ proc ::readoutsizer::enc::Chain {order ratio} {
         lset input 0 [expr {1.0 / $ratio}]
     }
     # CR: its low-pass part follows the rise output
-    lset matrix 1 0 1.0
-    lset matrix 1 1 -1.0
+    set rate [expr {1.0 / [lindex $ratios 0]}]
+    lset matrix 1 0 $rate
+    lset matrix 1 1 [expr {-$rate}]
     # first RC takes the CR output, rise output minus low-pass part
-    lset matrix 2 0 1.0
-    lset matrix 2 1 -1.0
-    lset matrix 2 2 -1.0
+    set rate [expr {1.0 / [lindex $ratios 1]}]
+    lset matrix 2 0 $rate
+    lset matrix 2 1 [expr {-$rate}]
+    lset matrix 2 2 [expr {-$rate}]
     for {set row 3} {$row < $count} {incr row} {
-        lset matrix $row [expr {$row - 1}] 1.0
-        lset matrix $row $row -1.0
+        set rate [expr {1.0 / [lindex $ratios $row-1]}]
+        lset matrix $row [expr {$row - 1}] $rate
+        lset matrix $row $row [expr {-$rate}]
     }
     list $matrix $input
 }
 
-proc ::readoutsizer::enc::Output {state order ratio} {
-    set last [expr {$order + 1}]
+proc ::readoutsizer::enc::Output {state ratios} {
+    set last [llength $ratios]
     set value [lindex $state $last]
-    if {$order == 1} {
+    if {$last == 2} {
         set feeding [expr {[lindex $state 0] - [lindex $state 1]}]
     } else {
         set feeding [lindex $state $last-1]
     }
-    list $value [expr {$feeding - $value}]
+    list $value [expr {($feeding - $value) / [lindex $ratios end]}]
 }
 
 proc ::readoutsizer::enc::Multiply {left right} {
@@ -633,10 +657,10 @@ proc ::readoutsizer::enc::Context {path spec corner temperature} {
             [::readoutsizer::sizes::Value [dict get $device id]] $width]
     }
 
+    set kt [expr {$boltzmann * ($temperature + 273.15)}]
     dict create path $path spec $spec enc $enc sized $sized corner $corner temperature $temperature \
-        kt [expr {$boltzmann * ($temperature + 273.15)}] order $order factors $factors \
-        pair $pair pair_type $pair_type sides $sides points $points \
-        resistances [Resistances $path $spec $corner $temperature]
+        kt $kt order $order factors $factors pair $pair pair_type $pair_type sides $sides points $points \
+        resistances [Resistances $path $spec $corner $temperature] shaper [Shaper $enc $corner $kt]
 }
 
 proc ::readoutsizer::enc::Need {role values names} {
@@ -838,6 +862,204 @@ proc ::readoutsizer::enc::Degeneration {degenerated resistances device} {
     dict get $resistances [dict get $degenerated $device] ohms
 }
 
+# shaper lines
+#
+# Every noise source of the shaper is taken to the shaper output through
+# its own path and divided by the output's peak per electron, q G1 G2 P/Cf.
+# G1 = Cz/C1, G2 = Rc/Ra, and P is the peak of the CSA step through the rise
+# pole, the CR of t1 = R1 C1 and the RCs of t2 = Rc C2 and t3 = Rp Cp. The
+# paths to the output are
+#
+#   R1 and the replica, a current at sum1   R1 G2 / ((1 + s t1)(1 + s t2)(1 + s t3))
+#   OTA1, a voltage at its input            G2 (1 + s k1 t1) / ((1 + s t1)(1 + s t2)(1 + s t3))
+#   Ra and Rc, a current at sum2            Rc / ((1 + s t2)(1 + s t3))
+#   OTA2, a voltage at its input            (1 + G2 + s (t2 + Rc Cin)) / ((1 + s t2)(1 + s t3))
+#   Rp, a voltage in series                 1 / (1 + s t3)
+#
+# with k1 = 1 + (Cz + Cin)/C1 the noise gain of stage 1 at high frequency
+# and Cin the cgg of the OTA's input device. The OTA's input noise is the
+# drain noise of its pair and its mirror over the pair's gm. Its tail
+# cancels to first order and its output stage is left out.
+namespace eval ::readoutsizer::enc {
+    # sizes files of the shaper and of the OTA of both its stages, from the project root
+    variable shaper_sizes sizes/shaper.tcl
+    variable ota_sizes sizes/shaper_ota.tcl
+    variable ota_inputs {input_n input_p}
+    variable ota_loads {mirror_a mirror_b}
+
+    # The OTAs reach the shaper output at DC, so their 1/f noise grows
+    # without bound toward low frequencies. The shaper lines are integrated
+    # over the chain bench's band (10 Hz to 100 MHz) so that they stand for
+    # the same figure as the bench's.
+    variable band {10 100e6}
+    variable band_steps 100
+}
+
+# Noise power (V^2) at the shaper output of one source over the band. The
+# source has a white density and 1/f parts, each a density at 1 kHz and its
+# slope, and reaches the output through gain (1 + s zero) over one pole for
+# each time constant of poles.
+proc ::readoutsizer::enc::band_power {args} {
+    variable band
+    variable band_steps
+    variable reference_frequency
+    set known {-white white -flicker flicker -gain gain -zero zero -poles poles}
+    set settings [dict merge {white 0 flicker {} zero 0} [Options band_power $known {gain poles} $args]]
+    set white [Number band_power "white density" [dict get $settings white] zero]
+    set gain [Number band_power gain [dict get $settings gain]]
+    set zero [Number band_power zero [dict get $settings zero] zero]
+    set poles [dict get $settings poles]
+    if {[catch {llength $poles} count] || $count == 0} {
+        Fail "band_power: poles '$poles' is not a list of time constants"
+    }
+    set poles [lmap pole $poles {Number band_power pole $pole}]
+    set flicker [dict get $settings flicker]
+    if {[catch {llength $flicker} count] || $count % 2} {
+        Fail "band_power: the 1/f parts '$flicker' are not pairs of a density and a slope"
+    }
+    foreach {density slope} $flicker {
+        Number band_power "1/f density" $density zero
+        Number band_power "1/f slope" $slope zero
+    }
+
+    lassign $band lowest highest
+    set span [expr {log($highest / $lowest)}]
+    set points [expr {int(round($band_steps * log10($highest / $lowest)))}]
+    set sum 0.0
+    for {set index 0} {$index <= $points} {incr index} {
+        set frequency [expr {$lowest * exp($span * $index / $points)}]
+        set omega2 [expr {(2 * acos(-1) * $frequency) ** 2}]
+        set density $white
+        foreach {part slope} $flicker {
+            set density [expr {$density + $part * pow($reference_frequency / $frequency, $slope)}]
+        }
+        set response [expr {1 + $omega2 * $zero * $zero}]
+        foreach pole $poles {
+            set response [expr {$response / (1 + $omega2 * $pole * $pole)}]
+        }
+        set term [expr {$density * $response * $frequency}]
+        if {$index == 0 || $index == $points} {
+            set term [expr {$term / 2}]
+        }
+        set sum [expr {$sum + $term}]
+    }
+    expr {$gain ** 2 * $sum * $span / $points}
+}
+
+proc ::readoutsizer::enc::SizesFile {path} {
+    if {[catch {::readoutsizer::sizes::read $path} sizes]} {
+        Fail $sizes
+    }
+    return $sizes
+}
+
+# Ohms of one resistor string of the shaper at the budget's corner
+proc ::readoutsizer::enc::StringOhms {path sizes name corner} {
+    if {![dict exists $sizes resistors $name]} {
+        Fail "$path: resistors.$name: missing (the shaper lines need it)"
+    }
+    set resistor [dict get $sizes resistors $name]
+    if {[catch {::readoutsizer::tables::resistance $::readoutsizer::lookup::default_root $corner \
+            [dict get $resistor type] [dict get $resistor w] [dict get $resistor l]} unit]} {
+        Fail "$path: resistors.$name: $unit"
+    }
+    expr {[dict get $resistor units] * $unit}
+}
+
+proc ::readoutsizer::enc::ArrayFarads {path sizes name} {
+    if {![dict exists $sizes capacitors $name]} {
+        Fail "$path: capacitors.$name: missing (the shaper lines need it)"
+    }
+    set capacitor [dict get $sizes capacitors $name]
+    set units [expr {[dict exists $capacitor units] ? [dict get $capacitor units] : 1}]
+    expr {$units * [::readoutsizer::sizes::Value [dict get $capacitor c]]}
+}
+
+# Input noise of the shaper's OTA from the tables at the predicted operating
+# points of its sizes file: white in V^2/Hz, 1/f parts at 1 kHz with their
+# slopes, and the input device's cgg
+proc ::readoutsizer::enc::OtaNoise {path corner} {
+    variable ota_inputs
+    variable ota_loads
+    set sizes [SizesFile $path]
+    if {![dict exists $sizes predicted]} {
+        Fail "$path: predicted: missing (the OTA's noise is read at its predicted operating points)"
+    }
+    set points [dict create]
+    foreach name [concat $ota_inputs $ota_loads] {
+        foreach section {devices predicted} {
+            if {![dict exists $sizes $section $name]} {
+                Fail "$path: $section.$name: missing (the OTA's input noise needs it)"
+            }
+        }
+        set drawn [dict get $sizes devices $name]
+        set point [dict get $sizes predicted $name]
+        set device [dict create type [dict get $drawn type] l [dict get $drawn l] vds [dict get $point vds]]
+        set width [expr {[::readoutsizer::sizes::Value [dict get $drawn w]] * [dict get $drawn nf]}]
+        dict set points $name [Device $path $name $device $corner \
+            [::readoutsizer::sizes::Value [dict get $point id]] $width]
+    }
+    set input [dict get $points [lindex $ota_inputs 0]]
+    set gm [dict get $input gm]
+    set white 0.0
+    set flicker {}
+    dict for {name point} $points {
+        set white [expr {$white + [dict get $point white_current] / $gm ** 2}]
+        lappend flicker [expr {[dict get $point flicker_current] / $gm ** 2}] [Slope [dict get $point type]]
+    }
+    dict create white $white flicker $flicker cin [dict get $input cgg] points $points
+}
+
+# The shaper's time constants, gains and noise lines (e- rms) at one corner
+proc ::readoutsizer::enc::Shaper {enc corner kt} {
+    variable shaper_sizes
+    variable ota_sizes
+    variable charge
+    set sizes [SizesFile $shaper_sizes]
+    foreach name {r1 ra rc rp} {
+        set ohms($name) [StringOhms $shaper_sizes $sizes $name $corner]
+    }
+    foreach name {cz c1 c2 cp} {
+        set farads($name) [ArrayFarads $shaper_sizes $sizes $name]
+    }
+    set ota [OtaNoise $ota_sizes $corner]
+    set white [dict get $ota white]
+    set flicker [dict get $ota flicker]
+    set cin [dict get $ota cin]
+
+    set t1 [expr {$ohms(r1) * $farads(c1)}]
+    set t2 [expr {$ohms(rc) * $farads(c2)}]
+    set t3 [expr {$ohms(rp) * $farads(cp)}]
+    set g1 [expr {$farads(cz) / $farads(c1)}]
+    set g2 [expr {$ohms(rc) / $ohms(ra)}]
+    set cf [dict get $enc feedback_capacitance]
+    set factors [shaping -tau $t1 -times [list $t1 $t2 $t3] -rise [dict get $enc rise]]
+    set volts [expr {$charge * $g1 * $g2 * [dict get $factors peak_factor] / $cf}]
+
+    # The replica's tail I_t is Cz/Cf reset units, and each side returns half
+    # of it to sum1. Below the return mirrors' poles the mirror units give
+    # their half's full shot noise (2q I_t/2), the pair and the tail one more
+    # such share between them, and each of the return mirrors' four devices
+    # one, so sum1 sees 6q I_t.
+    set tail [expr {$farads(cz) / $cf * [dict get $enc reset_tail]}]
+
+    set first [list $t1 $t2 $t3]
+    set second [list $t2 $t3]
+    set powers [dict create \
+        r1 [band_power -white [expr {4 * $kt / $ohms(r1)}] -gain [expr {$ohms(r1) * $g2}] -poles $first] \
+        ota1 [band_power -white $white -flicker $flicker -gain $g2 \
+            -zero [expr {$t1 * (1 + ($farads(cz) + $cin) / $farads(c1))}] -poles $first] \
+        ra [band_power -white [expr {4 * $kt / $ohms(ra)}] -gain $ohms(rc) -poles $second] \
+        rc [band_power -white [expr {4 * $kt / $ohms(rc)}] -gain $ohms(rc) -poles $second] \
+        rp [band_power -white [expr {4 * $kt * $ohms(rp)}] -gain 1 -poles [list $t3]] \
+        ota2 [band_power -white $white -flicker $flicker -gain [expr {1 + $g2}] \
+            -zero [expr {($t2 + $ohms(rc) * $cin) / (1 + $g2)}] -poles $second] \
+        replica [band_power -white [expr {6 * $charge * $tail}] -gain [expr {$ohms(r1) * $g2}] -poles $first]]
+    dict create lines [dict map {name power} $powers {expr {sqrt($power) / $volts}}] \
+        t1 $t1 t2 $t2 t3 $t3 g1 $g1 g2 $g2 factors $factors volts $volts tail $tail \
+        ohms [array get ohms] farads [array get farads] ota $ota sizes $shaper_sizes ota_sizes $ota_sizes
+}
+
 # The lines beyond the amplifier for a strip node of ctotal, in electrons rms
 proc ::readoutsizer::enc::Beyond {context ctotal} {
     variable charge
@@ -845,8 +1067,6 @@ proc ::readoutsizer::enc::Beyond {context ctotal} {
     set kt [dict get $context kt]
     set tau [dict get $enc tau]
     set factors [dict get $context factors [dict get $context pair_type]]
-    set cf [dict get $enc feedback_capacitance]
-    set cz [dict get $enc cz]
     set terms [dict create]
 
     # The reset's signal branch and its leakage mirror each put half of its
@@ -856,26 +1076,20 @@ proc ::readoutsizer::enc::Beyond {context ctotal} {
         note "2q I_k with I_k = [format %g [expr {$tail * 1e12}]] pA"]
 
     dict set terms switches [dict create enc [dict get $enc switch_enc] parts {} \
-        note "estimate until the feedback cell exists"]
+        note "the budget's line, which csa_feedback_noise holds as a stretch row"]
 
-    # The replica's tail is Cz/Cf times the reset's, and a current at stage
-    # 1 reaches the strip scaled by (Cf/Cz)^2.
-    dict set terms pole_zero [dict create enc [parallel [expr {2 * $charge * $tail * $cf / $cz}] $tau $factors] \
-        parts {} note "2q I_k Cf/Cz with Cz = [format %g [expr {$cz * 1e12}]] pF"]
+    set shaper [dict get $context shaper]
+    set lines [dict get $shaper lines]
+    dict set terms pole_zero [dict create enc [dict get $lines replica] parts {} \
+        note [format "6q I_t into stage 1 with I_t = Cz/Cf x I_k = %.3g nA" [expr {[dict get $shaper tail] * 1e9}]]]
 
-    # A current at the stage 1 summing node sees the charge of the strip
-    # scaled by Cz/Cf, so R1 and Rz refer to the input by (Cf/Cz)^2. The
-    # OTAs' input noise is referred to the CSA output by noise gain over
-    # signal gain, then to the strip through Cf.
-    set c1 [expr {$tau / [dict get $enc r1]}]
-    set referral [expr {($cf / $cz) ** 2}]
-    set r1 [parallel [expr {4 * $kt / [dict get $enc r1] * $referral}] $tau $factors]
-    set rz [parallel [expr {4 * $kt / [dict get $enc rz] * $referral}] $tau $factors]
-    set gain [expr {(1 + $c1 / $cz) ** 2 + ((1 + 1 / [dict get $enc stage2_gain]) * $c1 / $cz) ** 2}]
-    set otas [series_white [expr {[dict get $enc ota_noise] ** 2 * $gain}] $cf $tau $factors]
-    set parts [dict create r1 $r1 rz $rz otas $otas]
+    set stage2 [Quadrature [dict get $lines ra] [dict get $lines rc] [dict get $lines rp]]
+    set parts [dict create r1 [dict get $lines r1] stage2 $stage2 ota1 [dict get $lines ota1] \
+        ota2 [dict get $lines ota2]]
     dict set terms shaper [dict create enc [Quadrature {*}[dict values $parts]] parts $parts \
-        note [format "estimate until the shaper exists: R1 %.1f, Rz %.1f, OTAs %.1f" $r1 $rz $otas]]
+        note [format "R1 %.1f, stage 2 %.1f (Ra %.1f, Rc %.1f, Rp %.1f), OTA1 %.1f, OTA2 %.1f" \
+            [dict get $parts r1] $stage2 [dict get $lines ra] [dict get $lines rc] [dict get $lines rp] \
+            [dict get $parts ota1] [dict get $parts ota2]]]
 
     # The filter turns its resistor's current noise into a 1/f^2 voltage at
     # vcsa, which the pair amplifies like its own noise.
@@ -969,7 +1183,8 @@ proc ::readoutsizer::enc::budget {path args} {
         type [dict get $context pair_type] point [dict get $context points $pair] \
         fingers [dict get $context sized $pair nf] tau $tau rise [dict get $enc rise] \
         order [dict get $context order] factors [dict get $context factors] \
-        points [dict get $context points] resistances [dict get $context resistances]]
+        points [dict get $context points] resistances [dict get $context resistances] \
+        shaper [dict get $context shaper]]
 }
 
 # input pair sweep
@@ -1201,6 +1416,15 @@ proc ::readoutsizer::enc::command {args} {
     puts [sweep_report $sweep $budget]
 }
 
+proc ::readoutsizer::enc::Frequency {value} {
+    foreach {scale unit} {1e6 MHz 1e3 kHz} {
+        if {$value >= $scale} {
+            return "[format %g [expr {$value / $scale}]] $unit"
+        }
+    }
+    return "[format %g $value] Hz"
+}
+
 proc ::readoutsizer::enc::Picofarads {value} {
     format %.3g [expr {$value * 1e12}]
 }
@@ -1212,6 +1436,7 @@ proc ::readoutsizer::enc::Microamperes {value} {
 proc ::readoutsizer::enc::budget_report {budget} {
     variable term_labels
     variable groups
+    variable band
     set capacitance [dict get $budget capacitance]
     set pair [dict get $budget pair]
     set point [dict get $budget point]
@@ -1237,6 +1462,21 @@ proc ::readoutsizer::enc::budget_report {budget} {
         F_i [format %.3f [dict get $pair_factors parallel]], [join $slopes {, }];\
         peak [format %.3f [dict get $pair_factors peak_factor]] of the step at\
         [format %.2f [expr {[dict get $pair_factors peak_time] * 1e6}]] us"
+    set shaper [dict get $budget shaper]
+    set ota [dict get $shaper ota]
+    set flicker 0.0
+    foreach {density slope} [dict get $ota flicker] {
+        set flicker [expr {$flicker + $density}]
+    }
+    lappend lines "Shaper from [dict get $shaper sizes] and [dict get $shaper ota_sizes]:\
+        t1 [format %.3f [expr {[dict get $shaper t1] * 1e6}]] us, t2 [format %.3f [expr {[dict get $shaper t2] * 1e6}]] us,\
+        t3 [format %.3f [expr {[dict get $shaper t3] * 1e6}]] us, G1 [format %.3g [dict get $shaper g1]],\
+        G2 [format %.3g [dict get $shaper g2]]. The CSA step peaks at [format %.3f [dict get $shaper factors peak_factor]]\
+        of G1 G2 after [format %.2f [expr {[dict get $shaper factors peak_time] * 1e6}]] us. Each OTA has\
+        [format %.1f [expr {sqrt([dict get $ota white]) * 1e9}]] nV/rtHz white and\
+        [format %.1f [expr {sqrt($flicker) * 1e9}]] nV/rtHz of 1/f at 1 kHz at its input. The shaper lines are\
+        the noise from [Frequency [lindex $band 0]] to [Frequency [lindex $band 1]] over the output's peak\
+        per electron."
     lappend lines "Every device runs at the current density of its drawn fingers. Its gm, gds and cgs\
         are read at its own VDS, and its noise at the VDS and VSB of the tables' noise rows\
         (VDS [format %g [dict get $point noise_vds]] V, VSB [format %g [dict get $point noise_vsb]] V), the only ones\

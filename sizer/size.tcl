@@ -210,8 +210,11 @@ proc ::readoutsizer::size::resistors {spec path} {
         if {[catch {::readoutsizer::tables::resistance $root $corner $type $width $length} unit]} {
             Fail $path $key.r $unit
         }
-        dict set sized $name [dict create role [dict get $resistor role] of [dict get $resistor of] \
+        dict set sized $name [dict create role [dict get $resistor role] \
             type $type w $width l $length units [dict get $resistor units] r $unit exact $exact]
+        if {[dict exists $resistor of]} {
+            dict set sized $name of [dict get $resistor of]
+        }
     }
 
     # matched resistors
@@ -249,6 +252,9 @@ proc ::readoutsizer::size::capacitors {spec} {
         set side [::readoutsizer::sizes::capacitor_side $type $value]
         dict set units $name [dict create role [dict get $capacitor role] type $type c $c w $side l $side \
             drawn [::readoutsizer::sizes::capacitance $type $side $side]]
+        if {[dict exists $capacitor units]} {
+            dict set units $name units [dict get $capacitor units]
+        }
     }
     return $units
 }
@@ -280,6 +286,9 @@ proc ::readoutsizer::size::sizes_text {spec sized command {strings {}} {units {}
         lappend lines "capacitors \{"
         dict for {name unit} $units {
             set fields [list type [dict get $unit type] c [dict get $unit c] w [dict get $unit w] l [dict get $unit l]]
+            if {[dict exists $unit units]} {
+                lappend fields units [dict get $unit units]
+            }
             lappend lines [format "    %-*s {%s}" $longest $name $fields]
         }
         lappend lines "\}"
@@ -412,7 +421,8 @@ proc ::readoutsizer::size::report {spec sized {strings {}} {units {}}} {
         set rows [list {resistor role of {W (um)} {L/unit (um)} units {R total (ohm)}}]
         dict for {name resistor} $strings {
             set count [dict get $resistor units]
-            lappend rows [list $name [dict get $resistor role] [dict get $resistor of] \
+            set owner [expr {[dict exists $resistor of] ? [dict get $resistor of] : "-"}]
+            lappend rows [list $name [dict get $resistor role] $owner \
                 [dict get $resistor w] [dict get $resistor l] $count [engineering [expr {$count * [dict get $resistor r]}]]]
         }
         lappend lines "" {*}[split [::readoutsizer::text_table $rows lllrrrr] \n]

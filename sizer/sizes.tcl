@@ -193,7 +193,7 @@ proc ::readoutsizer::sizes::Resistors {path sizes} {
 
 # The entries of a section, each a dict with exactly the given keys and a name of its own. others maps
 # the sections whose names an entry may not take to the words for them in the message.
-proc ::readoutsizer::sizes::Section {path sizes section what keys {others {}}} {
+proc ::readoutsizer::sizes::Section {path sizes section what keys {others {}} {optional {}}} {
     set entries [Dict $path $section [dict get $sizes $section]]
     if {[dict size $entries] == 0} {
         Fail $path $section "no $section"
@@ -211,8 +211,8 @@ proc ::readoutsizer::sizes::Section {path sizes section what keys {others {}}} {
         }
         set entry [Dict $path $key $entry]
         dict for {field value} $entry {
-            if {$field ni $keys} {
-                Fail $path $key.$field "unknown key (expected [join $keys {, }])"
+            if {$field ni $keys && $field ni $optional} {
+                Fail $path $key.$field "unknown key (expected [join [concat $keys $optional] {, }])"
             }
         }
         foreach field $keys {
@@ -232,7 +232,7 @@ proc ::readoutsizer::sizes::Capacitors {path sizes} {
     variable capacitor_tolerance
 
     set capacitors [Section $path $sizes capacitors capacitor $capacitor_keys \
-        {devices "one of the devices" resistors "one of the resistors"}]
+        {devices "one of the devices" resistors "one of the resistors"} units]
     dict for {name capacitor} $capacitors {
         set key capacitors.$name
         set type [dict get $capacitor type]
@@ -241,6 +241,9 @@ proc ::readoutsizer::sizes::Capacitors {path sizes} {
         }
         foreach field {c w l} {
             PositiveNumber $path $key.$field [dict get $capacitor $field]
+        }
+        if {[dict exists $capacitor units] && ![regexp {^[1-9][0-9]*$} [dict get $capacitor units]]} {
+            Fail $path $key.units "'[dict get $capacitor units]' is not a positive integer"
         }
         set minimum [dict get $capacitor_models $type minimum]
         foreach field {w l} {
@@ -417,8 +420,10 @@ proc ::readoutsizer::sizes::fields {sizes} {
             set type [dict get $capacitor type]
             dict set fields $name.type $type
             dict set fields $name.model sky130_fd_pr__$type
-            foreach key {c w l} {
-                dict set fields $name.$key [dict get $capacitor $key]
+            foreach key {c w l units} {
+                if {[dict exists $capacitor $key]} {
+                    dict set fields $name.$key [dict get $capacitor $key]
+                }
             }
         }
     }

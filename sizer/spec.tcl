@@ -13,15 +13,15 @@ namespace eval ::readoutsizer::spec {
     variable sizing_keys {gm_id id_w id vds nf_multiple match}
     variable fixed_keys {role type w nf l}
     variable replica_keys {role type of scale}
-    variable capacitor_keys {role type c}
+    variable capacitor_keys {role type c units}
+    variable required_capacitor_keys {role type c}
     variable resistor_keys {role type w r units of match}
-    variable required_resistor_keys {role type w r units of}
+    variable required_resistor_keys {role type w r units}
     variable name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
 
     # noise budget, in SI units apart from switch_enc (e- rms)
     variable enc_positive {detector_capacitance feedback_capacitance open_capacitance tau
-        reset_tail r1 cz rz stage2_gain ota_noise vcsa_resistance vcsa_capacitance
-        leakage_comparison}
+        reset_tail vcsa_resistance vcsa_capacitance leakage_comparison}
     variable enc_not_negative {wiring_capacitance rise vcsa_noise leakage switch_enc}
     variable enc_device_lists {input_pair 2}
 }
@@ -190,11 +190,12 @@ proc ::readoutsizer::spec::Section {path spec section what {others {}}} {
 # Each capacitor is one square unit of the kit's MIM capacitor
 proc ::readoutsizer::spec::Capacitors {path spec} {
     variable capacitor_keys
+    variable required_capacitor_keys
     set capacitors [Section $path $spec capacitors capacitor \
         {devices "one of the devices" resistors "one of the resistors"}]
     dict for {name capacitor} $capacitors {
         set key capacitors.$name
-        Keys $path $key $capacitor $capacitor_keys $capacitor_keys
+        Keys $path $key $capacitor $capacitor_keys $required_capacitor_keys
         Word $path $key.role [dict get $capacitor role] "a role"
         set type [dict get $capacitor type]
         if {[catch {::readoutsizer::sizes::CapacitorModel $type} model]} {
@@ -202,6 +203,9 @@ proc ::readoutsizer::spec::Capacitors {path spec} {
         }
         set c [dict get $capacitor c]
         PositiveNumber $path $key.c $c
+        if {[dict exists $capacitor units] && ![regexp {^[1-9][0-9]*$} [dict get $capacitor units]]} {
+            Fail $path $key.units "'[dict get $capacitor units]' is not a positive integer"
+        }
 
         # The smallest square must come within the sizes reader's tolerance of c.
         set minimum [dict get $model minimum]
@@ -238,9 +242,8 @@ proc ::readoutsizer::spec::Resistors {path spec} {
         if {![regexp {^[1-9][0-9]*$} $units]} {
             Fail $path $key.units "'$units' is not a positive integer"
         }
-        set device [dict get $resistor of]
-        if {![dict exists $devices $device]} {
-            Fail $path $key.of "no device $device in devices"
+        if {[dict exists $resistor of] && ![dict exists $devices [dict get $resistor of]]} {
+            Fail $path $key.of "no device [dict get $resistor of] in devices"
         }
     }
 

@@ -49,23 +49,17 @@ enc {
     open_capacitance 200e-15
     wiring_capacitance 50e-15
 
-    # CR-RC^2 shaping, the rise being the CSA's own pole
+    # CR-RC^2 shaping. The rise is the CSA's own pole with the shaper's Cz on its output, 0.42 us in the
+    # chain bench on the extracted cells at tt (t50 over ln 2).
     tau 0.88e-6
-    rise 0.2e-6
+    rise 0.42e-6
 
     # the strip-side device first
     input_pair {pair_a pair_b}
 
-    # one Krummenacher reset unit in every setting, and the series switches until the feedback cell exists
+    # one Krummenacher reset unit in every setting, and the budget's line for the series switches
     reset_tail 200e-12
     switch_enc 24
-
-    # the shaper split of the architecture's study with 45 nV/rtHz OTAs, until the shaper is sized
-    r1 1.19e6
-    cz 4e-12
-    rz 100e6
-    stage2_gain 2.24
-    ota_noise 45e-9
 
     # vcsa filter and the generator ahead of it
     vcsa_resistance 1e9

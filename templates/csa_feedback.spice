@@ -1,6 +1,6 @@
 * csa_feedback: switched feedback capacitors, Krummenacher reset with its leakage mirror, fast start
 * and the gain decoder. A MIM's top plate is its first terminal. PMOS bodies are vdd, NMOS bodies vss.
-.subckt csa_feedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd vss
+.subckt csa_feedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 mirror_gate vdd vss
 
 * gain decoder: e2, e3 and e4 close capacitors 2 to 4; pz1, pz2 and pz4 add pole-zero replica units
 Xnand_e2_na e2 g1 nand_e2_x vss ${logic_n.model} W=${logic_n.wtotal} L=${logic_n.l} nf=${logic_n.nf}

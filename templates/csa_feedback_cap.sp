@@ -20,7 +20,7 @@ Eg1 g1 0 vdd 0 0
 Eg0 g0 0 vdd 0 0
 Vfast fast 0 0
 
-Xfeedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd 0 csa_feedback
+Xfeedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 mirror_gate vdd 0 csa_feedback
 
 .control
 set num_threads=1

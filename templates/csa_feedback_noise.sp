@@ -36,7 +36,7 @@ Vfast fast 0 0
 
 * CSA, held at rest by its own reset
 Xamp in vcsa out vbp vbn vbnc vdd 0 csa_amp
-Xfeedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd 0 csa_feedback
+Xfeedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 mirror_gate vdd 0 csa_feedback
 
 * strip: detector and wiring, as in the amplifier-alone bench
 Cdetector in 0 5p

@@ -29,7 +29,7 @@ Vfast fast 0 dc 0 pwl(0 0 1n {vdd} 4u {vdd} 4.01u 0)
 
 * CSA on the strip
 Xamp in vcsa out vbp vbn vbnc vdd 0 csa_amp
-Xfeedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd 0 csa_feedback
+Xfeedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 mirror_gate vdd 0 csa_feedback
 Cstrip in 0 5p
 .ic v(in)=0
 
@@ -44,7 +44,7 @@ set num_threads=1
 op
 let vcsa_v = v(vcsa)
 let out_op = v(out)
-let mirror_op = v(xfeedback.mirror_gate)
+let mirror_op = v(mirror_gate)
 print vcsa_v out_op mirror_op
 set vcsa_level = "$&vcsa_v"
 set out_level = "$&out_op"
@@ -54,7 +54,7 @@ set mirror_level = "$&mirror_op"
 tran 5n 6u
 meas tran strip_edge find v(in) at=4u
 meas tran out_after find v(out) at=6u
-meas tran mirror_edge find v(xfeedback.mirror_gate) at=4u
+meas tran mirror_edge find v(mirror_gate) at=4u
 meas tran vcsa_edge find v(vcsa) at=4u
 
 * An operating point that failed to converge falls back to the sources' values at t = 0, so its vcsa

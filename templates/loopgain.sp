@@ -1,4 +1,4 @@
-CSA loop gain at 9.2 mV/fC and in fast mode, with the probe between csa_amp and csa_feedback
+CSA loop gain at 9.2 mV/fC, with the shaper's Cz and in fast mode, the probe between csa_amp and csa_feedback
 * By hand from the project root at tt: ngspice -b benches/loopgain.sp, with "set ngbehavior=hsa" in the
 * .spiceinit as signoff has it. Every figure is printed once with vcsa at each end of its window. At 9.2 the
 * feedback factor, and so the loop bandwidth, is the largest of the four settings.
@@ -27,8 +27,11 @@ Vfast fast 0 0
 
 * CSA with the loop broken between the amplifier's output and the feedback network
 Xamp in vcsa amp_out vbp vbn vbnc vdd 0 csa_amp
-Xfeedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd 0 csa_feedback
+Xfeedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 mirror_gate vdd 0 csa_feedback
 Cstrip in 0 5p
+
+* the shaper's Cz into its virtual ground, out of circuit until the loaded run
+Cshaper amp_out 0 1e-18
 
 * The real reset is the strip's only DC path, and the operating point can also settle with the strip and
 * the output near the top rail, so Newton starts from the rest levels.
@@ -72,7 +75,29 @@ foreach vcsa_end ${bias.vcsa_low} ${bias.vcsa_high}
   let pm_deg = 180 + phase_at_ugf
   print ugf_mhz pm_deg
 
-  * fast mode: the CSA a follower onto the strip through the fast-start switch
+  * the same with Cz on the output
+  alter @cshaper[capacitance] = {${cz.units}*${cz.c}}
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 40 1 1g
+  set voltage_plot = $curplot
+  let t_voltage = -v(amp_out)/v(out)
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 1 1g
+  let return_current = i(vinj)
+  let t_current = return_current/(1 - return_current)
+  let loop = ({$voltage_plot}.t_voltage*t_current - 1)/({$voltage_plot}.t_voltage + t_current + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac loaded_ugf_hz when loop_db=0 fall=1
+  meas ac loaded_phase_at_ugf find loop_phase when loop_db=0 fall=1
+  let loaded_ugf_mhz = loaded_ugf_hz/1e6
+  let loaded_pm_deg = 180 + loaded_phase_at_ugf
+  print loaded_ugf_mhz loaded_pm_deg
+  alter @cshaper[capacitance] = 1e-18
+
+  * fast mode, where Cz is parked: the CSA a follower onto the strip through the fast-start switch
   alter vfast dc = $vdd_level
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0

@@ -76,7 +76,7 @@ proc ::decoder::operating_point {name g1 g0 fast nets} {
         "Vg1 g1 0 [expr {$g1 ? 1.2 : 0}]" \
         "Vg0 g0 0 [expr {$g0 ? 1.2 : 0}]" \
         "Vfast fast 0 [expr {$fast ? 1.2 : 0}]" \
-        "Xdut in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd 0 csa_feedback" \
+        "Xdut in out vref_out fast g1 g0 vbk pz1 pz2 pz4 mirror_gate vdd 0 csa_feedback" \
         ".control" "op"]
     foreach net $nets {
         lappend lines "print v($net)"

@@ -470,9 +470,14 @@ test spec-resistor-unknown-key {an unknown resistor key fails} -body {
     read_resistor_spec resistor_unknown_key {units 2 of sink} {units 2 of sink l 5}
 } -returnCodes error -result "$scratch/resistor_unknown_key.tcl: resistors.deg_out.l: unknown key (expected one of role, type, w, r, units, of, match)"
 
-test spec-resistor-missing-key {a resistor without the device it degenerates fails} -body {
-    read_resistor_spec resistor_missing_key {units 2 of sink} {units 2}
-} -returnCodes error -result "$scratch/resistor_missing_key.tcl: resistors.deg_out.of: missing"
+test spec-resistor-missing-key {a resistor without its units fails} -body {
+    read_resistor_spec resistor_missing_key {units 2 of sink} {of sink}
+} -returnCodes error -result "$scratch/resistor_missing_key.tcl: resistors.deg_out.units: missing"
+
+test spec-resistor-without-device {a resistor that degenerates no device reads, as the shaper's do} -body {
+    set spec [read_resistor_spec resistor_without_device {units 2 of sink} {units 2}]
+    list [dict get $spec resistors deg_out units] [dict exists $spec resistors deg_out of]
+} -result {2 0}
 
 test spec-resistor-bad-number {a resistance with a unit fails} -body {
     read_resistor_spec resistor_bad_number {r 6.56e3 units 2 of sink} {r 6.56k units 2 of sink}
@@ -737,6 +742,16 @@ test spec-capacitor-smallest {a unit just large enough for the 2 um square is dr
     dict get [::readoutsizer::sizes::read $scratch/sizes_smallest.tcl] capacitors unit
 } -result {type cap_mim_m3_1 c 9.211e-15 w 2.00 l 2.00}
 
+test spec-capacitor-units {a capacitor's unit count reaches the sizes file and reads back} -body {
+    set path [fixed_spec capacitor_units "c 50e-15" "c 50e-15 units 20"]
+    ::readoutsizer::size::write $scratch/sizes_units.tcl [fixed_text $path]
+    dict get [::readoutsizer::sizes::read $scratch/sizes_units.tcl] capacitors unit units
+} -result 20
+
+test spec-capacitor-units-fraction {a fractional unit count fails} -body {
+    read_fixed_spec capacitor_units_fraction "c 50e-15" "c 50e-15 units 2.5"
+} -returnCodes error -result "$scratch/capacitor_units_fraction.tcl: capacitors.unit.units: '2.5' is not a positive integer"
+
 test spec-capacitor-garbled {a garbled capacitors section fails} -body {
     read_fixed_spec capacitor_garbled "\n    unit \{role feedback type cap_mim_m3_1 c 50e-15\}\n" "\n    unit\n"
 } -returnCodes error -result "$scratch/capacitor_garbled.tcl: capacitors: not a Tcl dict (odd number of words)"
@@ -755,7 +770,7 @@ test spec-capacitor-missing-c {a capacitor without c fails} -body {
 
 test spec-capacitor-side-given {a capacitor with its own side fails} -body {
     read_fixed_spec capacitor_side_given "c 50e-15" "c 50e-15 w 4.84"
-} -returnCodes error -result "$scratch/capacitor_side_given.tcl: capacitors.unit.w: unknown key (expected one of role, type, c)"
+} -returnCodes error -result "$scratch/capacitor_side_given.tcl: capacitors.unit.w: unknown key (expected one of role, type, c, units)"
 
 test spec-capacitor-device-name {a capacitor named like a device fails} -body {
     read_fixed_spec capacitor_device_name "\n    unit \{" "\n    switch \{"

@@ -417,7 +417,7 @@ test sizes-capacitor-missing-c {a capacitor without c fails} -body {
 
 test sizes-capacitor-unknown-key {an unknown capacitor key fails} -body {
     capacitor_case capacitor_unknown_key {l 4.84} {l 4.84 nf 2}
-} -returnCodes error -result "$scratch/capacitor_unknown_key.tcl: capacitors.unit.nf: unknown key (expected type, c, w, l)"
+} -returnCodes error -result "$scratch/capacitor_unknown_key.tcl: capacitors.unit.nf: unknown key (expected type, c, w, l, units)"
 
 test sizes-capacitor-bad-number {a capacitance with a unit fails} -body {
     capacitor_case capacitor_bad_number {c 5.0e-14} {c 50f}

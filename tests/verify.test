@@ -29,13 +29,13 @@ proc write_text {path text} {
 }
 
 # acceptance
-# One verify run at tt serves every device's case.
-proc acceptance_rows {} {
-    if {![info exists ::acceptance]} {
-        set code [catch {::readoutsizer::verify::verify csa_amp tt [file join $::scratch accept]} result]
-        set ::acceptance [list $code $result]
+# One verify run at tt serves every device's case of a cell.
+proc acceptance_rows {{cell csa_amp}} {
+    if {![info exists ::acceptance($cell)]} {
+        set code [catch {::readoutsizer::verify::verify $cell tt [file join $::scratch accept_$cell]} result]
+        set ::acceptance($cell) [list $code $result]
     }
-    lassign $::acceptance code result
+    lassign $::acceptance($cell) code result
     if {$code} {
         error $result
     }
@@ -58,6 +58,12 @@ proc acceptance_misses {row} {
 foreach device [dict keys [dict get [::readoutsizer::sizes::read sizes/csa_amp.tcl] devices]] {
     test verify-accept-$device "gm and ID of $device within 10 percent of the prediction at tt" -body {
         acceptance_misses [dict get [acceptance_rows] $device]
+    } -result {}
+}
+
+foreach device [dict keys [dict get [::readoutsizer::sizes::read sizes/shaper_ota.tcl] devices]] {
+    test verify-accept-shaper_ota-$device "gm and ID of shaper_ota's $device within 10 percent of the prediction at tt" -body {
+        acceptance_misses [dict get [acceptance_rows shaper_ota] $device]
     } -result {}
 }
 

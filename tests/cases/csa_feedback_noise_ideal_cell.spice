@@ -1,7 +1,7 @@
 * csa_feedback stand-in: an ideal feedback capacitor and reset, and one ideal shot-noise device for each group
 * Each device is a shot_nfet, which the share script takes for an NMOS, so the group rules claim it. The
 * reset and fast-start devices carry reset_current and fast_current, which the test sets.
-.subckt csa_feedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd vss
+.subckt csa_feedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 mirror_gate vdd vss
 Cfeedback out in 200f
 Rreset out in 1e12 noisy=0
 Xmirror in mirror_gate vss vss shot_nfet current={reset_current}

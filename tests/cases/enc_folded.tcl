@@ -33,11 +33,6 @@ enc {
     input_pair {pair_a pair_b}
     reset_tail 200e-12
     switch_enc 24
-    r1 1.19e6
-    cz 4e-12
-    rz 100e6
-    stage2_gain 2.24
-    ota_noise 45e-9
     vcsa_resistance 1e9
     vcsa_capacitance 10e-12
     vcsa_noise 14e-9

@@ -1,6 +1,6 @@
 * Ideal csa_feedback for the feedback bench tests: capacitors of 1, 1, 2 and 4 units of 50 fF switched as in
 * the cell, a linear 1 Gohm reset servo on vref_out, a 10 ohm fast-start switch and a 1 us mirror filter
-.subckt csa_feedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 vdd vss
+.subckt csa_feedback in out vref_out fast g1 g0 vbk pz1 pz2 pz4 mirror_gate vdd vss
 
 * gain decode and release, 0 to 1 V
 Bhigh1 high1 vss v = u(v(g1,vss) - 0.6)

@@ -1,0 +1,1 @@
+${fragment fragments/shaper_ota.sp}

@@ -36,7 +36,8 @@ pair's gm/ID, length and (with `--currents`) current per side.
 A spec file can also draw a device at a fixed width, finger count and length (the logic, switches and the
 reset's narrow subthreshold devices of `specs/csa_feedback.tcl`, which the 4 um tables cannot size), make a
 replica as a whole multiple of another device's fingers, and give each MIM capacitor unit its capacitance, for
-which the tool writes the square side that the kit's `cap_mim_m3_1` model gives at tt.
+which the tool writes the square side that the kit's `cap_mim_m3_1` model gives at tt. A capacitor or resistor
+entry may carry a count of units, and a resistor needs to name a device only when it degenerates one.
 
 The sizes file (`sizes/NAME.tcl`, a Tcl dict of every device) feeds both views of a cell. `bin/readoutsizer
 netlist NAME` fills `templates/NAME.spice` into the schematic `cells/NAME.spice`, and the Magic generator
@@ -45,14 +46,17 @@ never disagree on a device. `signoff run signoff/channel.toml` then runs DRC, LV
 and our benches (`benches/*.sp`) on the extracted netlist at every corner of the specification.
 `benches/csa_noise_shares.tcl` runs after each noise run and sorts the extracted devices' noise into groups.
 Benches of the CSA with its feedback network take fields from both cells' sizes files
-(`bin/readoutsizer fill TEMPLATE sizes/csa_amp.tcl sizes/csa_feedback.tcl OUT`). Bench templates share their bias blocks
+(`bin/readoutsizer fill TEMPLATE sizes/csa_amp.tcl sizes/csa_feedback.tcl OUT`), and the chain benches of the
+CSA with the shaper from four. The shaper's template is itself written by `templates/shaper_template.tcl`,
+because it has one instance for each of its 132 resistor segments and 68 capacitor units, whose counts are in
+`sizes/shaper.tcl`. Bench templates share their bias blocks
 through lines of the form `${fragment fragments/amp_bias.sp}`, which the filler replaces by that file of
 `templates/fragments/`. The planted faults of
 `signoff/channel.toml` are patches in `tests/faults/`, each marked as a deliberate test bug, which signoff
 applies to a copy of the project.
 
 Generated files that are committed (`sizes/*.tcl`, `cells/*.spice`, `benches/*.sp` apart from the share
-script) carry a line that names their generator. `make sizes netlists` remakes them, and
+script, and `templates/shaper.spice`) carry a line that names their generator. `make sizes netlists` remakes them, and
 `make check` fails when a committed one is stale. Everything built goes to `build/`, which is not committed.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
@@ -68,7 +72,9 @@ holds a row, no release is cut.
 | sizing from spec files, the predicted against simulated report | built; CI checks gm and ID of every `csa_amp` device within 10 percent at tt |
 | hand ENC and the input pair sweep | built; every device has its line, and the hand total is 250 e- at ff_hot against the 300 e- row (ENC study of the CSA input pair) |
 | `csa_feedback`, the CSA's switched feedback capacitors, reset, fast start and gain decoder | drawn from `specs/csa_feedback.tcl`, laid out, passing signoff's DRC, LVS and extraction; gain, loop-gain, start-up and noise benches of the CSA with both cells extracted (csa_feedback design note) |
-| shaper, bias, channel top, digitizer, views | not built yet |
+| `shaper_ota`, the shaper's two-stage Miller OTA | sized by the tool from `specs/shaper_ota.tcl`; CI checks gm and ID of every device within 10 percent at tt |
+| `shaper`, stage 1 with the pole-zero replica, stage 2, tau trim | drawn from `specs/shaper.tcl`, laid out, with chain benches of the extracted CSA and shaper (gain, peaking, stage 1's swing, baseline, noise, start-up) at all seven corners (shaper design note) |
+| bias, channel top, digitizer, views | not built yet |
 
 ## Tools
 
@@ -93,11 +99,11 @@ speed.
 
 | folder | contents |
 |---|---|
-| `sizer/` | the Tcl package `readoutsizer` (sizes and spec readers, template filler, corners, tables, lookup, sizing, verify) |
+| `sizer/` | the Tcl package `readoutsizer` (sizes and spec readers, template filler, corners, tables, lookup, sizing, verify, hand ENC, the shaper's peak) |
 | `specs/` | spec files, one per amplifier |
 | `bin/readoutsizer` | command-line entry point |
 | `sizes/` | sizes files written by the tool |
-| `templates/` | SPICE netlist and bench templates |
+| `templates/` | SPICE netlist and bench templates, and `shaper_template.tcl`, which writes the shaper's |
 | `cells/` | generated SPICE schematics |
 | `layout/` | Magic Tcl generators |
 | `benches/` | ngspice decks that signoff runs |

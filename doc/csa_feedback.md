@@ -16,6 +16,7 @@ writes `sizes/csa_feedback.tcl` with the MIM unit's side for C = 50 fF.
 | `g1`, `g0` | gain select |
 | `vbk` | gate of the reset's PMOS tail (200 pA), from a bench replica until the bias cell exists |
 | `pz1`, `pz2`, `pz4` | extra unit counts of the pole-zero replica in the shaper |
+| `mirror_gate` | the leakage mirror's filtered gate, which the shaper's replica mirror shares |
 | `vdd`, `vss` | 1.2 V and ground |
 
 ## Gain settings
@@ -56,6 +57,10 @@ edge of `fast` a short pulse lifts the replica node to about 0.4 V, and the repl
 diode voltage from above, which is faster than charging it from below. The start-up bench prints what is
 left at the fast edge as `mirror_edge_mv`.
 
+In the channel the shaper's replica mirror units (80 gate units of 1.2/1 um) hang on `mirror_gate`, which
+lowers the filter's corner and lengthens the reset's time constant. The benches of this note run
+`csa_feedback` without that load, and the chain benches of the shaper design note run it with the load.
+
 ## Fast start
 
 The fast-start switch is an NMOS of 2 x 2 um at L = 0.35 um from `out` to `in`, driven through two inverters of
@@ -85,8 +90,8 @@ to the metal3 bottom plate, which put about 3.7 fF beside every 50 fF unit at fu
 and 1.0 to 1.2 fF at a tenth. `in` and `out` run on opposite sides of every row and band, so the extracted
 capacitance between them is 0.74 fF, of which about 0.46 fF is the fast-start switch's own strips. The
 capacitance bench measures 51.2 fF from `out` to the strip at 73.6 at every corner, so the parasitic
-feedback beside the unit is about 1.1 fF against the 2 fF limit. `mirror_gate` carries a label, so the
-start-up bench can probe it under the layout fault too.
+feedback beside the unit is about 1.1 fF against the 2 fF limit. `mirror_gate` is a port, because the
+shaper's pole-zero replica shares it, so the start-up bench can probe it under the layout fault too.
 
 ## Figures
 
