@@ -65,9 +65,9 @@ does not exist yet, the last column says so, and the open item stays in ``signof
      - Tau is centred at 0.88 us, and a 2-bit tau trim is the planned mend for the crossings.
      - The CSA's own rise with Cz on its output is 0.42 us at tt and 0.62 us at ff_hot, so the poles are
        0.77 and 0.72 us instead (shaper design note, section Signal path). The chain benches run at
-       tt_cold, ss_cold and ff_hot with the rest and peak at 1.95 to 2.37 us. Every shaping resistor has the
-       2-bit trim of switched segments (0.875 to 1.25 of tau). The crossing runs are not done yet
-       (``bench:crossings``).
+       tt_cold, ss_cold and ff_hot with the rest and peak at 1.95 to 2.37 us at 18.4 mV/fC. Every shaping
+       resistor has the 2-bit trim of switched segments (0.875 to 1.25 of tau). At ff and 85 C with res and
+       cap high the chain fails the peaking row even with the shortest code (``bench:crossings``).
    * - DR-6
      - serious
      - The NMOS sink and cascode needed 0.35 to 0.40 V under a 0.35 V rest level, so the cascode entered
@@ -199,11 +199,12 @@ five more cases (Design review of the architecture, section Measurements and sec
        state.
      - During ``fast`` Cz's input plate and the replica see ``vref_out``.
      - Built: Cz's plate is parked on ``vref_out``, the replica's sense input sees ``vref_out``, and the
-       replica shares the reset's filter, which ``csa_feedback`` bypasses. ``chain_startup`` (bias on at
-       t = 0, ``fast`` high for 4 us, strip at 0 V) gives 11.5 to 16.4 us with ``vcsa`` at 0.50 V and 14.0
-       to 18.1 us at 0.40 V, where ff_hot does not settle within 30 us because the CSA itself is 150 mV
-       from its operating point after the fast edge (rows ``chain_startup_high``, met, and
-       ``chain_startup_low``, open). The channel's start-up bench needs the channel.
+       replica shares the reset's filter, which ``csa_feedback`` bypasses. The built CSA and shaper still
+       fail the specification's start-up row: ``chain_startup`` (bias on at t = 0, ``fast`` high for 4 us,
+       strip at 0 V) ends at 30 us, and run for 200 us its output leaves the 2 mV band again after 30 us
+       with ``vcsa`` at 0.50 V while the replica's source node ``pz_source`` is still charging. Its 30 us
+       figures are withdrawn, and ``chain_startup_high`` is not met although it passes on the first 30 us
+       (shaper design note, section Figures, and ``channel:spec:startup``).
    * - DR-12
      - serious
      - Bias-line filters of 10 pF could not charge from a 2 uA branch inside the fast window, which left the

@@ -8,7 +8,9 @@ make check    # everything CI runs: the tt tables, the build, signoff run, the o
 ReadoutSizer is a gm/ID sizing tool in Tcl 8.6 for duty-cycled strip-detector readout on SKY130, and the
 readout circuits that it sizes: a charge-sensitive channel (CSA, CR-RC^2 shaper at 2 us, bias, power-down
 and fast start) and its peak digitizer. Every channel is powered up for an exposure window and switched off
-in between.
+in between. The channel takes negative charge (electrons) only, which steps the CSA output up. Charge of the
+other sign (the other side of a double-sided strip detector) drives the shaper output down from its 0.35 V
+baseline, so 20 fC of it clips and fails the specification's gain row.
 
 ## The flow
 

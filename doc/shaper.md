@@ -25,10 +25,13 @@ its stage (`ota1_*`, `ota2_*`), so the layout can label every net.
 
 ## Signal path
 
-The CSA output steps up by Q/Cf and decays with the reset's time constant tau_f (about 200 us at 18.4 mV/fC
-once the replica's mirror units load the reset's filter). Cz (4 pF) takes the step into stage 1's virtual
-ground, and the replica feeds a current gz (V_csa - vref_out) into the same node. With gz = Cz/tau_f the
-two together deliver a clean charge step of Cz Q/Cf, so stage 1 (R1 parallel to C1) answers with
+The channel takes negative charge (electrons) only. Charge of the other sign drives the output down from its
+0.35 V baseline, so 20 fC of it clips and fails the specification's gain row.
+
+For negative charge the CSA output steps up by Q/Cf and decays with the reset's time constant tau_f (about 200
+us at 18.4 mV/fC once the replica's mirror units load the reset's filter). Cz (4 pF) takes the step into stage
+1's virtual ground, and the replica feeds a current gz (V_csa - vref_out) into the same node. With gz =
+Cz/tau_f the two together deliver a clean charge step of Cz Q/Cf, so stage 1 (R1 parallel to C1) answers with
 G1 Q/Cf exp(-t/t1), where G1 = Cz/C1 = 5 and t1 = R1 C1. Stage 1 rests at 0.9 V and swings down.
 
 Stage 2 is an inverting pole (Ra in, Rc parallel to C2 in feedback, gain G2 = Rc/Ra = 3) followed by a passive
@@ -107,8 +110,10 @@ resistor unit.
 
 Every shaping resistor is a string of one unit. With `trim0` high and `trim1` low it has its nominal count,
 `trim0` low shorts one eighth of it and `trim1` high adds a quarter, so the codes give 0.875, 1, 1.125 and
-1.25 of the nominal tau. The trim is for the res and cap crossings, which the CI run does not cover
-(`bench:crossings`).
+1.25 of the nominal tau. The trim is meant for the res and cap crossings, which the CI run does not cover.
+At ff and 85 C with res and cap high the chain fails the peaking row at 18.4 mV/fC even with the shortest
+code, and it fails the gain row with `vcsa` at the low end of its window because the high MIM corner raises
+Cf, which no code corrects (`bench:crossings`).
 
 ## Layout
 
@@ -125,7 +130,7 @@ track of its own and a label, so the extracted netlist keeps the schematic's nam
 
 These figures come from `signoff run signoff/channel.toml` at the commit that landed the shaper, the run that
 `.ci/run` makes, on the extracted `csa_amp`, `csa_feedback` and `shaper`. The chain benches hold `vcsa` at
-0.40 V (the start-up bench at both ends of its window), the bias lines and references are ideal, and the tau
+0.40 V, the bias lines and references are ideal, and the tau
 trim is at its nominal code.
 
 | figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | row |
@@ -144,22 +149,36 @@ trim is at its nominal code.
 | R1 / OTA1 / stage 2 / OTA2 (e-) | 45.2 / 39.1 / 23.2 / 19.1 | 39.6 / 31.7 / 20.3 / 15.7 | 50.5 / 45.8 / 25.9 / 22.6 | 40.6 / 31.7 / 20.8 / 16.5 | 50.0 / 46.8 / 25.7 / 23.0 | 39.3 / 30.8 / 20.2 / 15.1 | 52.8 / 45.3 / 27.2 / 23.0 | |
 | pole-zero replica (e-) | 18.5 | 16.1 | 20.3 | 15.7 | 19.2 | 16.8 | 22.6 |  |
 | CSA and shaper, 18.4 (e-) | 223.0 | 191.1 | 252.6 | 189.1 | 253.8 | 189.1 | 261.9 |  |
-| start-up, vcsa 0.40 V (us) | 17.7 | 14.6 | 15.0 | 14.0 | 18.1 | 15.7 | 30.0 | at most 20 |
-| start-up, vcsa 0.50 V (us) | 16.4 | 14.3 | 12.3 | 13.9 | 16.1 | 15.3 | 11.5 | at most 20 |
 | CSA phase margin with Cz, 9.2, vcsa 0.40 / 0.50 (deg) | 79.0 / 78.9 | 78.8 / 79.1 | 79.6 / 79.0 | 70.4 / 71.8 | 78.6 / 78.5 | 80.0 / 80.0 | 82.0 / 79.8 | at least 45 |
+
+The peaking row is met at 18.4 mV/fC, where the chain benches measure it. In runs outside signoff with a
+charge that gives about 370 mV at the output (10 fC at 36.8 mV/fC, 5 fC at 73.6 mV/fC) the peak comes later
+than 2.5 us at 73.6 mV/fC at every corner and at 36.8 mV/fC at tt_hot and ff_hot, so the row fails there. In
+those settings the CSA's own rise approaches the shaping time.
 
 The hand figures beside them: `sizer/pulse.tcl` gives a peak at 1.934 us with a factor of 0.260 from the sizes
 file and the CSA's rise, and `readoutsizer enc` gives the shaper's line as 65.2 e- at tt and 72.3 e- at
 ff_hot, the replica's as 20.4 and 20.9 e-, and the whole budget as 211.1 and 244.4 e-. The chain's total has
 no line for the bias cell and a measured one for the switches, which the budget holds at 24 e-.
 
-Two own rows are missed. At 73.6 mV/fC the baseline 20 us after the charge is 2.49 mV at tt_hot and 3.32 mV
-at ff_hot. There the reset's time constant is the shortest of the four settings, so a given mismatch between
-replica and reset leaves the largest tail. Cascoding the copied drains, lengthening the return mirrors and
-steering the idle groups brought the other three settings under 1.1 mV at every corner but left 73.6 over
-2 mV at two 85 C corners. The figure at 73.6 also moved by up to 1.3 mV between runs whose operating points
-were found by different gmin stepping, which suggests that its transient does not start from a settled state
-at every corner. The cause is not settled. With `vcsa` at 0.40 V the start-up at ff_hot leaves 2.7 mV at 30 us,
-because the CSA itself is 150 mV from its operating point after the fast
-edge (the CSA's own row `csa_startup_residual_low`), and the pole-zero cancellation of so large and slow an
-offset leaves more than 2 mV at the output. Both rows are on `signoff/pending`.
+At 73.6 mV/fC the baseline 20 us after the charge is 2.49 mV at tt_hot and 3.32 mV at ff_hot. There the
+reset's time constant is the shortest of the four settings, so a given mismatch between replica and reset
+leaves the largest tail. Cascoding the copied drains, lengthening the return mirrors and steering the idle
+groups brought the other three settings under 1.1 mV at every corner but left 73.6 over 2 mV at two 85 C
+corners. The figure at 73.6 also moved by up to 1.3 mV between runs whose operating points were found by
+different gmin stepping, which suggests that its transient does not start from a settled state at every
+corner. The cause is not settled, and the row `chain_baseline_73p6` is on `signoff/pending`.
+
+The built CSA and shaper fail the specification's start-up row. `chain_startup` switches the bias on at t = 0,
+holds `fast` high for 4 us with the strip at 0 V and ends at 30 us, which is too early to see it. Run for 200
+us, the same bench with `vcsa` at 0.50 V comes inside 2 mV of its final value, leaves the band again after 30
+us and returns to it for good only long after the row's 20 us, at tt, ss_hot and ff_cold. The replica's common
+source node `pz_source`, which its nA tails feed, is still far below its final level at the fast edge and
+charges for tens of microseconds, and the output drifts with it. With the bias lines ramped over 1 us and
+`fast` held for 5 us after that, the output settles later than 20 us at both ends of the `vcsa` window at most
+corners. With the shaper's schematic in place of its layout the same start-up settles within 20 us. We have
+therefore withdrawn the start-up figures of the 30 us bench. Its two rows read the first 30 us only, so
+`chain_startup_high` passes in `signoff run` without start-up being met, and `chain_startup_low` fails at
+ff_hot, where 2.7 mV is left at 30 us because the CSA itself is 150 mV from its operating point after the fast
+edge (the CSA's own row `csa_startup_residual_low`). Both failures are on `signoff/pending`
+(`channel:spec:startup`, `channel:spec:chain_startup_low`).
